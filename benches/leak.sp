@@ -1,0 +1,39 @@
+* sissyncpump standby leakage bench
+.include ../cells/sissyncpump.spice
+.include ../cells/pfd.spice
+.include ../cells/detff.spice
+.include ../cells/cp.spice
+.include ../cells/trimdac.spice
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+
+* supplies: the macro's, and the bench buffers'
+vdd vdd 0 {vdd}
+vio vio 0 {vdd}
+iref vdd iref 10u
+
+* standby: HOLD 1, ACTIVE 0, clocks running
+vref_src ref_src 0 pulse(0 {vdd} 100n 0.1n 0.1n 249.9n 500n)
+xbref ref_src 0 0 vio vio ref sky130_fd_sc_hd__buf_2
+xbfb ref_src 0 0 vio vio fb sky130_fd_sc_hd__buf_2
+vhold_src hold_src 0 {vdd}
+xbhold hold_src 0 0 vio vio hold sky130_fd_sc_hd__buf_2
+vzero zero 0 0
+xbactive zero 0 0 vio vio active sky130_fd_sc_hd__buf_2
+vtrim4 trim4 0 {vdd}
+
+* OUT forced to the bottom, middle and top of the range in turn
+vforce out 0 pwl(0 0.7 3u 0.7 3.1u {vdd/2} 6u {vdd/2} 6.1u {vdd-0.45} 9u {vdd-0.45})
+xdut ref fb active hold zero zero zero zero trim4 zero zero iref out vdd 0 sissyncpump
+
+.tran 1n 9u 0 5n
+.control
+save i(vforce)
+run
+meas tran i_low avg i(vforce) from=2u to=3u
+meas tran i_mid avg i(vforce) from=5u to=6u
+meas tran i_high avg i(vforce) from=8u to=9u
+let leak_na = 1e9 * max(abs(i_low), max(abs(i_mid), abs(i_high)))
+print leak_na
+.endc
+.end

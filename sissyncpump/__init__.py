@@ -1,0 +1,4 @@
+"""sissyncpump trim procedure and bench measurements."""
+
+ICP = 50e-6
+"""Nominal pump current in amperes."""

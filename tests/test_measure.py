@@ -1,0 +1,121 @@
+"""Bench measurements on signals with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from sissyncpump.measure import (Comparison, MeasureError, charge, charge_ratios, edges, ideal_pfd, inl_percent,
+                                 level_at, windows)
+
+NS = 1e-9
+ICP = 50e-6
+
+
+def square(period, lead, stop, step=0.1 * NS):
+    """A 0/1 square wave with its first rise at lead."""
+    times = np.arange(0, stop, step)
+    return times, (((times - lead) % period) < period / 2).astype(float) * (times >= lead)
+
+
+def test_edges_of_a_ramp():
+    times = np.array([0, 1, 2, 3, 4]) * NS
+    values = np.array([0, 1, 0, 1, 1.0])
+    assert edges(times, values, 0.25) == pytest.approx([0.25 * NS, 1.75 * NS, 2.25 * NS])
+
+
+def test_level_at_interpolates_and_refuses_outside():
+    assert level_at([0, 1], [0, 2], 0.25) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        level_at([0, 1], [0, 2], 2)
+
+
+def test_charge_of_a_constant_current():
+    times = np.linspace(0, 200 * NS, 21)
+    assert charge(times, np.full(21, ICP), 50 * NS, 150 * NS) == pytest.approx(ICP * 100 * NS)
+
+
+def test_charge_of_a_pulse_keeps_its_sign():
+    times = np.array([0, 10, 10.001, 60, 60.001, 100]) * NS
+    current = np.array([0, 0, -ICP, -ICP, 0, 0])
+    assert charge(times, current, 0, 100 * NS) == pytest.approx(-ICP * 50 * NS, rel=1e-4)
+
+
+@pytest.mark.parametrize("times, current", [(None, [1, 2]), ([0, 1], "ab"), ([0, 1], [1, math.nan]), ([0, 1, 2], [1, 2]),
+                                            ([1, 0], [0, 0])])
+def test_charge_refuses_a_broken_trace(times, current):
+    with pytest.raises(MeasureError):
+        charge(times, current, 0, 1)
+
+
+def test_charge_refuses_a_window_outside_the_trace():
+    with pytest.raises(MeasureError):
+        charge([0, 1], [1, 1], 0.5, 2)
+
+
+def test_ideal_pfd_of_a_lead_and_of_a_lag():
+    ref = [0, 250 * NS, 500 * NS]
+    fb = [50 * NS, 300 * NS, 550 * NS]
+    assert ideal_pfd(ref, fb) == [Comparison(0, 50 * NS, 1), Comparison(250 * NS, 300 * NS, 1), Comparison(500 * NS, 550 * NS, 1)]
+    lag = ideal_pfd(fb, ref)
+    assert [pulse.sign for pulse in lag] == [-1, -1, -1]
+    assert [pulse.width for pulse in lag] == pytest.approx([50 * NS] * 3)
+
+
+def test_ideal_pfd_of_unequal_leads_in_both_orders():
+    up = ideal_pfd([0, 250 * NS], [20 * NS, 330 * NS])
+    assert [(pulse.sign, round(pulse.width / NS)) for pulse in up] == [(1, 20), (1, 80)]
+    down = ideal_pfd([20 * NS, 330 * NS], [0, 250 * NS])
+    assert [(pulse.sign, round(pulse.width / NS)) for pulse in down] == [(-1, 20), (-1, 80)]
+
+
+def test_ideal_pfd_extends_a_pulse_through_a_second_edge():
+    assert ideal_pfd([0, 10 * NS], [30 * NS]) == [Comparison(0, 30 * NS, 1)]
+
+
+@pytest.mark.parametrize("ref, fb", [(None, [1]), ([0, "x"], [1]), ([0, math.nan], [1])])
+def test_ideal_pfd_refuses_broken_edges(ref, fb):
+    with pytest.raises(MeasureError):
+        ideal_pfd(ref, fb)
+
+
+def test_windows_close_halfway_between_comparisons():
+    pulses = [Comparison(10, 20, 1), Comparison(40, 50, -1)]
+    assert windows(pulses, 0, 100) == [(0, 30), (30, 100)]
+    with pytest.raises(MeasureError):
+        windows([], 0, 1)
+    with pytest.raises(MeasureError):
+        windows(pulses, 15, 100)
+
+
+def pump(pulses, times, scale=1.0):
+    current = np.zeros_like(times)
+    for pulse in pulses:
+        current[(times >= pulse.start) & (times < pulse.end)] = pulse.sign * ICP * scale
+    return current
+
+
+def test_charge_ratios_of_an_ideal_a_halved_and_a_reversed_pump():
+    ref_times, ref = square(500 * NS, 20 * NS, 2000 * NS)
+    fb_times, fb = square(500 * NS, 70 * NS, 2000 * NS)
+    pulses = ideal_pfd(edges(ref_times, ref, 0.5), edges(fb_times, fb, 0.5))
+    assert len(pulses) == 8
+    times = np.arange(0, 2000 * NS, 0.05 * NS)
+    assert charge_ratios(times, pump(pulses, times), pulses, 0, 1990 * NS, ICP) == pytest.approx([1] * 8, abs=0.01)
+    assert charge_ratios(times, pump(pulses, times, 0.5), pulses, 0, 1990 * NS, ICP) == pytest.approx([0.5] * 8, abs=0.01)
+    assert charge_ratios(times, pump(pulses, times, -1), pulses, 0, 1990 * NS, ICP) == pytest.approx([-1] * 8, abs=0.01)
+
+
+def test_inl_of_a_line_and_of_a_bump():
+    skews = np.linspace(-200, 200, 21) * NS
+    assert inl_percent(skews, ICP * skews + 1e-15, ICP * 200 * NS) == pytest.approx(0, abs=1e-9)
+    # a bump of 1 in the middle of three points leaves residuals of -1/3, 2/3, -1/3
+    assert inl_percent([-1, 0, 1], [0, 1, 0], 1) == pytest.approx(200 / 3)
+    assert inl_percent([-1, 0, 1], [0, 1, 0], 2) == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("skews, charges, scale", [([0, 1], [0, 1], 1), ([0, 1, 2], [0, "a", 1], 1), ([0, 1, 2], [0, math.nan, 1], 1),
+                                                   ([0, 1, 2], [0, 1, 2], 0), (None, [0, 1, 2], 1)])
+def test_inl_refuses_broken_points(skews, charges, scale):
+    with pytest.raises(MeasureError):
+        inl_percent(skews, charges, scale)
