@@ -4,7 +4,7 @@ CONFIG := signoff/sissyncpump.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build function test pytest signoff stimulus clean
+.PHONY: all build function bench test pytest signoff stimulus skew-chgtol offset-duty clean
 
 all: function
 
@@ -27,6 +27,18 @@ function: build
 # Any one bench while working: make bench BENCH=trim CORNER=ss_cold
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Runs outside CI, recorded in the datasheet: skew at a tenth of the charge tolerance,
+# and the offset with SYNC at 45% duty
+skew-chgtol: build
+	rm -rf build/chgtol && mkdir -p build/chgtol
+	rsync -a --exclude build --exclude .git ./ build/chgtol/
+	sed -i 's/chgtol=1e-16/chgtol=1e-17/' build/chgtol/benches/skew.sp
+	cd build/chgtol && signoff sim $(CONFIG) skew --corner tt
+
+# The 45% duty offset is about 12.5 ns by design, so the 150 ps row misses here and make goes on.
+offset-duty: build
+	-OFFSET_DUTY=0.45 signoff sim $(CONFIG) offset --corner tt --out build/offset_duty
 
 test: pytest signoff
 

@@ -26,7 +26,8 @@ xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vzero zero 0 0
 
 * syncpump_ctrl by co-simulation in Icarus
-.model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=20p fall_delay=20p
+* One threshold: a band between in_low and in_high gives X, and Icarus takes 0-X-1 as two rising edges.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 .model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_cosim.vvp"]
 ain [clk rst_n en zero zero zero zero zero zero zero zero] [d_clk d_rst d_en d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_m1 d_m0] to_logic

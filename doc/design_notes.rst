@@ -42,6 +42,37 @@ Antiphase comparisons 0.2 ns (tt) to 0.45 ns (ss_cold) short, open
    loop. It shows in the ``function`` bench as ratios of 0.985 and 1.007 on 20 ns antiphase
    comparisons at tt.
 
+Charge pump, trim DAC and bias
+------------------------------
+
+Sink cascode in triode at ss_cold
+   A denser pMOS unit, tried for noise, raised the pMOS reference diode's Vsg to 1.32 V and pulled its
+   gate line to 0.30 V, so the cascode of the sink feeding it had 0.07 V across it against a Vdsat of
+   0.115 V. The pMOS unit is back at 0.625 uA per square (W 20, L 2.5 at 5 uA) and the nMOS stack
+   drop is set to about 0.2 V at ss, which leaves about 60 mV of margin.
+
+DAC step 12 to 18% short
+   A W 1, L 16 unit against the W 3, L 6 array unit lost current to the narrow-width effect. L 14
+   brings the step within -7% and +5% of 250 nA over the three corners.
+
+Filter resistor noise dominating at 100 kHz
+   With 1 MOhm and 10 pF on the source gates the output noise was 13 to 14.5 pA/rtHz, mostly from the
+   filter resistors themselves. 2 MOhm and 20 pF on both gates gives 7.7 pA/rtHz. The source currents
+   then need about 0.4 ms after power-up to settle within 0.2%.
+
+DN switch gates crossing at 0.57 V at ss_cold
+   Both nMOS switches were off for a moment and the DN common node dipped 0.38 V. nMOS switches need a
+   gate near VDD at ss_cold, so the DN drivers now pull up hard (W 3 and W 6) and pull down slowly
+   (L 0.35).
+
+Bias branches 14 to 18% high
+   A single W 7.5 sink fell in another model width bin than the W 3 array unit, so VTAIL carried
+   11.4 uA and the follower's tail about 82 uA at tt. The sinks are now legs of array-geometry units,
+   and the triode lengths of the cascode-bias stacks were trimmed again to restore the mirror Vds.
+
+Kit model warning on the IREF link
+   A res_generic_m1 link raised a warning that its tref is ignored. The link is now res_generic_po.
+
 Follower
 --------
 
@@ -66,3 +97,12 @@ DUM 59 to 111 mV from OUT while one source is steered into it, open
 The loop could not be broken at the - input
    The - input was tied to DUM inside the cell. It now has its own pin, DUMFB, tied to DUM at the top
    level, so ``ota_loop`` breaks the loop there.
+
+Benches
+-------
+
+Control logic counting two clock edges per period at ff_hot
+   The analog-to-digital bridges in front of ``syncpump_ctrl`` had thresholds at 0.45 and 0.55 of VDD.
+   Between them the bridge gives an unknown level, and Icarus took a 0 to X to 1 step as two rising
+   edges, so at ff_hot the logic raised ``active`` one clock early, dropped ``hold`` two clocks after it
+   and let the wake fall between pairs instead of inside one. The bridges now switch at VDD/2 alone.

@@ -78,8 +78,8 @@ the fix, and the test or run that covers it. The last column says whether that t
      - minor
      - ``skew`` and ``offset`` set reltol 1e-4, chgtol 1e-16 and a step of 5 ps or less across each
        comparison; command benches print CPU seconds.
-     - ``skew`` at tt once more with chgtol 1e-17, outside CI.
-     - see the datasheet
+     - ``make skew-chgtol``: ``skew`` at tt with chgtol 1e-17, outside CI.
+     - run once; charges moved 0.025 fC at most
    * - 9
      - The power budget counted the pump twice.
      - minor
@@ -96,8 +96,8 @@ the fix, and the test or run that covers it. The last column says whether that t
      - A single comparison at 45% SYNC duty reads 0 or 25 ns at 2 MHz; the loop cancels a pair.
      - minor (datasheet)
      - Report the pair figure -(Q_rise + Q_fall)/(2 Icp) and each comparison's charge.
-     - ``offset --duty 0.45`` at tt, outside CI.
-     - see the datasheet
+     - ``make offset-duty``: ``offset`` at tt with SYNC at 45% duty, outside CI.
+     - run once; pair offset -12.47 ns
    * - 12
      - After an antiphase lock a brief sleep leaves REF XNOR FB high only in slivers, so a latch that
        opens on equal levels never opens, or opens inside a pair.

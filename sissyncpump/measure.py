@@ -145,3 +145,36 @@ def inl_percent(skews, charges, full_scale):
         raise MeasureError("inl: a point or the full scale is not a usable number")
     slope, offset = np.polyfit(x, y, 1)
     return float(np.max(np.abs(y - (slope * x + offset))) / full_scale * 100)
+
+
+def awake_spans(times, hold, level, settle=20e-9):
+    """(window opens, hold falls, hold rises or the trace ends) for each wake.
+
+    The first window of a wake opens where the standby before it began, so that it holds whatever the
+    pump did in standby. HOLD is read from settle on, once the control logic's reset has reached it.
+    """
+    times, hold = _trace(times, hold, "awake_spans")
+    settled = times >= settle
+    if not settled.any() or hold[settled][0] < level:
+        raise MeasureError("awake_spans: hold must be high once the logic is reset")
+    steps = edges(times[settled], hold[settled], level)
+    if not steps:
+        raise MeasureError("awake_spans: hold never falls")
+    falls, rises = steps[0::2], steps[1::2] + [float(times[-1])]
+    opens = [float(times[0])] + rises[:-1]
+    return list(zip(opens, falls, rises))
+
+
+def wake_ratios(times, ref, fb, hold, current, icp):
+    """Charge ratios of every comparison while awake, against an ideal PFD with the same edges.
+
+    A pair in progress when HOLD falls is left out, as the release latch leaves it out.
+    """
+    times, ref = _trace(times, ref, "wake_ratios")
+    level = float(np.max(ref)) / 2
+    pulses = ideal_pfd(edges(times, ref, level), edges(times, fb, level))
+    ratios = []
+    for opens, falls, rises in awake_spans(times, hold, level):
+        kept = [pulse for pulse in pulses if falls < pulse.start and pulse.end < rises]
+        ratios.append(charge_ratios(times, current, kept, opens, rises, icp))
+    return ratios

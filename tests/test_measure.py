@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from sissyncpump.measure import (Comparison, MeasureError, charge, charge_ratios, edges, ideal_pfd, inl_percent,
-                                 level_at, windows)
+from sissyncpump.measure import (Comparison, MeasureError, awake_spans, charge, charge_ratios, edges, ideal_pfd,
+                                 inl_percent, level_at, wake_ratios, windows)
 
 NS = 1e-9
 ICP = 50e-6
@@ -119,3 +119,47 @@ def test_inl_of_a_line_and_of_a_bump():
 def test_inl_refuses_broken_points(skews, charges, scale):
     with pytest.raises(MeasureError):
         inl_percent(skews, charges, scale)
+
+
+def wake_case(hold_fall, scale=1.0):
+    """REF leading FB by 50 ns at 2 MHz, HOLD falling at hold_fall; the pump obeys the ideal PFD after it."""
+    times = np.arange(0, 3000 * NS, 0.05 * NS)
+    ref = (((times - 100 * NS) % (500 * NS)) < 250 * NS) * (times >= 100 * NS) * 1.8
+    fb = (((times - 150 * NS) % (500 * NS)) < 250 * NS) * (times >= 150 * NS) * 1.8
+    hold = (times < hold_fall) * 1.8
+    pulses = [pulse for pulse in ideal_pfd(edges(times, ref, 0.9), edges(times, fb, 0.9)) if pulse.start > hold_fall]
+    return times, ref, fb, hold, pump(pulses, times, scale)
+
+
+def test_wake_skips_the_pair_in_progress_when_hold_falls():
+    times, ref, fb, hold, current = wake_case(1125 * NS)
+    (ratios,) = wake_ratios(times, ref, fb, hold, current, ICP)
+    # pairs start every 250 ns from 1350 ns; the one from 1100 ns is skipped
+    assert len(ratios) == 7
+    assert ratios == pytest.approx([1] * 7, abs=0.01)
+
+
+def test_wake_counts_the_pair_that_starts_after_hold_falls():
+    times, ref, fb, hold, current = wake_case(1090 * NS)
+    (ratios,) = wake_ratios(times, ref, fb, hold, current, ICP)
+    assert len(ratios) == 8
+
+
+def test_wake_of_a_halved_and_a_reversed_pump():
+    times, ref, fb, hold, current = wake_case(1125 * NS, 0.5)
+    assert wake_ratios(times, ref, fb, hold, current, ICP)[0] == pytest.approx([0.5] * 7, abs=0.01)
+    times, ref, fb, hold, current = wake_case(1125 * NS, -1)
+    assert wake_ratios(times, ref, fb, hold, current, ICP)[0] == pytest.approx([-1] * 7, abs=0.01)
+
+
+def test_awake_spans_of_a_sleep_and_wake():
+    times = np.arange(0, 100, 0.5) * 1e-8
+    hold = ((times < 20e-8) | ((times >= 50e-8) & (times < 70e-8))) * 1.0
+    spans = awake_spans(times, hold, 0.5)
+    assert [(round(o * 1e8), round(f * 1e8), round(r * 1e8)) for o, f, r in spans] == [(0, 20, 50), (50, 70, 100)]
+
+
+@pytest.mark.parametrize("hold", [np.zeros(200), np.ones(200), np.full(200, math.nan)])
+def test_awake_spans_refuse_a_hold_that_never_wakes_or_is_broken(hold):
+    with pytest.raises(MeasureError):
+        awake_spans(np.arange(200) * 1e-8, hold, 0.5)

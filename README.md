@@ -32,7 +32,45 @@ Supply 1.62 to 1.98 V, reference 1 to 4 MHz at 50% duty, -40 to 125 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/sissyncpump.toml` on 2026-12-23, on the
+schematic netlists (no block is drawn yet), at the tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
+ff_hot (ff, 1.98 V, 125 C) corners. The bench named in each row made the figure, and the worst value
+over the corners and samples that the row covers is given.
+
+| Row | Limit | Value | Corner | Netlist | Bench |
+|---|---|---|---|---|---|
+| function_tt, charge of every comparison over an ideal PFD's | 0.9 to 1.1 | 0.984 to 1.043 | tt | schematic | `function` |
+| function, the same at every corner | 0.5 to 1.5 | 0.976 to 1.048 | all | schematic | `function` |
+| mismatch_trimmed, UP/DN mismatch after trim, 0.7 V to VDD-0.45 V | at most 3% | 0.52% | ss_cold | schematic | `trim` |
+| mismatch_pretrim, the same at code 16 (reported) | none | 0.81% | ff_hot | schematic | `trim` |
+| mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.38% | tt, sample 6 | schematic | `trim` |
+| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 0.99 to 1.17 | ss_cold | schematic | `skew` |
+| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.25% | tt | schematic | `inl` |
+| phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 26.4 ps | ff_hot | schematic | `offset` |
+| leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.018 nA | ff_hot | schematic | `leak` |
+| power, 4 MHz, IREF included | at most 0.55 mW | 0.303 mW | tt | schematic | `power` |
+| follower_stability, phase margin, idle and steering | at least 60 deg | 84.0 deg | ff_hot | schematic | `ota_loop` |
+| noise at 100 kHz while steering, .noise estimate (stretch) | at most 8 pA/rtHz | 7.68 pA/rtHz | tt | schematic | `noise` |
+| model_gain | at most 3% | not built | | | |
+| logic_bench, logic_reset | 0 | not built | | | |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | |
+
+The project adds rows for the design review's cases:
+
+| Row | Limit | Value | Corner | Bench |
+|---|---|---|---|---|
+| pfd_quiet, widest UP or DN pulse at zero skew, 1 MHz, 5 us | at most 5 ns | 1.58 ns | ss_cold | `pfd_hold` |
+| overlap, UP and DN both high at a zero-skew comparison | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `offset` |
+| release, first comparison after wake against the ideal | at most 2 ns | 0.52 ns | ss_cold | `release` |
+| follower_idle_error, DUM against OUT, both sources on DUM | at most 20 mV | 14.6 mV | ff_hot | `ota_loop` |
+| follower_error, the same while steering (stretch, unmet) | at most 20 mV | 111 mV | ff_hot | `ota_loop` |
+| offset_mismatch, mismatch at the offset bench's OUT (stretch) | at most 1% | 0.47% | ss_cold | `offset` |
+
+Two runs outside CI, on the schematic at tt, are recorded here. `make skew-chgtol` ran `skew` with
+chgtol at 1e-17 instead of 1e-16, and each comparison's charge moved by 0.025 fC at most, so the 50 ps
+steps (2.5 fC) are resolved. `make offset-duty` ran `offset` with SYNC at 45% duty: the rising
+comparison gave +1.06 fC and the falling one +1246 fC (25 ns of UP), a pair offset of -12.47 ns, as a
+locked loop would settle at.
 
 ## Using it
 
@@ -86,8 +124,9 @@ either input and the present relation of REF and FB (equal or opposite levels) i
 prevailed over the last microsecond or so. The flip-flops are clocked from matched delayed copies of
 REF and FB, about 2 ns late, so a fall that passes just before an edge still frees them in time for
 it. The prevailing relation is filtered from REF XNOR FB while the clocks run, also in standby. After
-power-up the filter needs about 2.5 us of running clocks. Until then there is no lock to keep, so the
-first wake only decides which edges the loop pairs while it acquires.
+power-up the filter starts from 0 V and needs 1 to 2.5 us of running clocks, a figure from schematic
+transients run while the PFD was designed, not from a project bench. Until then there is no lock to
+keep, so the first wake only decides which edges the loop pairs while it acquires.
 
 ### Trim
 
@@ -99,7 +138,8 @@ than half a step outside 0 to 31. It flags codes 0 and 31 as saturated.
 
 The gate lines of both sources are filtered (2 MOhm and 20 pF) to keep the reference noise off OUT.
 After power-up the source currents need about 0.4 ms to settle within 0.2%, so the tester waits that
-long before its readings.
+long before its readings. That figure comes from schematic start-up transients at the three corners,
+run while the pump was designed; no project bench repeats it yet.
 
 ## Layout of the repository
 
@@ -116,6 +156,7 @@ long before its readings.
 ## Status
 
 Every block is a first-cut schematic and the macro is judged at transistor level at the tt, ss_cold
-and ff_hot corners. No block is drawn yet. Open items, printed by CI, are in `signoff/pending`: the
+and ff_hot corners. No block is drawn yet, and the crossings of the specification's ranges (slow and
+cold at high supply, fast and hot at low supply, passives against transistors) have not been run. Open items, printed by CI, are in `signoff/pending`: the
 Python model and its gain row, the control logic's own bench, reset test and flow, the drawn `cp` and
 the four planted faults.
