@@ -4,9 +4,17 @@ CONFIG := signoff/sissyncpump.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build function bench test pytest signoff stimulus skew-chgtol offset-duty clean
+.PHONY: all setup build function bench test pytest signoff stimulus skew-chgtol offset-duty clean
 
-all: function
+all: setup function
+
+# Install the Python package with its test tools
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -e ".[test]"
+	touch $@
 
 # Build what the benches need
 build: build/ctrl_cosim.vvp
@@ -42,7 +50,7 @@ offset-duty: build
 
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

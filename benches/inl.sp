@@ -25,10 +25,11 @@ vhold_src hold_src 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
 xbactive active_src 0 0 vio vio active sky130_fd_sc_hd__buf_2
 xbhold hold_src 0 0 vio vio hold sky130_fd_sc_hd__buf_2
 vzero zero 0 0
-vtrim4 trim4 0 {vdd}
+xblow zero 0 0 vio vio low sky130_fd_sc_hd__buf_2
+xbtrim4 vio 0 0 vio vio trim4 sky130_fd_sc_hd__buf_2
 
 * macro into the loop filter, each point from the range centre
-xdut ref fb active hold zero zero zero zero trim4 zero zero iref out vdd 0 sissyncpump
+xdut ref fb active hold low low low low trim4 low low iref out vdd 0 sissyncpump
 vsense out filt 0
 xfilter filt 0 loop_filter
 .ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}

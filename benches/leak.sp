@@ -19,12 +19,13 @@ xbfb ref_src 0 0 vio vio fb sky130_fd_sc_hd__buf_2
 vhold_src hold_src 0 {vdd}
 xbhold hold_src 0 0 vio vio hold sky130_fd_sc_hd__buf_2
 vzero zero 0 0
+xblow zero 0 0 vio vio low sky130_fd_sc_hd__buf_2
+xbtrim4 vio 0 0 vio vio trim4 sky130_fd_sc_hd__buf_2
 xbactive zero 0 0 vio vio active sky130_fd_sc_hd__buf_2
-vtrim4 trim4 0 {vdd}
 
 * OUT forced to the bottom, middle and top of the range in turn
 vforce out 0 pwl(0 0.7 3u 0.7 3.1u {vdd/2} 6u {vdd/2} 6.1u {vdd-0.45} 9u {vdd-0.45})
-xdut ref fb active hold zero zero zero zero trim4 zero zero iref out vdd 0 sissyncpump
+xdut ref fb active hold low low low low trim4 low low iref out vdd 0 sissyncpump
 
 .tran 1n 9u 0 5n
 .control

@@ -9,14 +9,15 @@
 vforce out 0 {level}
 iref vdd iref 10u
 vzero zero 0 0
-vtrim4 trim4 0 {vdd}
+xblow zero 0 0 vio vio low sky130_fd_sc_hd__buf_2
+xbtrim4 vio 0 0 vio vio trim4 sky130_fd_sc_hd__buf_2
 xbup zero 0 0 vio vio up sky130_fd_sc_hd__buf_2
 xbupb zero 0 0 vio vio upb sky130_fd_sc_hd__inv_2
 xbdn zero 0 0 vio vio dn sky130_fd_sc_hd__buf_2
 xbdnb zero 0 0 vio vio dnb sky130_fd_sc_hd__inv_2
 xbtu up_on 0 0 vio vio test_up sky130_fd_sc_hd__buf_2
 xbtd dn_on 0 0 vio vio test_dn sky130_fd_sc_hd__buf_2
-xcp up upb dn dnb test_up test_dn zero zero zero zero trim4 iref vbn vbnc vbpc out dum vdd 0 cp
+xcp up upb dn dnb test_up test_dn low low low low trim4 iref vbn vbnc vbpc out dum vdd 0 cp
 xbias vbn vbnc vbpc vtail vdd 0 bias
 xota out dum dumfb vtail vdd 0 ota
 lbreak dum dumfb 1g

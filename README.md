@@ -44,8 +44,8 @@ over the corners and samples that the row covers is given.
 | mismatch_trimmed, UP/DN mismatch after trim, 0.7 V to VDD-0.45 V | at most 3% | 0.52% | ss_cold | schematic | `trim` |
 | mismatch_pretrim, the same at code 16 (reported) | none | 0.81% | ff_hot | schematic | `trim` |
 | mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.38% | tt, sample 6 | schematic | `trim` |
-| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 0.99 to 1.17 | ss_cold | schematic | `skew` |
-| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.25% | tt | schematic | `inl` |
+| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.01 to 1.17 | ss_cold | schematic | `skew` |
+| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.23% | tt | schematic | `inl` |
 | phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 26.4 ps | ff_hot | schematic | `offset` |
 | leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.018 nA | ff_hot | schematic | `leak` |
 | power, 4 MHz, IREF included | at most 0.55 mW | 0.303 mW | tt | schematic | `power` |
@@ -79,7 +79,7 @@ You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with its shared library, 
 command. From a fresh clone:
 
 ```
-make        # builds the logic for co-simulation and runs the function bench at tt
+make        # installs the Python package, builds the logic for co-simulation, runs the function bench at tt
 make test   # unit tests, then signoff run on signoff/sissyncpump.toml
 ```
 
