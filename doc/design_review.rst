@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the findings below were fixed in it. A second reading of
-the plan and the specification added the last two rows. Each row gives the failing case, its severity,
+The findings below come from a review of the plan before design work, and each was fixed in the plan.
+A second reading of the plan and the specification added the last two rows. Each row gives the failing case, its severity,
 the fix, and the test or run that covers it. The last column says whether that test runs now.
 
 .. list-table::
@@ -99,7 +99,7 @@ the fix, and the test or run that covers it. The last column says whether that t
      - ``make offset-duty``: ``offset`` at tt with SYNC at 45% duty, outside CI.
      - run once; pair offset -12.47 ns
    * - 12
-     - After an antiphase lock a brief sleep leaves REF XNOR FB high only in slivers, so a latch that
+     - After an antiphase lock a short sleep leaves REF XNOR FB high only in slivers, so a latch that
        opens on equal levels never opens, or opens inside a pair.
      - serious
      - ``pfd`` low-passes REF XNOR FB over about 1 us and opens the latch on the relation that prevails.
