@@ -1,6 +1,7 @@
 // syncpump_ctrl with one input and one output vector, for d_cosim
 `timescale 1ns/1ps
 
+// d_cosim maps the first node of a bracketed list to the top bit of its vector.
 module ctrl_cosim (
     input  logic [10:0] pins_in,
     output logic [8:0]  pins_out
