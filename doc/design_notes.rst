@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note gives a failure met while the first transistor-level circuit was built, its cause and its fix.
-Figures are from schematic simulations in ngspice 45 on the sky130A models, at the corner named.
+Figures are from schematic simulations in ngspice 45 on the sky130A models, at the corner named. They
+come from the decks each block was designed with, not from the project's benches, unless a bench is
+named; the figures that the benches give now are in the README.
 
 Phase detector and flip-flops
 -----------------------------
