@@ -1,11 +1,5 @@
 * sissyncpump function bench
-.include ../cells/sissyncpump.spice
-.include ../cells/pfd.spice
-.include ../cells/detff.spice
-.include ../cells/cp.spice
-.include ../cells/trimdac.spice
-.include ../cells/bias.spice
-.include ../cells/ota.spice
+.include macro_cells.sp
 .include loop_filter.sp
 .include function_stim.sp
 

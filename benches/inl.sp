@@ -1,32 +1,15 @@
 * sissyncpump phase-to-charge linearity bench
-.include ../cells/sissyncpump.spice
-.include ../cells/pfd.spice
-.include ../cells/detff.spice
-.include ../cells/cp.spice
-.include ../cells/trimdac.spice
-.include ../cells/bias.spice
-.include ../cells/ota.spice
+.include macro_cells.sp
+.include wake.sp
 .include loop_filter.sp
 .param tref=800n
 .param tfb=800n
-
-* supplies: the macro's, and the bench buffers'
-vdd vdd 0 {vdd}
-vio vio 0 {vdd}
-iref vdd iref 10u
 
 * one rising comparison of REF against FB, after a wake
 vref_src ref_src 0 pulse(0 {vdd} {tref-0.05n} 0.1n 0.1n 10u 20u)
 vfb_src fb_src 0 pulse(0 {vdd} {tfb-0.05n} 0.1n 0.1n 10u 20u)
 xbref ref_src 0 0 vio vio ref sky130_fd_sc_hd__buf_2
 xbfb fb_src 0 0 vio vio fb sky130_fd_sc_hd__buf_2
-vactive_src active_src 0 pwl(0 0 99.95n 0 100.05n {vdd})
-vhold_src hold_src 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
-xbactive active_src 0 0 vio vio active sky130_fd_sc_hd__buf_2
-xbhold hold_src 0 0 vio vio hold sky130_fd_sc_hd__buf_2
-vzero zero 0 0
-xblow zero 0 0 vio vio low sky130_fd_sc_hd__buf_2
-xbtrim4 vio 0 0 vio vio trim4 sky130_fd_sc_hd__buf_2
 
 * macro into the loop filter, each point from the range centre
 xdut ref fb active hold low low low low trim4 low low iref out vdd 0 sissyncpump

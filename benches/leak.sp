@@ -1,11 +1,5 @@
 * sissyncpump standby leakage bench
-.include ../cells/sissyncpump.spice
-.include ../cells/pfd.spice
-.include ../cells/detff.spice
-.include ../cells/cp.spice
-.include ../cells/trimdac.spice
-.include ../cells/bias.spice
-.include ../cells/ota.spice
+.include macro_cells.sp
 
 * supplies: the macro's, and the bench buffers'
 vdd vdd 0 {vdd}

@@ -79,7 +79,7 @@ the fix, and the test or run that covers it. The last column says whether that t
      - ``skew`` and ``offset`` set reltol 1e-4, chgtol 1e-16 and a step of 5 ps or less across each
        comparison; command benches print CPU seconds.
      - ``make skew-chgtol``: ``skew`` at tt with chgtol 1e-17, outside CI.
-     - run once; charges moved 0.025 fC at most
+     - run once; charges moved 0.005 fC at most
    * - 9
      - The power budget counted the pump twice.
      - minor

@@ -44,8 +44,8 @@ over the corners and samples that the row covers is given.
 | mismatch_trimmed, UP/DN mismatch after trim, 0.7 V to VDD-0.45 V | at most 3% | 0.52% | ss_cold | schematic | `trim` |
 | mismatch_pretrim, the same at code 16 (reported) | none | 0.81% | ff_hot | schematic | `trim` |
 | mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.38% | tt, sample 6 | schematic | `trim` |
-| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.01 to 1.17 | ss_cold | schematic | `skew` |
-| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.23% | tt | schematic | `inl` |
+| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.00 to 1.17 | ss_cold | schematic | `skew` |
+| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.26% | tt | schematic | `inl` |
 | phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 26.4 ps | ff_hot | schematic | `offset` |
 | leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.018 nA | ff_hot | schematic | `leak` |
 | power, 4 MHz, IREF included | at most 0.55 mW | 0.303 mW | tt | schematic | `power` |
@@ -67,8 +67,9 @@ The project adds rows for the design review's cases:
 | offset_mismatch, mismatch at the offset bench's OUT (stretch) | at most 1% | 0.47% | ss_cold | `offset` |
 
 Two runs outside CI, on the schematic at tt, are recorded here. `make skew-chgtol` ran `skew` with
-chgtol at 1e-17 instead of 1e-16, and each comparison's charge moved by 0.025 fC at most, so the 50 ps
-steps (2.5 fC) are resolved. `make offset-duty` ran `offset` with SYNC at 45% duty: the rising
+chgtol at 1e-17 instead of 1e-16, and each comparison's charge moved by 0.005 fC at most, so the 50 ps
+steps (2.5 fC) are resolved. The INL figure is less settled than that: reordering the same netlist
+moved it from 0.23% to 0.26%, because the order changes ngspice's time steps. `make offset-duty` ran `offset` with SYNC at 45% duty: the rising
 comparison gave +1.06 fC and the falling one +1246 fC (25 ns of UP), a pair offset of -12.47 ns, as a
 locked loop would settle at.
 
