@@ -50,7 +50,8 @@ XBASE21 dn_foot dn_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 
 XBASE22 dn_foot dn_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Trim the DN source
-XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 dn_gate dn_foot VSS trimdac
+XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 dn_gate dn_foot dac_dump VDD VSS trimdac
+XDAC_DUMP_CASCODE VDD VBNC dac_dump VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 idle units at code 16, the DN cascode's density
 
 * Cascode the DN source
 XDN_CASCODE dn_drain VBNC dn_foot VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ five cascode units
@@ -87,14 +88,17 @@ XUP_FILTER_R6 up_filter6 up_filter7 VSS sky130_fd_pr__res_high_po_0p35 l=200
 XUP_FILTER_R7 up_filter7 up_filter8 VSS sky130_fd_pr__res_high_po_0p35 l=200
 XUP_FILTER_R8 up_filter8 up_filter9 VSS sky130_fd_pr__res_high_po_0p35 l=200
 XUP_FILTER_R9 up_filter9 up_gate VSS sky130_fd_pr__res_high_po_0p35 l=200
-XUP_FILTER_C0 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36 $ 2.5 pF a plate, to VDD so the gate follows supply steps
-XUP_FILTER_C1 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XUP_FILTER_C2 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XUP_FILTER_C3 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XUP_FILTER_C4 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XUP_FILTER_C5 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XUP_FILTER_C6 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XUP_FILTER_C7 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=36
+XUP_FILTER_C0 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF a plate, the largest that the generator draws; to VDD so the gate follows supply steps
+XUP_FILTER_C1 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C2 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C3 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C4 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C5 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C6 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C7 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C8 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C9 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XUP_FILTER_C10 up_gate VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Filter the DN gate
 XDN_FILTER_R0 VBN dn_filter1 VSS sky130_fd_pr__res_high_po_0p35 l=200
@@ -107,24 +111,23 @@ XDN_FILTER_R6 dn_filter6 dn_filter7 VSS sky130_fd_pr__res_high_po_0p35 l=200
 XDN_FILTER_R7 dn_filter7 dn_filter8 VSS sky130_fd_pr__res_high_po_0p35 l=200
 XDN_FILTER_R8 dn_filter8 dn_filter9 VSS sky130_fd_pr__res_high_po_0p35 l=200
 XDN_FILTER_R9 dn_filter9 dn_gate VSS sky130_fd_pr__res_high_po_0p35 l=200
-XDN_FILTER_C0 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XDN_FILTER_C1 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XDN_FILTER_C2 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XDN_FILTER_C3 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XDN_FILTER_C4 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XDN_FILTER_C5 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XDN_FILTER_C6 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
-XDN_FILTER_C7 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=36
+XDN_FILTER_C0 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ eleven plates for 20 pF
+XDN_FILTER_C1 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C2 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C3 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C4 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C5 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C6 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C7 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C8 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C9 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XDN_FILTER_C10 dn_gate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Steer the sources
 XUP_TO_OUT OUT up_out_gate up_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 15 fF of gate
 XUP_TO_DUM DUM up_dum_gate up_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDN_TO_OUT OUT dn_out_gate dn_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about half the UP switch's gate charge
 XDN_TO_DUM DUM dn_dum_gate dn_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Add estimated wire loads
-CWIRE_UP_DRAIN up_drain VSS 10f
-CWIRE_DN_DRAIN dn_drain VSS 10f
 
 * Invert the test bits
 XTEST_UP_PULLDOWN test_up_b TEST_UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
