@@ -1,12 +1,14 @@
 # sissyncpump
 
 CONFIG := signoff/sissyncpump.toml
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build function bench test pytest signoff stimulus skew-chgtol offset-duty clean
+.PHONY: all setup build layout function bench test pytest signoff stimulus skew-chgtol offset-duty clean
 
-all: setup function
+all: setup layout function
 
 # Install the Python package with its test tools
 setup: build/.setup
@@ -28,12 +30,19 @@ stimulus:
 	$(PYTHON) benches/stimulus.py function benches/function_stim.sp
 	$(PYTHON) benches/stimulus.py skew benches/skew_stim.sp
 
+# Draw the charge pump with Magic's device generators
+layout: build/layout/cp.gds
+
+build/layout/cp.gds: layout/cp.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl </dev/null
+
 # Main job: the whole macro at one corner
-function: build
+function: build layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # Any one bench while working: make bench BENCH=trim CORNER=ss_cold
-bench: build
+bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Runs outside CI, recorded in the datasheet: skew at a tenth of the charge tolerance,
@@ -53,8 +62,8 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	signoff run $(CONFIG)
+signoff: build layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: code at 27 C and 1.8 V, then UP/DN match over the output range at the corner."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -12,8 +13,9 @@ from sissyncpump.trim import CODE_NOMINAL, TrimError
 POINTS = 13
 
 
-def deck(corner):
-    lines = [
+def deck(corner, bench_cells):
+    lines = [f'.include "{corner.root}/cells/{name}.spice"' for name in bench_cells]
+    lines += [
         "vdd vdd 0 {vdd}",
         "vio vio 0 {vdd}",
         "iref vdd iref 10u",
@@ -52,8 +54,11 @@ def worst_mismatch(session, corner, code):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--include", default="", help="blocks read from cells/ as bench circuitry, with commas between them")
+    bench_cells = [name for name in parser.parse_args().include.split(",") if name]
     corner = tester.Corner()
-    session = tester.open_session(corner, "trim.sp", deck(corner))
+    session = tester.open_session(corner, "trim.sp", deck(corner, bench_cells))
     try:
         found = tester.find_code(session)
         tester.set_supply(session, corner.vdd, corner.temp)
