@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout function bench test pytest signoff stimulus skew-chgtol offset-duty clean
+.PHONY: all setup build layout layout-png function bench test pytest signoff stimulus skew-chgtol offset-duty clean
 
 all: setup layout function
 
@@ -36,6 +36,10 @@ layout: build/layout/cp.gds
 build/layout/cp.gds: layout/cp.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl </dev/null
+
+# Render the committed picture of the drawn pump
+layout-png: build/layout/cp.gds
+	klayout -zz -r layout/render.py
 
 # Main job: the whole macro at one corner
 function: build layout

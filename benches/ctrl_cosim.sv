@@ -2,10 +2,19 @@
 `timescale 1ns/1ps
 
 // d_cosim maps the first node of a bracketed list to the top bit of its vector.
+// d_cosim holds every output at 0 in the operating point, before Icarus runs. Outputs that
+// reset to 1 (hold, trim[4]) therefore leave inverted, and the bench inverts them back with
+// kit inverters, so the operating point already holds the logic's reset state.
 module ctrl_cosim (
     input  logic [10:0] pins_in,
     output logic [8:0]  pins_out
 );
+
+    logic       active;
+    logic       hold;
+    logic [4:0] trim;
+    logic       test_up;
+    logic       test_dn;
 
     syncpump_ctrl ctrl (
         .clk       (pins_in[10]),
@@ -14,11 +23,13 @@ module ctrl_cosim (
         .trim_load (pins_in[7]),
         .trim_in   (pins_in[6:2]),
         .test_mode (pins_in[1:0]),
-        .active    (pins_out[8]),
-        .hold      (pins_out[7]),
-        .trim      (pins_out[6:2]),
-        .test_up   (pins_out[1]),
-        .test_dn   (pins_out[0])
+        .active    (active),
+        .hold      (hold),
+        .trim      (trim),
+        .test_up   (test_up),
+        .test_dn   (test_dn)
     );
+
+    assign pins_out = {active, ~hold, ~trim[4], trim[3:0], test_up, test_dn};
 
 endmodule

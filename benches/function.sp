@@ -26,14 +26,15 @@ vzero zero 0 0
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_cosim.vvp"]
 ain [clk rst_n en zero zero zero zero zero zero zero zero] [d_clk d_rst d_en d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_m1 d_m0] to_logic
 actrl [d_clk d_rst d_en d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_m1 d_m0]
-+ [d_active d_hold d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn] ctrl
-aout [d_active d_hold d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn]
-+ [l_active l_hold l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_test_up l_test_dn] to_pins
++ [d_active d_hold_b d_trim4_b d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn] ctrl
+aout [d_active d_hold_b d_trim4_b d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn]
++ [l_active l_hold_b l_trim4_b l_trim3 l_trim2 l_trim1 l_trim0 l_test_up l_test_dn] to_pins
 
 * logic outputs reach the macro through kit buffers
+* HOLD and TRIM4 leave the wrapper inverted and pass kit inverters.
 xbactive l_active 0 0 vdd vdd active sky130_fd_sc_hd__buf_2
-xbhold l_hold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
-xbt4 l_trim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbhold l_hold_b 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
+xbt4 l_trim4_b 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_2
 xbt3 l_trim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
 xbt2 l_trim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xbt1 l_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
@@ -51,10 +52,20 @@ xfilter filt 0 loop_filter
 
 .tran 0.1n {tstop} 0 0.5n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
+
+* report the static pins at the operating point
+let half = v(vdd)[0] / 2
+let start_active = v(active)[0] gt half
+let start_hold = v(hold)[0] gt half
+let start_trim_code = 16 * (v(trim4)[0] gt half) + 8 * (v(trim3)[0] gt half) + 4 * (v(trim2)[0] gt half) + 2 * (v(trim1)[0] gt half) + (v(trim0)[0] gt half)
+let start_test = (v(test_up)[0] gt half) + (v(test_dn)[0] gt half)
+print start_active start_hold start_trim_code start_test
+
 wrdata function.txt v(ref) v(fb) v(hold) i(vsense) v(out)
 meas tran out_min_v min v(out) from=2u
 meas tran out_max_v max v(out) from=2u

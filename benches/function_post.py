@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from sissyncpump import ICP  # noqa: E402
-from sissyncpump.measure import MeasureError, wake_ratios  # noqa: E402
+from sissyncpump.measure import MeasureError, lead_balance, wake_comparisons  # noqa: E402
 
 COLUMNS = ["time", "v(ref)", "v(fb)", "v(hold)", "i(vsense)", "v(out)"]
 
@@ -28,14 +28,22 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         wave = read(os.path.join(folder, "function.txt"))
-        spans = wake_ratios(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(hold)"], wave["i(vsense)"], ICP)
+        wakes = wake_comparisons(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(hold)"], wave["i(vsense)"], ICP)
+        dn_mean, up_mean, balance = lead_balance([pair for wake in wakes for pair in wake])
     except (OSError, ValueError, MeasureError) as error:
         print(f"function: failed: {error}", file=sys.stderr)
         return 1
-    for index, ratios in enumerate(spans):
-        print(f"function: wake {index + 1}, {len(ratios)} comparisons")
-        for ratio in ratios:
+    for index, pairs in enumerate(wakes):
+        print(f"function: wake {index + 1}, {len(pairs)} comparisons")
+        for pulse, ratio in pairs:
+            lead = "UP" if pulse.sign > 0 else "DN"
+            print(f"function: {lead} {pulse.width * 1e9:.1f} ns at {pulse.start * 1e6:.4f} us")
             print(f"charge_ratio = {ratio:.5f}")
+
+    # Compare DN-leading and UP-leading comparisons
+    print(f"dn_lead_mean = {dn_mean:.5f}")
+    print(f"up_lead_mean = {up_mean:.5f}")
+    print(f"lead_balance_pct = {balance:.3f}")
     return 0
 
 

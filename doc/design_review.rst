@@ -2,8 +2,10 @@ Design review
 =============
 
 The findings below come from a review of the plan before design work, and each was fixed in the plan.
-A second reading of the plan and the specification added the last two rows. Each row gives the failing case, its severity,
-the fix, and the test or run that covers it. The last column says whether that test runs now.
+Rows 12 to 17 come from a second review, of the plan's sections on drawing, the model, the logic and the
+datasheet, held against the first transistor-level circuit. Rows 18 and 19 were added by a reading of the
+plan and the specification while the first circuit was built. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it. The last column says whether that test runs now.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +92,8 @@ the fix, and the test or run that covers it. The last column says whether that t
      - UP units and DN units can't share one array, and the mirror references sat in ``bias``.
      - minor
      - ``cp`` holds the mirror references, in two common-centroid arrays.
-     - LVS of the drawn ``cp``.
-     - waits for the layout
+     - LVS of the drawn ``cp``, whose nMOS and pMOS arrays hold the references.
+     - now
    * - 11
      - A single comparison at 45% SYNC duty reads 0 or 25 ns at 2 MHz; the loop cancels a pair.
      - minor (datasheet)
@@ -99,13 +101,65 @@ the fix, and the test or run that covers it. The last column says whether that t
      - ``make offset-duty``: ``offset`` at tt with SYNC at 45% duty, outside CI.
      - run once; pair offset -12.47 ns
    * - 12
+     - Magic's cap_mim_m3_1 generator draws at most 30 x 30 um and clamps larger plates with only a
+       message. With the 35 x 36 um plates first planned, a drawn filter holds 14.6 pF instead of 20.4 pF,
+       LVS fails on 16 plates, and every extracted figure uses the smaller filters.
+     - serious
+     - Eleven plates of 30 x 30 um on each gate, 20.05 pF, in the schematic and the layout.
+     - LVS of ``cp`` in ``signoff/cp.toml``; ``noise`` on the extracted ``cp``.
+     - now
+   * - 13
+     - A configuration of kind analog fails every row whose bench holds a listed cell that has no layout,
+       so a ``cp.toml`` that lists ``bias`` and ``ota`` beside ``cp`` can never pass.
+     - serious
+     - ``signoff/cp.toml`` lists ``cp`` alone. Its ``trim`` bench reads ``bias`` and ``ota`` from
+       ``cells/`` as bench circuitry (``trim.py --include bias,ota``).
+     - ``mismatch_trimmed`` in ``signoff/cp.toml``, on the extracted ``cp`` at three corners.
+     - now
+   * - 14
+     - CI built only the logic and ran only ``signoff/sissyncpump.toml``. From a clean clone the GDS of
+       ``cp`` is missing, and DRC and LVS never run. A DN base unit wired as a dummy passes every row,
+       because trim moves the code from 16 to 24 and absorbs the 4% loss.
+     - serious
+     - ``make`` and ``make test`` draw the layout, and ``make test`` runs ``signoff run`` on every
+       configuration in ``signoff/``. The layout fault is aimed at LVS.
+     - drc, lvs and pex of ``cp`` in the CI log; ``fault_layout`` (one DN base unit strapped as a
+       dummy) caught by lvs.
+     - now
+   * - 15
+     - A circuit fault can't move ``model.gain_error_pct``, because the model and the transistors read
+       the same patched netlist, so their ratio stays.
+     - serious
+     - The ``model`` bench also prints the model's own parameters, and a project row binds one of them
+       (``overlap_ns`` within 0.7 to 1.5 ns). The model-moving fault fails that row.
+     - ``fault_circuit_model`` with ``fails`` on that row.
+     - waits for the model
+   * - 16
+     - A 300-sample trim yield drawn from a model with one set of currents a corner has no spread and
+       reads 100% whatever the silicon does.
+     - moderate
+     - The model's sample spreads come from the 30 transistor samples of a named CI run, or the yield is
+       a transistor run of 300 samples outside CI.
+     - The datasheet's yield record names its run.
+     - waits for the model
+   * - 17
+     - ``function`` started with the logic's outputs at 0. TRIM4 rose 25 ns into the run, the slice
+       switch put the DAC units' channel charge on the filtered DN gate (722.2 to 726.7 mV), and the
+       40 us filter held it, so DN-leading windows read 1.040 against 0.994 at tt.
+     - serious
+     - ``function`` starts with the logic's reset outputs in the operating point. The DAC steers each
+       slice to SUM or to a dump node held at SUM's level, so its units conduct at every code.
+     - ``function`` at tt prints ``lead_balance_pct`` (project row ``lead_balance``, at most 1%);
+       ``trim_step`` prints the DN current's kick and settling after a code step at every corner.
+     - now
+   * - 18
      - After an antiphase lock a short sleep leaves REF XNOR FB high only in slivers, so a latch that
        opens on equal levels never opens, or opens inside a pair.
      - serious
      - ``pfd`` low-passes REF XNOR FB over about 1 us and opens the latch on the relation that prevails.
      - ``function`` sleeps and wakes in antiphase; ``release`` wakes in antiphase lock.
      - now
-   * - 13
+   * - 19
      - HOLD falling 0.1 ns before a REF edge passes the open latch, but the flip-flop is still in reset
        at the edge, so FB's edge sets DN and the pairing flips (-200 ns of charge instead of +50 ns).
      - serious

@@ -165,16 +165,51 @@ def awake_spans(times, hold, level, settle=20e-9):
     return list(zip(opens, falls, rises))
 
 
-def wake_ratios(times, ref, fb, hold, current, icp):
-    """Charge ratios of every comparison while awake, against an ideal PFD with the same edges.
+def wake_comparisons(times, ref, fb, hold, current, icp):
+    """(comparison, charge ratio) of every comparison while awake, one list for each wake.
 
-    A pair in progress when HOLD falls is left out, as the release latch leaves it out.
+    The ideal PFD sees the same edges. A pair in progress when HOLD falls is left out, as the
+    release latch leaves it out.
     """
-    times, ref = _trace(times, ref, "wake_ratios")
+    times, ref = _trace(times, ref, "wake_comparisons")
     level = float(np.max(ref)) / 2
     pulses = ideal_pfd(edges(times, ref, level), edges(times, fb, level))
-    ratios = []
+    wakes = []
     for opens, falls, rises in awake_spans(times, hold, level):
         kept = [pulse for pulse in pulses if falls < pulse.start and pulse.end < rises]
-        ratios.append(charge_ratios(times, current, kept, opens, rises, icp))
-    return ratios
+        wakes.append(list(zip(kept, charge_ratios(times, current, kept, opens, rises, icp))))
+    return wakes
+
+
+def wake_ratios(times, ref, fb, hold, current, icp):
+    """Charge ratios of every comparison while awake, one list for each wake."""
+    return [[ratio for _, ratio in wake] for wake in wake_comparisons(times, ref, fb, hold, current, icp)]
+
+
+def lead_balance(pairs):
+    """(DN-leading mean, UP-leading mean, difference in percent) of (comparison, ratio) pairs.
+
+    The difference is taken over the mean of the two magnitudes, so a reversed source reads 200%.
+    """
+    if pairs is None:
+        raise MeasureError("lead_balance: the comparisons are missing")
+    grouped = {-1: [], +1: []}
+    for pair in pairs:
+        try:
+            comparison, ratio = pair
+            ratio = float(ratio)
+            sign = comparison.sign
+        except (TypeError, ValueError, AttributeError):
+            raise MeasureError(f"lead_balance: {pair!r} is not a comparison and a ratio") from None
+        if sign not in grouped or not math.isfinite(ratio):
+            raise MeasureError(f"lead_balance: {pair!r} has no usable sign or ratio")
+        grouped[sign].append(ratio)
+    for sign, name in ((-1, "DN"), (+1, "UP")):
+        if not grouped[sign]:
+            raise MeasureError(f"lead_balance: there is no {name}-leading comparison")
+    dn_mean = sum(grouped[-1]) / len(grouped[-1])
+    up_mean = sum(grouped[+1]) / len(grouped[+1])
+    scale = (abs(dn_mean) + abs(up_mean)) / 2
+    if scale == 0:
+        raise MeasureError("lead_balance: both means are zero")
+    return dn_mean, up_mean, 100 * abs(dn_mean - up_mean) / scale

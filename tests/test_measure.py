@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sissyncpump.measure import (Comparison, MeasureError, awake_spans, charge, charge_ratios, edges, ideal_pfd,
-                                 inl_percent, level_at, wake_ratios, windows)
+                                 inl_percent, lead_balance, level_at, wake_comparisons, wake_ratios, windows)
 
 NS = 1e-9
 ICP = 50e-6
@@ -163,3 +163,47 @@ def test_awake_spans_of_a_sleep_and_wake():
 def test_awake_spans_refuse_a_hold_that_never_wakes_or_is_broken(hold):
     with pytest.raises(MeasureError):
         awake_spans(np.arange(200) * 1e-8, hold, 0.5)
+
+
+def leads(dn_ratios, up_ratios):
+    """(comparison, ratio) pairs, DN-leading first, 50 ns each."""
+    pairs = [(Comparison(index * 500 * NS, index * 500 * NS + 50 * NS, -1), ratio) for index, ratio in enumerate(dn_ratios)]
+    offset = len(pairs)
+    pairs += [(Comparison((offset + index) * 500 * NS, (offset + index) * 500 * NS + 50 * NS, +1), ratio)
+              for index, ratio in enumerate(up_ratios)]
+    return pairs
+
+
+def test_lead_balance_of_a_known_mismatch():
+    dn_mean, up_mean, balance = lead_balance(leads([1.02, 1.04], [0.99, 1.01, 1.00]))
+    assert dn_mean == pytest.approx(1.03)
+    assert up_mean == pytest.approx(1.00)
+    assert balance == pytest.approx(100 * 0.03 / 1.015)
+
+
+def test_lead_balance_of_a_halved_source_in_both_orders():
+    assert lead_balance(leads([0.5, 0.5], [1, 1])) == pytest.approx((0.5, 1, 100 * 0.5 / 0.75))
+    assert lead_balance(leads([1, 1], [0.5, 0.5])) == pytest.approx((1, 0.5, 100 * 0.5 / 0.75))
+
+
+def test_lead_balance_of_a_reversed_source():
+    assert lead_balance(leads([-1, -1], [1, 1])) == pytest.approx((-1, 1, 200))
+    assert lead_balance(leads([-1], [-1])) == pytest.approx((-1, -1, 0))
+
+
+@pytest.mark.parametrize("pairs", [None, [], leads([1, 1], []), leads([], [1]), leads([1, math.nan], [1]),
+                                   leads([1], ["x"]), [(Comparison(0, 1, 0), 1.0)] + leads([1], [1]), ["ab"],
+                                   [(None, 1.0)], leads([0], [0])])
+def test_lead_balance_refuses_broken_pairs(pairs):
+    with pytest.raises(MeasureError):
+        lead_balance(pairs)
+
+
+def test_wake_comparisons_keep_the_sign_of_each_lead():
+    times, ref, fb, hold, current = wake_case(1125 * NS, 0.5)
+    (pairs,) = wake_comparisons(times, ref, fb, hold, current, ICP)
+    assert [pulse.sign for pulse, _ in pairs] == [1] * 7
+    assert [ratio for _, ratio in pairs] == pytest.approx([0.5] * 7, abs=0.01)
+    (lag,) = wake_comparisons(times, fb, ref, hold, -current, ICP)
+    assert [pulse.sign for pulse, _ in lag] == [-1] * 7
+    assert [ratio for _, ratio in lag] == pytest.approx([0.5] * 7, abs=0.01)
