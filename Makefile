@@ -35,7 +35,11 @@ layout: build/layout/cp.gds
 
 build/layout/cp.gds: layout/cp.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl </dev/null
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl \
+		</dev/null >build/layout/cp.log 2>&1 || { tail -40 build/layout/cp.log; exit 1; }
+	test -s $@ || { tail -40 build/layout/cp.log; echo "layout: Magic wrote no $@"; exit 1; }
+	@echo "layout: $@ written, Magic's log in build/layout/cp.log"
 
 # Render the committed picture of the drawn pump
 layout-png: build/layout/cp.gds

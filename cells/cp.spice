@@ -140,21 +140,21 @@ XTEST_DN_PULLUP test_dn_b TEST_DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 * the other way, so the switch being turned on conducts before its partner opens.
 XUP_OUT_PULLDOWN up_out_gate UP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall
 XUP_OUT_PULLDOWN_TEST up_out_gate TEST_UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUP_OUT_PULLUP_TEST up_out_stack TEST_UP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUP_OUT_PULLUP up_out_gate UP up_out_stack VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise
+XUP_OUT_PULLUP_TEST up_out_stack TEST_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUP_OUT_PULLUP up_out_gate UP up_out_stack VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow rise, done within the shortest overlap with 20 fF of drawn wire
 XUP_DUM_PULLDOWN up_dum_gate UPB up_dum_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall
 XUP_DUM_PULLDOWN_TEST up_dum_stack test_up_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUP_DUM_PULLUP up_dum_gate UPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow rise
+XUP_DUM_PULLUP up_dum_gate UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slow rise, done within the shortest overlap
 XUP_DUM_PULLUP_TEST up_dum_gate test_up_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Drive the DN switches
 XDN_OUT_PULLUP dn_out_gate DNB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast rise
 XDN_OUT_PULLUP_TEST dn_out_gate test_dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDN_OUT_PULLDOWN dn_out_gate DNB dn_out_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall
+XDN_OUT_PULLDOWN dn_out_gate DNB dn_out_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, sets the DN charge at the end of a comparison against UP's
 XDN_OUT_PULLDOWN_TEST dn_out_stack test_dn_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDN_DUM_PULLUP_TEST dn_dum_stack TEST_DN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDN_DUM_PULLUP dn_dum_gate DN dn_dum_stack VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise, nMOS switches need a gate near VDD at ss_cold
-XDN_DUM_PULLDOWN dn_dum_gate DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall
+XDN_DUM_PULLDOWN dn_dum_gate DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, done within the shortest overlap
 XDN_DUM_PULLDOWN_TEST dn_dum_gate TEST_DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cp

@@ -438,11 +438,11 @@ row n $ln_y {VSS m0 up_out_gate m1 up_dum_gate m2 up_dum_stack m3 test_up_b m8} 
 }
 row p $lp_y {VDD t0 up_out_stack t1 up_out_gate t2 up_dum_gate t3 test_up_b t4} \
     {UP u0 TEST_UP u1 UPB u2 test_up_b m8} {
-    up_out_pullup 41.0 1 0.15 up_out_stack UP up_out_gate
-    up_out_pullup_test 43.0 1 0.15 VDD TEST_UP up_out_stack
+    up_out_pullup 41.0 2 0.15 up_out_stack UP up_out_gate
+    up_out_pullup_test 43.0 2 0.15 VDD TEST_UP up_out_stack
     test_up_pullup 45.0 0.84 0.15 VDD TEST_UP test_up_b
     up_dum_pullup_test 47.0 0.42 0.15 VDD test_up_b up_dum_gate
-    up_dum_pullup 49.0 0.5 0.15 VDD UPB up_dum_gate
+    up_dum_pullup 49.0 1.5 0.15 VDD UPB up_dum_gate
 }
 jumper UP 40.3 g0 u0
 jumper up_out_gate 42.365 m1 t2
@@ -456,7 +456,7 @@ row n $ln_y {VSS m0 dn_out_gate m1 dn_dum_gate m2 dn_out_stack m3 test_dn_b m8} 
     {DNB g0 test_dn_b g1 DN g2 TEST_DN g3} {
     dn_out_pulldown 86.0 0.42 0.35 dn_out_stack DNB dn_out_gate
     dn_out_pulldown_test 88.0 0.42 0.35 VSS test_dn_b dn_out_stack
-    dn_dum_pulldown 90.0 0.42 0.35 VSS DN dn_dum_gate
+    dn_dum_pulldown 90.0 1 0.35 VSS DN dn_dum_gate
     dn_dum_pulldown_test 92.0 0.42 0.15 VSS TEST_DN dn_dum_gate
     test_dn_pulldown 94.0 0.42 0.15 VSS TEST_DN test_dn_b
 }
