@@ -55,14 +55,15 @@ bench: build layout
 
 # Runs outside CI, recorded in the datasheet: skew at a tenth of the charge tolerance,
 # and the offset with SYNC at 45% duty
-skew-chgtol: build
-	rm -rf build/chgtol && mkdir -p build/chgtol
+skew-chgtol: build layout
+	rm -rf build/chgtol && mkdir -p build/chgtol/build
 	rsync -a --exclude build --exclude .git ./ build/chgtol/
+	cp -r build/layout build/chgtol/build/
 	sed -i 's/chgtol=1e-16/chgtol=1e-17/' build/chgtol/benches/skew.sp
 	cd build/chgtol && signoff sim $(CONFIG) skew --corner tt
 
 # The 45% duty offset is about 12.5 ns by design, so the 150 ps row misses here and make goes on.
-offset-duty: build
+offset-duty: build layout
 	-OFFSET_DUTY=0.45 signoff sim $(CONFIG) offset --corner tt --out build/offset_duty
 
 test: pytest signoff

@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each note gives a failure met while the first transistor-level circuit was built, its cause and its fix.
-Figures are from schematic simulations in ngspice 45 on the sky130A models, at the corner named. They
-come from the decks each block was designed with, not from the project's benches, unless a bench is
-named; the figures that the benches give now are in the README.
+Each note gives a failure met while the circuit and the layout were built, its cause and its fix.
+Figures are from simulations in ngspice 45 on the sky130A models, at the corner named. Notes of the
+first transistor-level circuit come from schematic decks that each block was designed with, not from the
+project's benches, unless a bench is named. Notes on the trim DAC, the benches and the layout name the
+bench and say whether ``cp`` was a schematic or extracted. The figures that the benches give now are in
+the README.
 
 Phase detector and flip-flops
 -----------------------------
@@ -75,6 +77,21 @@ Bias branches 14 to 18% high
 Kit model warning on the IREF link
    A res_generic_m1 link raised a warning that its tref is ignored. The link is now res_generic_po.
 
+DN current 4% high through a whole run after a trim code change
+   The DAC switched each slice in series with its units, so an idle slice's units sat in triode with no
+   drain voltage. Turning a slice on moved their channel charge onto the filtered DN gate, and the
+   40 us gate filter held the error. The ``trim_step`` bench (schematic ``cp``, code 15 to 16, OUT at
+   mid-rail) read 44 to 49 us to settle within 0.1% at the three corners, and an error of 0.22 to
+   0.27% still 1 us after the step. Each slice is now steered either to SUM or to a dump node, which a
+   cascode on VBNC holds at SUM's level, so the units conduct at every code. The same bench now reads
+   10 to 16 ns and 0.021 to 0.035%. A spike of about 2 ns from the switches' own charge remains on
+   both designs (27 to 34% of the DN current at its peak).
+
+Filter plates larger than the generator draws
+   The 35 x 36 um filter plates would have been drawn as 30 x 30 um, because Magic's cap_mim_m3_1
+   generator clamps its size, and LVS would have failed. Each gate now has eleven 30 x 30 um plates
+   (20.05 pF). ``noise`` on the schematic at tt moved from 7.68 to 7.77 pA/rtHz.
+
 Follower
 --------
 
@@ -100,6 +117,78 @@ The loop could not be broken at the - input
    The - input was tied to DUM inside the cell. It now has its own pin, DUMFB, tied to DUM at the top
    level, so ``ota_loop`` breaks the loop there.
 
+Layout of the pump
+------------------
+
+``layout/cp.tcl`` places every device of ``cp`` with Magic's sky130 generators and wires them with
+painted straps. The block is 206.6 x 125.2 um. Its arrays are arranged as follows, top row first, with
+X a dummy whose gate, drain and source are tied to its rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Array
+     - Pattern
+     - Reason
+   * - nMOS, W 3 L 6: A IREF diode, B pMOS-reference sink, C DN base
+     - ``XXXXXXXXXXXXX`` / ``XCCACCCBCACCX`` / ``XCBCBCACCCBCX`` / ``XCCACCCBCACCX`` / ``XXXXXXXXXXXXX``
+     - The 33 units fill a 3 x 11 core inside a ring of dummies, in one orientation, so every unit
+       has the same neighbours. A holds the centre and two point-symmetric pairs. B and C are placed
+       so that their centroids also fall on the centre, and B is spread over the core's width,
+       because the DN/UP ratio rests on C against B.
+   * - DAC, W 1 L 14: slice digits 0 to 4
+     - ``XX42424XX`` / ``X4343434X`` / ``X4310134X`` / ``X4343434X`` / ``XX42424XX``
+     - Slice 0 holds the centre, and every slice is symmetric about both axes, so each centroid falls
+       on the centre. Slice 4 spans every row and column. The units stand in the nMOS array's
+       orientation, with end dummies on every row and dummies in the four corner slots.
+   * - pMOS, W 20 L 2.5: D reference diode, E UP source
+     - ``XEEEDEEEEDEEEX``
+     - One row keeps every unit at the same height, so only the horizontal gradient must cancel, and
+       the two diode units sit symmetric about its centre.
+
+The eleven MIM plates of each gate filter cover the block above the arrays, UP on the left and DN on
+the right, with only metal 1 and metal 2 below them. The twenty filter resistor segments lie side by side
+along the bottom edge.
+
+Failures met while the pump was drawn:
+
+IREF link shorter than the generator draws
+   The schematic's link is one square of poly, 1 x 1 um, and Magic's res_generic_po generator draws
+   nothing shorter than 1.65 um. The link is painted as one square of poly resistor between two poly
+   contacts.
+
+DAC units turned across the DN base
+   The first layout drew the DAC units rotated by 90 degrees to keep their row short. Stress and
+   implant tilt make a device's current depend on its channel direction, and the DAC's step is set
+   against the DN base that it shares a gate line with, so the units were redrawn unrotated in five
+   rows. The extracted ``trim`` figure at tt did not move (0.2534%), because the models have no
+   orientation effect.
+
+Latch-up spacing in the DAC
+   DAC units lay up to 30 um from a substrate tap (Magic rule LU.2). Tap strips now run beside every
+   DAC row.
+
+Via under the MIM cap layer
+   The via2 that tied the DN bottom plates to VSS sat under the cap layer (capm.8). Both bottom-plate
+   ties sit in the plates' metal 3 margin.
+
+Supply short and an open gate line
+   A substrate tap strip started under the metal 1 riser that joins two n-well taps, which shorted VDD
+   to VSS, and the metal 2 lane from pmos_gate to the sink cascode was missing. LVS found both.
+
+Skew gain of 1.56 at ss_cold on the extracted pump
+   The drawn gate lines of the four steering switches carry 15 to 22 fF of wire, which the schematic
+   did not have, and the drivers' slow sides (an UP-to-DUM pull-up of W 0.5, for example) then left
+   the switch gates unsettled at the end of a 1 ns overlap. A comparison that grew by 50 ps so gained
+   more than Icp x 50 ps, and ``skew`` on the extracted ``cp`` read 1.06 to 1.56 over the three corners.
+   Removing the wire capacitance of those four nets from the extracted netlist brought ss_cold back
+   to 1.17, and removing that of up_dum_gate alone to 1.18. The slow sides of the UP drivers are now
+   W 1.5 and W 2, and the DN-to-DUM pull-down W 1, which gives 1.09 to 1.26. Making the DN-to-OUT
+   pull-down W 1 as well moved the static phase offset at ss_cold to +125 ps, because UP then kept
+   more of its charge than DN. That pull-down stays at W 0.42, and ``offset`` on the edited extracted
+   netlist read 4.5 ps (tt), 62 ps (ss_cold) and 8.9 ps (ff_hot).
+
 Benches
 -------
 
@@ -108,3 +197,16 @@ Control logic counting two clock edges per period at ff_hot
    Between them the bridge gives an unknown level, and Icarus took a 0 to X to 1 step as two rising
    edges, so at ff_hot the logic raised ``active`` one clock early, dropped ``hold`` two clocks after it
    and let the wake fall between pairs instead of inside one. The bridges now switch at VDD/2 alone.
+
+Logic outputs at 0 in the operating point of ``function``
+   d_cosim holds every output at 0 until Icarus first runs, so HOLD and TRIM4 stepped up 1 ns into
+   the run and the pump started away from its settled state. The co-simulation wrapper now sends
+   ``hold`` and ``trim[4]`` out inverted, and kit inverters restore them, so the operating point holds
+   the logic's reset state. At tt (schematic ``cp``) the DN-leading and UP-leading mean charge ratios
+   moved from 1.039% apart to 0.359% apart. An ``op`` before the transient can't stand in, because the
+   Icarus run can't be restarted after it and its outputs then stay at 0.
+
+Point-to-point ringing in ``trim_step``
+   Trapezoidal integration made the forcing source's current ring by 0.14% from point to point at
+   ff_hot, wider than the 0.1% settling band, so the settling time was wrong. The deck integrates with
+   Gear.

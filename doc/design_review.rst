@@ -81,7 +81,7 @@ severity, the fix, and the test or run that covers it. The last column says whet
      - ``skew`` and ``offset`` set reltol 1e-4, chgtol 1e-16 and a step of 5 ps or less across each
        comparison; command benches print CPU seconds.
      - ``make skew-chgtol``: ``skew`` at tt with chgtol 1e-17, outside CI.
-     - run once; charges moved 0.005 fC at most
+     - run again on the extracted ``cp``; charges moved 0.007 fC at most
    * - 9
      - The power budget counted the pump twice.
      - minor
@@ -99,7 +99,7 @@ severity, the fix, and the test or run that covers it. The last column says whet
      - minor (datasheet)
      - Report the pair figure -(Q_rise + Q_fall)/(2 Icp) and each comparison's charge.
      - ``make offset-duty``: ``offset`` at tt with SYNC at 45% duty, outside CI.
-     - run once; pair offset -12.47 ns
+     - run again on the extracted ``cp``; pair offset -12.49 ns
    * - 12
      - Magic's cap_mim_m3_1 generator draws at most 30 x 30 um and clamps larger plates with only a
        message. With the 35 x 36 um plates first planned, a drawn filter holds 14.6 pF instead of 20.4 pF,
