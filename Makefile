@@ -5,8 +5,12 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,sf_27,fs_27,ss_cold_lowrc,ff_hot_highrc
+CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold release offset function
+CROSSING_JOBS ?= 3
 
-.PHONY: all setup build layout layout-png function bench test pytest signoff stimulus skew-chgtol offset-duty clean
+.PHONY: all setup build layout layout-png function bench test pytest signoff stimulus skew-chgtol offset-duty crossings clean
 
 all: setup layout function
 
@@ -65,6 +69,14 @@ skew-chgtol: build layout
 # The 45% duty offset is about 12.5 ns by design, so the 150 ps row misses here and make goes on.
 offset-duty: build layout
 	-OFFSET_DUTY=0.45 signoff sim $(CONFIG) offset --corner tt --out build/offset_duty
+
+# Crossing corners, outside CI
+# Run every bench even after a missed row or a failed run, and fail at the end if either happened.
+# Leave out the 30-sample set, which is asked for at typical only.
+crossings: build layout
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
