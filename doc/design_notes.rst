@@ -189,6 +189,117 @@ Skew gain of 1.56 at ss_cold on the extracted pump
    more of its charge than DN. That pull-down stays at W 0.42, and ``offset`` on the edited extracted
    netlist read 4.5 ps (tt), 62 ps (ss_cold) and 8.9 ps (ff_hot).
 
+Crossing corners
+----------------
+
+Each block's shorter benches were run once outside CI at eight corners that cross the specification's
+ranges, by ``CROSSING_JOBS=8 make crossings`` in a clean clone of commit dac6bfc on 2026-12-23.
+``cp`` was the netlist that Magic extracted from its layout, with capacitance only, and the PFD,
+``bias`` and ``ota`` were schematics. The 30-sample set was left out. Each figure is the worst over
+the bench's cases at that corner, and passives not named are typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 9 9 8 9 9 10 10
+
+   * - Corner
+     - Trimmed mismatch (%)
+     - Trim settling (ns)
+     - Leakage (nA)
+     - Phase margin (deg)
+     - Idle DUM error (mV)
+     - Phase offset (ps)
+     - Overlap (ns)
+     - Charge ratio
+     - Release error (ns)
+   * - ss, 1.98 V, -40 C, passives high
+     - 0.32
+     - 6.2
+     - 0.0009
+     - 86.3
+     - 8.3
+     - 1.7
+     - 0.84
+     - 0.986 to 1.010
+     - 0.27
+   * - ff, 1.62 V, 125 C, passives low
+     - 0.13
+     - 2.4
+     - 0.018
+     - 83.2
+     - 9.0
+     - 6.0
+     - 0.90
+     - 0.986 to 1.008
+     - 0.44
+   * - ss, 1.98 V, 125 C
+     - 0.11
+     - 9.1
+     - 0.018
+     - 84.9
+     - 12.5
+     - 33.0
+     - 0.89
+     - 0.983 to 1.004
+     - 0.33
+   * - ff, 1.62 V, -40 C
+     - 0.49
+     - 1.8
+     - 0.0006
+     - 85.3
+     - 4.6
+     - 61.9
+     - 0.89
+     - 0.983 to 1.014
+     - 0.24
+   * - sf, 1.8 V, 27 C
+     - 0.15
+     - 3.8
+     - 0.0007
+     - 85.7
+     - 6.8
+     - 4.0
+     - 0.96
+     - 0.983 to 1.012
+     - 0.30
+   * - fs, 1.8 V, 27 C
+     - 0.28
+     - 6.9
+     - 0.0007
+     - 84.7
+     - 10.2
+     - 13.1
+     - 0.89
+     - 0.986 to 1.008
+     - 0.22
+   * - ss, 1.62 V, -40 C, passives low
+     - 0.46
+     - 6.0
+     - 0.0006
+     - 85.3
+     - 7.2
+     - 66.2
+     - 0.94
+     - 0.982 to 1.021
+     - 0.34
+   * - ff, 1.98 V, 125 C, passives high
+     - 0.15
+     - 7.7
+     - 0.018
+     - 84.9
+     - 14.8
+     - 8.9
+     - 0.97
+     - 0.989 to 1.006
+     - 0.16
+
+Every binding row and every project row is met at every crossing, against the limits of the lock's
+corners. The widest UP or DN pulse at zero skew (``pfd_hold``) is 1.59 ns at most, the DN-leading and
+UP-leading means of ``function`` lie 0.33 to 0.68% apart at the reset code, and the mismatch at the
+offset bench's OUT is 0.43% at most. The stretch row follower_error misses at every crossing, 74 to
+112 mV, for the reason given under Follower. The trim code found at 27 C and 1.8 V is held at each
+corner, so at ss, 1.62 V, -40 C with low passives code 17 gives 0.46% where code 16 would give 0.06%.
+
 Benches
 -------
 

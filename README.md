@@ -180,7 +180,8 @@ after a step from code 15 to 16 (`trim_step`, extracted `cp`, three corners).
 
 The charge pump `cp`, with its trim DAC and gate filters, is drawn in Magic (`layout/cp.tcl`) and
 every row of the macro simulates its extracted netlist. The PFD, `bias` and `ota` stay schematics.
-The crossings of the specification's ranges were run once on each block's shorter benches, and
-`doc/design_notes.rst` holds the table. Open items, printed by CI, are in `signoff/pending`: the Python
+`make crossings` runs each block's shorter benches at eight corners that cross the specification's
+ranges, outside CI. Every binding and project row was met there on 2026-12-23 with `cp` extracted, and
+`doc/design_notes.rst` holds the figures. Open items, printed by CI, are in `signoff/pending`: the Python
 model and its gain row, the control logic's own bench, reset test and flow, the two planted faults that
 need them, and the unmet stretch row follower_error.
