@@ -57,7 +57,7 @@ function: build layout
 bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Runs outside CI, recorded in the datasheet: skew at a tenth of the charge tolerance,
+# Runs outside CI, recorded in the README: skew at a tenth of the charge tolerance,
 # and the offset with SYNC at 45% duty
 skew-chgtol: build layout
 	rm -rf build/chgtol && mkdir -p build/chgtol/build
