@@ -10,7 +10,7 @@ CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,
 CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold release offset function
 CROSSING_JOBS ?= 3
 
-.PHONY: all setup build layout layout-png function bench test pytest signoff stimulus skew-chgtol offset-duty crossings clean
+.PHONY: all setup build layout layout-png function bench logic flow records model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings clean
 
 all: setup layout function
 
@@ -56,6 +56,34 @@ function: build layout
 # Any one bench while working: make bench BENCH=trim CORNER=ss_cold
 bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The control logic's bench and reset test, and its OpenROAD flow
+logic:
+	signoff sim $(CONFIG) logic --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
+
+# Records from the model, outside CI: each runs the model bench at tt first, so the figures
+# name that run and the commit it was made from
+MODEL_RUN := build/records/model
+MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/parameters.json
+TRIM_SAMPLES := doc/records/trim_samples_tt.csv
+
+records: model-inl model-duty model-yield
+
+$(MODEL_PARAMETERS): build layout
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	@echo "records: model bench at tt, commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes'), $$(date -u +%F)"
+
+model-inl: $(MODEL_PARAMETERS)
+	$(PYTHON) -m sissyncpump.records inl $(MODEL_PARAMETERS)
+
+model-duty: $(MODEL_PARAMETERS)
+	$(PYTHON) -m sissyncpump.records duty $(MODEL_PARAMETERS)
+
+model-yield: $(MODEL_PARAMETERS)
+	$(PYTHON) -m sissyncpump.records yield $(MODEL_PARAMETERS) $(TRIM_SAMPLES)
 
 # Runs outside CI, recorded in the README: skew at a tenth of the charge tolerance,
 # and the offset with SYNC at 45% duty

@@ -49,6 +49,10 @@ def worst_mismatch(session, corner, code):
     mismatch = tester.mismatch_percent(up, dn)
     worst = int(np.argmax(np.abs(mismatch)))
     low, high = corner.range
+
+    # Log each point for the datasheet's curves
+    for level, up_amps, dn_amps in zip(np.linspace(low, high, POINTS), up, dn):
+        print(f"trim_point {code} {level:.4f} {up_amps:.6e} {dn_amps:.6e}")
     print(f"trim: code {code}: worst mismatch {mismatch[worst]:+.3f} % at OUT = {low + (high - low) * worst / (POINTS - 1):.3f} V")
     return float(np.max(np.abs(mismatch)))
 
