@@ -56,9 +56,9 @@ def currents(folder, out, run):
                            re.findall(rf"(?m)^trim_point (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)])
         if points.size == 0:
             raise PlotError(f"the trim log at {corner} has no points")
-        for trim_code, style in ((16, ":"), (code, "-")):
+        shown = [(16, ":", "code 16"), (code, "-", f"trimmed, code {code}")] if code != 16 else [(16, "-", "code 16, also the trimmed code")]
+        for trim_code, style, label in shown:
             chosen = points[points[:, 0] == trim_code]
-            label = "code 16" if trim_code == 16 else f"trimmed, code {code}"
             axis.plot(chosen[:, 1], chosen[:, 2] * 1e6, "C0" + style, label=f"UP, {label}")
             axis.plot(chosen[:, 1], -chosen[:, 3] * 1e6, "C3" + style, label=f"DN, {label}")
         axis.set_title(corner)
@@ -90,7 +90,7 @@ def charge_skew(folder, parameters, out, run):
     left.grid(alpha=0.3)
     right.plot(points[:, 0], 100 * error / (ICP * 200 * NS), "C0o-", markersize=4)
     right.set_xlabel("skew, REF leading (ns)")
-    right.set_ylabel("distance from best-fit line (% of Icp x 200 ns)")
+    right.set_ylabel("INL (% of Icp x 200 ns)")
     right.grid(alpha=0.3)
     save(figure, os.path.join(out, "plot_charge_skew.png"), run)
 
@@ -117,10 +117,10 @@ def samples(folder, out, run):
 def wake(folder, out, run):
     """Standby, wake and the first comparisons of the function bench at tt."""
     path = os.path.join(folder, "spec", "function", "tt", "function.txt")
-    data = np.loadtxt(path) if os.path.isfile(path) else None
-    if data is None or data.ndim != 2 or data.shape[1] < 10:
-        raise PlotError(f"{path} is missing or not the function bench's five traces")
-    time, ref, fb, hold, current, out_v = (data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9])
+    data = np.loadtxt(path, skiprows=1) if os.path.isfile(path) else None
+    if data is None or data.ndim != 2 or data.shape[1] != 6:
+        raise PlotError(f"{path} is missing or not the function bench's time and five traces")
+    time, ref, fb, hold, current, out_v = data.T
     shown = time < 4e-6
     figure, axes = plt.subplots(4, 1, figsize=(8, 5.5), sharex=True)
     axes[0].plot(time[shown] / 1e-6, hold[shown], "C2")

@@ -105,7 +105,9 @@ def trim_yield(parameters, samples, count=300, seed=1):
             refused += 1
     worst = np.array(worst)
     passing = int(np.sum(np.abs(worst) <= MISMATCH_LIMIT_PCT))
-    return {"count": count, "passing": passing, "refused": refused, "yield_pct": 100 * passing / count,
+    ratio = 100 * (readings[:, 0] / -readings[:, 1] - 1)
+    return {"ratio_mean_pct": float(ratio.mean()), "ratio_sigma_pct": float(ratio.std(ddof=1)),
+            "count": count, "passing": passing, "refused": refused, "yield_pct": 100 * passing / count,
             "worst_pct": float(np.max(np.abs(worst))) if worst.size else float("nan"),
             "model_on_samples_pct": float(np.max(predicted)), "residual_mean_pct": float(residual.mean()),
             "residual_sigma_pct": float(residual.std(ddof=1)), "worst": worst}
@@ -168,6 +170,8 @@ def main(arguments=None):
             samples = read_samples(options.samples)
             print(f"records: {samples['sample'].size} transistor samples from {options.samples}")
             result = trim_yield(parameters, samples)
+            print(f"records: UP over DN at code 16, mid-rail: {result['ratio_mean_pct']:+.3f} % mean, "
+                  f"{result['ratio_sigma_pct']:.3f} % sigma over the transistor samples")
             print(f"records: the model gives {result['model_on_samples_pct']:.3f} % worst on the transistor samples; "
                   f"transistors less model {result['residual_mean_pct']:+.3f} +- {result['residual_sigma_pct']:.3f} %")
             print(f"yield_pct = {result['yield_pct']:.2f}")

@@ -1,6 +1,8 @@
 """Trim procedure against readings with known answers."""
 
 import math
+import os
+import re
 
 import pytest
 
@@ -75,3 +77,29 @@ def test_half_a_step_beyond_the_end_is_saturated_not_refused():
         trim_code(215.6 / 200 * 50 * UA, dn)
     with pytest.raises(TrimError):
         trim_code(183.4 / 200 * 50 * UA, dn)
+
+
+def logged_readings():
+    """The trim bench's readings and codes at two corners, from tests/cases."""
+    path = os.path.join(os.path.dirname(__file__), "cases", "trim_readings.txt")
+    number = r"([-+]?\d+\.\d+)"
+    found = {}
+    with open(path) as stream:
+        for line in stream:
+            reading = re.match(rf"(\w+): tester: UP-only {number} uA, DN-only {number} uA at code 16", line)
+            code = re.match(r"(\w+): code = (\d+)$", line.strip())
+            if reading:
+                found.setdefault(reading.group(1), {})["readings"] = (float(reading.group(2)) * 1e-6, float(reading.group(3)) * 1e-6)
+            elif code:
+                found.setdefault(code.group(1), {})["code"] = int(code.group(2))
+    return found
+
+
+def test_the_procedure_gives_the_code_that_the_bench_found():
+    logged = logged_readings()
+    assert sorted(logged) == ["ss_cold", "tt"]
+    for corner, entry in logged.items():
+        result = trim_code(*entry["readings"])
+        print(f"{corner}: readings {entry['readings']}, code {result.code}, bench {entry['code']}")
+        assert result.code == entry["code"]
+        assert not result.saturated
