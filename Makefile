@@ -10,7 +10,7 @@ CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,
 CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold release offset function
 CROSSING_JOBS ?= 3
 
-.PHONY: all setup build layout layout-png function bench logic flow records model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings clean
+.PHONY: all setup build layout layout-png function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings clean
 
 all: setup layout function
 
@@ -64,28 +64,28 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow --out build/flow
 
-# Records from the model, outside CI: each runs the model bench at tt first, so the figures
-# name that run and the commit it was made from
+# Records from the model, outside CI
+# Run the model bench at tt once for each make call, so that every record names the commit it came from.
 MODEL_RUN := build/records/model
 MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/parameters.json
 TRIM_SAMPLES := doc/records/trim_samples_tt.csv
 
 records: model-inl model-duty model-yield
 
-$(MODEL_PARAMETERS): build layout
+model-run: build layout
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	@echo "records: model bench at tt, commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes'), $$(date -u +%F)"
 
-model-inl: $(MODEL_PARAMETERS)
+model-inl: model-run
 	$(PYTHON) -m sissyncpump.records inl $(MODEL_PARAMETERS)
 
-model-duty: $(MODEL_PARAMETERS)
+model-duty: model-run
 	$(PYTHON) -m sissyncpump.records duty $(MODEL_PARAMETERS)
 
-model-yield: $(MODEL_PARAMETERS)
+model-yield: model-run
 	$(PYTHON) -m sissyncpump.records yield $(MODEL_PARAMETERS) $(TRIM_SAMPLES)
 
-# Runs outside CI, recorded in the README: skew at a tenth of the charge tolerance,
+# Runs outside CI, recorded in the datasheet: skew at a tenth of the charge tolerance,
 # and the offset with SYNC at 45% duty
 skew-chgtol: build layout
 	rm -rf build/chgtol && mkdir -p build/chgtol/build

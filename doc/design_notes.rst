@@ -189,6 +189,57 @@ Skew gain of 1.56 at ss_cold on the extracted pump
    more of its charge than DN. That pull-down stays at W 0.42, and ``offset`` on the edited extracted
    netlist read 4.5 ps (tt), 62 ps (ss_cold) and 8.9 ps (ff_hot).
 
+Model
+-----
+
+The model's parameters come from the ``model`` bench, which runs the macro with OUT forced and then
+compares the model's gain with the macro's charge into the loop filter. Its first cuts failed as below.
+
+Standby leakage of tens of microamperes, then of tens of nanoamperes
+   The first leakage points left the loop filter on its link to OUT, and the filter, started at the
+   range centre by ``.ic``, charged towards the forced level through R1 (63 uA at 0.7 V). With the
+   filter unhooked, a window 40 to 90 ns into the transient still read -36 to +12 nA while OUT and the
+   idle branch settled from the ``.ic`` values. The points now come from a 1.5 us transient with HOLD
+   held high, averaged over its last 0.5 us, and read 0.1 to 1.1 pA at tt and 17 to 19 pA at ff_hot,
+   where the ``leak`` bench gives 18 pA.
+
+Gain of the wrong sign
+   The first skew runs moved FB's edge the wrong way, so REF leading gave DN charge and the transistor
+   gain came out at -49.8 uA. REF leading now pumps into OUT, as in every other bench, and the model's
+   tests check that sign on the model itself.
+
+Noise analysis with no data
+   The deck's ``.save`` list holds only what the transients measure, and ngspice then saved nothing of
+   the .noise run. The bench issues ``save all`` just before the .noise run, which it makes last.
+
+The gain agrees within 0.12 to 0.49% at the three corners (CI run of commit 24dbeb4). The model's
+zero-skew charge is exact at the three forced levels by construction, because Q_inj is the remainder
+there. Its noise form fits the .noise spectrum within 9.5 to 13.4% over 1 kHz to 10 MHz, and gives
+7.64 pA/rtHz at 100 kHz at tt, where the ``noise`` bench gives 7.69.
+
+Control logic
+-------------
+
+``syncpump_ctrl`` passes its own bench (five seeds of 100,000 clocks under Verilator against a
+reference model of the sequencing) and the Icarus reset test, and the stock OpenROAD flow routes it
+with 4.33 ns of setup slack and 0.150 ns of hold slack at the slow and fast Liberty corners with a 5%
+derate. Points found while the bench and the flow were built:
+
+Both test steerings for one clock
+   The two ``test_mode`` bits are synchronised one by one, so a change from 01 to 10 can arrive as 11
+   for one clock and steer both sources into OUT for 50 ns in standby. OUT then takes only the
+   difference of the two sources. The logic is left as it is, and the datasheet asks you to change the
+   test mode through 00.
+
+Reset release
+   ``rst_n`` resets the registers asynchronously and is not synchronised inside the block. The chip
+   releases it on a clock edge, so the flow times its recovery and removal like ``trim_in``.
+
+Setup slack set by the asynchronous inputs
+   The worst setup path is the 5 ns bound on ``en`` and ``test_mode`` to the first synchroniser stage,
+   not a register path (register paths have about 28 ns of slack). With a minimum input delay of 0 on
+   the synchronous inputs, the flow repairs hold on 15 input endpoints with delay cells.
+
 Crossing corners
 ----------------
 

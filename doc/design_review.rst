@@ -132,16 +132,18 @@ severity, the fix, and the test or run that covers it. The last column says whet
      - serious
      - The ``model`` bench also prints the model's own parameters, and a project row binds one of them
        (``overlap_ns`` within 0.7 to 1.5 ns). The model-moving fault fails that row.
-     - ``fault_circuit_model`` with ``fails`` on that row.
-     - waits for the model
+     - ``fault_circuit_model`` (the reset delay's gate capacitor drawn with L 15 in place of 1.5) fails
+       the project row ``model_overlap`` at every corner, 4.33 to 4.86 ns.
+     - now
    * - 16
      - A 300-sample trim yield drawn from a model with one set of currents a corner has no spread and
        reads 100% whatever the silicon does.
      - moderate
      - The model's sample spreads come from the 30 transistor samples of a named CI run, or the yield is
        a transistor run of 300 samples outside CI.
-     - The datasheet's yield record names its run.
-     - waits for the model
+     - ``make model-yield`` draws 300 samples from the 30 transistor samples of a named CI run, kept in
+       ``doc/records/trim_samples_tt.csv``; the datasheet's yield record names that run.
+     - now
    * - 17
      - ``function`` started with the logic's outputs at 0. TRIM4 rose 25 ns into the run, the slice
        switch put the DAC units' channel charge on the filtered DN gate (722.2 to 726.7 mV), and the

@@ -1,0 +1,627 @@
+sissyncpump datasheet
+=====================
+
+sissyncpump is a trimmed phase-frequency detector and charge pump for the frequency-sync loop of a
+power-management chip on SKY130 (sky130A). You feed it the chip's external SYNC clock on REF and the
+divided switching clock on FB. On every rising and every falling edge it compares the two and pumps a
+charge of 50 uA times their skew into your loop filter, positive into OUT when REF leads. The phase
+detector is built from two double-edge-triggered TSPC flip-flops with LECTOR transistors in their output
+stages, on a rail that drops by a diode in standby. The pump is a cascoded current-steering pair with
+a follower that holds the idle branch at the output voltage. A 5-bit DAC trims the DN source to the UP
+source, so the two match within 0.5% over the output range after one trim at test.
+
+.. image:: cp_layout.png
+   :width: 60%
+
+The charge pump ``cp`` with its DAC and gate filters, 206.6 x 125.2 um, drawn by ``layout/cp.tcl``
+and rendered by ``make layout-png``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - REF (SYNC) and FB frequency
+     - 1 to 4 MHz, 50% duty (45% is characterised below)
+   * - IREF
+     - 10 uA, sunk by the macro
+   * - Pump current Icp
+     - 50 uA each way
+   * - Output range
+     - 0.7 V to VDD - 0.45 V
+   * - Loop filter used for every figure
+     - 5 kOhm (res_high_po) in series with 500 pF, 50 pF across (cap_mim_m3_1)
+   * - Control clock
+     - 20 MHz
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - REF
+     - input
+     - SYNC clock
+   * - FB
+     - input
+     - divided switching clock
+   * - ACTIVE
+     - input
+     - 1 connects the flip-flop rail VDDF to VDD. 0 leaves VDDF a diode drop below VDD
+   * - HOLD
+     - input
+     - 1 holds both flip-flops reset. Its fall is passed on only between complete edge pairs
+   * - TRIM0 to TRIM4
+     - input
+     - static DN trim code, binary, TRIM0 is the LSB, 16 is nominal
+   * - TEST_UP, TEST_DN
+     - input
+     - static test steering of the UP or DN source into OUT
+   * - IREF
+     - input
+     - 10 uA reference current
+   * - OUT
+     - output
+     - pump output into the loop filter
+
+Drive every digital input from a standard cell of the chip's core (the benches use
+sky130_fd_sc_hd__buf_2 with 100 ps edges).
+
+The pins ACTIVE, HOLD, TRIM0 to TRIM4, TEST_UP and TEST_DN come from the control logic
+``syncpump_ctrl`` (``rtl/syncpump_ctrl.sv``), which you place in the chip's digital core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the chip's 20 MHz clock
+   * - rst_n
+     - input
+     - reset, asserted low at any time, released on a clock edge
+   * - en
+     - input
+     - 1 wakes the macro, 0 puts it in standby; asynchronous, passes a two-flop synchroniser
+   * - test_mode[1:0]
+     - input
+     - bit 0 steers UP into OUT, bit 1 steers DN; asynchronous, each bit synchronised
+   * - trim_in[4:0], trim_load
+     - input
+     - the trim register loads trim_in on a clock edge with trim_load high
+   * - active, hold, trim[4:0], test_up, test_dn
+     - output
+     - to ACTIVE, HOLD, TRIM0 to TRIM4, TEST_UP and TEST_DN
+
+Modes and sequencing
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - active
+     - hold
+     - test_up, test_dn
+     - Pump
+   * - Standby, the reset state
+     - 0
+     - 1
+     - 0, 0
+     - both sources steered to the idle branch, OUT holds its voltage
+   * - Active
+     - 1
+     - 0
+     - 0, 0
+     - the phase detector steers UP and DN
+   * - UP-only test
+     - 0
+     - 1
+     - 1, 0
+     - UP source into OUT, DN into the idle branch
+   * - DN-only test
+     - 0
+     - 1
+     - 0, 1
+     - DN source into OUT, UP into the idle branch
+   * - Both test
+     - 0
+     - 1
+     - 1, 1
+     - both sources into OUT
+
+After reset the logic is in standby with trim code 16 and no test steering. When the synchronised
+``en`` rises, ``active`` rises one clock later and ``hold`` falls four clocks (200 ns) after that, once
+VDDF has recovered. When ``en`` falls, ``hold`` rises on the next clock and ``active`` falls one clock
+later. A sleep during the four-clock wait ends the wake, and the count starts again at the next wake.
+A test request takes the macro to standby first, and the steering follows one clock after ``active``
+has fallen. The two ``test_mode`` bits are synchronised one by one, so a change from 01 to 10 can show
+as 11 for one clock, which steers both sources into OUT for 50 ns. Change the test mode through 00
+where that matters.
+
+A double-edge detector pairs any REF edge with any FB edge, so the macro must leave standby between two
+complete edge pairs. The release latch in ``pfd`` passes HOLD's fall only while no edge is in flight
+and REF and FB stand in the relation (equal or opposite levels) that has prevailed over the last
+microsecond, filtered from REF XNOR FB while the clocks run. The flip-flops are clocked from copies of
+REF and FB delayed by about 2 ns, so a fall just before an edge still frees them in time. After
+power-up the filter needs 1 to 2.5 us of running clocks; until then there is no lock to keep.
+
+.. image:: plot_wake.png
+   :width: 80%
+
+Standby, wake and the first comparisons of the ``function`` bench at tt, with the logic co-simulated:
+HOLD at the macro pin, REF and FB at 2 MHz with REF leading by 50 ns, the current into the loop filter,
+and OUT.
+
+Trim procedure
+--------------
+
+Trim once per part at test, at 27 C and 1.8 V, and hold the code at every supply and temperature.
+
+1. Power the macro with IREF running and wait 0.4 ms. Both source gates are filtered (2 MOhm, 20 pF),
+   so the sources need that long to settle within 0.2% after power-up. The figure comes from schematic
+   start-up transients at the three corners, run while the pump was designed.
+2. Force OUT to 0.9 V (mid-rail) and keep the code at 16.
+3. Select the UP-only test and read the current out of OUT (positive), then the DN-only test (negative).
+4. Pass both readings to ``sissyncpump.trim.trim_code(up, dn)``. It returns the code, the exact
+   fractional code and a saturation flag.
+5. Load the code through ``trim_in`` and ``trim_load``. The DAC steers each slice to the DN source or to
+   a dump node held at the same level, so a load settles fast: the DN current is within 0.1% of its
+   final value 5.4 to 8.5 ns after a step from 15 to 16, which switches every slice (``trim_step``,
+   three corners).
+
+The procedure refuses a missing or non-numeric reading, one of the wrong sign, one outside Icp +-20%,
+and readings that need a code more than half a step outside 0 to 31. It flags codes 0 and 31 as
+saturated. A code step is 0.25 uA, 0.5% of Icp, and the span is -8% to +7.5%.
+
+On the readings that the ``trim`` bench logged at tt and ss_cold in the CI run of commit 24dbeb4, the
+procedure returns the codes that the bench used, 16 and 17 (``tests/test_trim.py``).
+
+Results
+-------
+
+Every figure below comes from one ``signoff run`` of each configuration in ``signoff/`` inside the CI
+run of commit 24dbeb4 on 2026-12-23 (``.ci/run`` in a clean clone, 9 min 20 s on 8 cores), at the tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low)
+corners. Both configurations ended in SIGNOFF PASS. Extracted means that ``cp`` is the netlist that
+Magic extracted from its layout, with capacitance only, while the phase detector, ``bias`` and ``ota``
+are schematics. Each value is the worst over the corners and samples that the row covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 12 16
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source
+   * - Charge of every comparison over an ideal detector's, typical
+     - 0.9 to 1.1
+     - 0.987 to 1.010
+     - tt
+     - extracted
+   * - The same at every corner
+     - 0.5 to 1.5
+     - 0.981 to 1.021
+     - all
+     - extracted
+   * - UP/DN mismatch after trim, 0.7 V to VDD - 0.45 V
+     - at most 3%
+     - 0.46%
+     - ss_cold
+     - extracted
+   * - UP/DN mismatch at code 16 (reported)
+     - none
+     - 0.60%
+     - ff_hot
+     - extracted
+   * - Mismatch after trim, 30 mismatch samples
+     - at most 3%
+     - 0.42%
+     - tt, sample 27
+     - extracted
+   * - Charge change at +-50 ps over Icp x 50 ps
+     - 0.5 to 1.5
+     - 1.09 to 1.26
+     - ss_cold
+     - extracted
+   * - INL over +-200 ns at 2 MHz, of Icp x 200 ns
+     - at most 1%
+     - 0.16%
+     - tt
+     - extracted
+   * - Static phase offset after trim, 2 MHz
+     - at most 150 ps
+     - 63.2 ps
+     - ss_cold
+     - extracted
+   * - Output leakage in standby
+     - at most 10 nA
+     - 0.018 nA
+     - ff_hot
+     - extracted
+   * - Power at 4 MHz, IREF included
+     - at most 0.55 mW
+     - 0.312 mW
+     - tt
+     - extracted
+   * - Follower phase margin, idle and steering
+     - at least 60 deg
+     - 83.6 deg
+     - ff_hot
+     - extracted
+   * - Output current noise at 100 kHz, .noise estimate
+     - at most 8 pA/rtHz (stretch)
+     - 7.69 pA/rtHz
+     - tt
+     - extracted
+   * - Model phase-to-charge gain against the transistors
+     - at most 3%
+     - 0.12 to 0.49%
+     - ff_hot
+     - model and extracted
+   * - Control logic bench, failed checks
+     - 0
+     - 0
+     - one
+     - RTL, Verilator
+   * - Control logic outputs unknown after reset
+     - 0
+     - 0
+     - one
+     - RTL, Icarus
+   * - Worst setup slack of the routed logic
+     - at least 0 ns
+     - 4.33 ns
+     - slow Liberty
+     - routed netlist
+   * - Worst hold slack of the routed logic
+     - at least 0 ns
+     - 0.150 ns
+     - fast Liberty
+     - routed netlist
+   * - Routing and antenna violations of the routed logic
+     - 0
+     - 0
+     - one
+     - routed layout
+
+The project's own rows, all on the extracted ``cp``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 12
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+   * - Widest UP or DN pulse at zero skew, 1 MHz, 5 us
+     - at most 5 ns
+     - 1.58 ns
+     - ss_cold
+   * - UP and DN overlap at a zero-skew comparison
+     - 0.7 to 1.5 ns
+     - 0.80 to 1.06 ns
+     - all
+   * - The model's overlap t_ov, from its own transient
+     - 0.7 to 1.5 ns
+     - 0.80 to 1.06 ns
+     - all
+   * - First comparison after wake against the ideal
+     - at most 2 ns
+     - 0.52 ns
+     - ss_cold
+   * - Idle branch against OUT, both sources on it
+     - at most 20 mV
+     - 14.8 mV
+     - ff_hot
+   * - Idle branch against OUT while steering (stretch, unmet)
+     - at most 20 mV
+     - 112 mV
+     - ff_hot
+   * - Mismatch after trim at the offset bench's OUT (stretch)
+     - at most 1%
+     - 0.42%
+     - ss_cold
+   * - DN-leading against UP-leading mean charge ratio
+     - at most 1%
+     - 0.084%
+     - tt
+   * - DN current within 0.1% after a trim step
+     - at most 1 us
+     - 8.5 ns
+     - ff_hot
+
+``make skew-chgtol`` ran ``skew`` at tt once more with chgtol at 1e-17 in place of 1e-16, at commit
+41dedef on 2026-12-23, and each comparison's charge moved by 0.007 fC at most, so the 2.5 fC of a 50 ps
+step is resolved.
+
+Noise is an estimate from a .noise run with both test steerings on, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The idle branch sits 45 to 112 mV from OUT
+while it carries a whole source, since a 75 uA five-transistor follower must split its tail 62.5 to
+12.5 uA to deliver 50 uA. Each move of that branch shares a few femtocoulombs with OUT, which the offset
+figure above includes.
+
+The planted faults are caught in the same run: a standard-Vt mirror in the follower moves the idle
+error to 207 mV, a reset-delay gate drawn ten times too long widens the model's overlap to 4.3 to 4.9
+ns, ``hold`` released three clocks after ``active`` gives 6,075 failed checks in the logic bench, and
+one DN base unit wired as a dummy fails LVS of ``cp``.
+
+.. image:: plot_currents.png
+   :width: 100%
+
+UP-only and DN-only current against OUT at code 16 (dotted) and at the trimmed code (solid), at the
+three corners (``trim`` bench, CI run of commit 24dbeb4, extracted ``cp``). At tt the trimmed code is 16.
+
+.. image:: plot_samples.png
+   :width: 90%
+
+Worst mismatch over the output range of the 30 mismatch samples at tt, at code 16 and after trim
+(``trim`` bench, CI run of commit 24dbeb4, extracted ``cp``).
+
+.. image:: plot_charge_skew.png
+   :width: 100%
+
+Charge of one rising comparison against skew at 2 MHz, each point from the range centre (``inl``
+bench at tt, code 16, CI run of commit 24dbeb4, extracted ``cp``), with the model's line over half a
+period either way. The right-hand plot gives each point's distance from the best-fit line.
+
+Offset with SYNC at 45% duty
+----------------------------
+
+With REF at 45% duty and FB at 50%, REF falls 25 ns ahead of FB at 2 MHz, so a single comparison reads
+either nothing or 25 ns. A locked loop cancels the rising and falling comparisons of each period, so
+the offset that you see is the pair figure, -(Q_rise + Q_fall)/(2 Icp).
+
+``make offset-duty`` ran the ``offset`` bench at tt with REF at 45% duty, on the extracted ``cp`` of
+commit 41dedef, on 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Q_rise
+     - +1.51 fC
+     - -0.64 fC
+   * - Q_fall
+     - +1247.5 fC
+     - +1247.4 fC
+   * - Pair figure
+     - -12.49 ns
+     - -12.47 ns
+
+The model column comes from ``make model-duty``, below. The model's zero-skew charge lies about 2 fC
+(40 ps of Icp) from the transistors' rising comparison, which follows a falling comparison of 25 ns.
+The 150 ps offset limit applies at 50% duty.
+
+Model
+-----
+
+``sissyncpump.model`` gives the charge of a comparison at skew s (positive where REF leads) and output
+voltage V:
+
+    Q(s, V) = I_UP(V) (max(s, 0) + t_ov + d_UP) - I_DN(V) (max(-s, 0) + t_ov + d_DN) + Q_inj(V)
+
+I_UP and I_DN are the source currents against OUT, t_ov is the overlap of UP and DN at zero skew, d_UP
+and d_DN are the widths of each pulse beyond the overlap, and Q_inj is the charge of a zero-skew
+comparison that the pulses don't explain (switch charge, feedthrough and the idle branch's moves). The
+model also gives the standby leakage I_leak(V, T), from three points at the corner's temperature,
+scaled as junction generation current, and the output current noise with both sources on,
+S_i(f) = S_white + S_filtered / (1 + (f / f_c)^2) + K / f, where f_c is the gate filters' pole.
+
+The ``model`` bench builds the model at each corner from block runs of the macro with OUT forced:
+UP-only and DN-only sweeps over the output range at the trimmed code, a leakage transient in standby
+at three levels, a zero-skew transient for t_ov, the pulse widths and Q_inj at three levels, and a
+.noise sweep from 1 kHz to 10 MHz that the noise terms are fitted to. It then compares the model's
+gain, the least-squares slope of Q over five skews within +-20 ns, with the slope of the whole macro's
+charge at the same skews into the loop filter. These are the model's parameters in the CI run of
+commit 24dbeb4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code
+     - 16
+     - 17
+     - 15
+   * - I_UP at the range centre
+     - 49.92 uA
+     - 49.75 uA
+     - 50.01 uA
+   * - I_DN at the range centre
+     - 50.00 uA
+     - 49.96 uA
+     - 50.00 uA
+   * - t_ov
+     - 0.864 ns
+     - 1.062 ns
+     - 0.800 ns
+   * - d_UP, d_DN
+     - 24.9 ps, 10.6 ps
+     - 29.5 ps, 3.1 ps
+     - 23.6 ps, 14.0 ps
+   * - Q_inj at mid-rail (VDD/2)
+     - -1.55 fC
+     - +1.90 fC
+     - -1.10 fC
+   * - Standby leakage, largest
+     - 0.0011 nA
+     - 0.0009 nA
+     - 0.019 nA
+   * - Noise at 100 kHz
+     - 7.64 pA/rtHz
+     - 7.32 pA/rtHz
+     - 8.12 pA/rtHz
+   * - Gain, model
+     - 49.96 uA
+     - 49.85 uA
+     - 50.00 uA
+   * - Gain, transistors
+     - 49.84 uA
+     - 49.91 uA
+     - 49.76 uA
+   * - Gain error
+     - 0.23%
+     - 0.12%
+     - 0.49%
+
+The noise fit lies within 9.5 to 13.4% of the .noise spectrum over 1 kHz to 10 MHz, and the noise
+bench's own figure at tt is 7.69 pA/rtHz.
+
+Records from the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are too long for CI. ``make records`` first runs the ``model`` bench at tt and then the
+model. The figures below come from ``make records`` at commit 41dedef on 2026-12-23, with ``cp``
+extracted.
+
+``make model-inl`` steps the loop filter through each comparison, so OUT moves as the pump drives it,
+from the range centre, over skews that fill half a period either way (short of the next edge by 5 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Skews
+     - INL, of Icp times the largest skew
+     - Gain
+     - OUT reached
+   * - 1 MHz
+     - +-495 ns
+     - 0.055%
+     - 49.95 uA
+     - 0.80 to 1.25 V
+   * - 2 MHz
+     - +-245 ns
+     - 0.059%
+     - 49.96 uA
+     - 0.87 to 1.18 V
+   * - 4 MHz
+     - +-120 ns
+     - 0.041%
+     - 49.96 uA
+     - 0.93 to 1.12 V
+
+The model's INL holds only the output-voltage dependence of the sources. The ``inl`` bench on the
+transistors reads 0.16% over +-200 ns, and the difference comes from the comparisons' own transients.
+
+``make model-duty`` gives the pair figure against REF duty at 2 MHz. It is -(0.5 - duty) x 250 ns to
+within 0.06 ns over 40 to 60%: -24.95 ns at 40%, -12.47 ns at 45%, +0.013 ns at 50%, +12.51 ns at 55%
+and +25.01 ns at 60%.
+
+``make model-yield`` draws 300 samples for the trim yield at tt. The spreads come from the 30
+transistor samples of the ``trim`` bench in the CI run of commit 24dbeb4, kept with that name in
+``doc/records/trim_samples_tt.csv``. The UP and DN readings at code 16 are drawn from their mean and
+covariance in those samples (UP over DN -0.08% mean, 1.11% sigma). Each draw is trimmed by the tester's
+procedure, and the model's curves at tt add the change of mismatch over the range. What the model misses
+on the transistor samples (their worst mismatch less the model's, +0.007% mean, 0.032% sigma) is drawn
+too. All 300 samples trim to within 3%, the worst to 0.41%, and the procedure refuses none.
+
+Crossing corners
+----------------
+
+Each block's shorter benches were run once outside CI at eight corners that cross the specification's
+ranges, by ``make crossings`` in a clean clone of commit dac6bfc on 2026-12-23, with ``cp`` extracted.
+The circuits and the layout have not changed since that commit. Every row of the specification and of
+the project was met at every crossing, and the stretch row on the idle branch missed at each, 74 to
+112 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed mismatch
+     - Trim settling
+     - Leakage
+     - Phase offset
+     - Overlap
+     - Charge ratio
+   * - ss, 1.98 V, -40 C, passives high
+     - 0.32%
+     - 6.2 ns
+     - 0.0009 nA
+     - 1.7 ps
+     - 0.84 ns
+     - 0.986 to 1.010
+   * - ff, 1.62 V, 125 C, passives low
+     - 0.13%
+     - 2.4 ns
+     - 0.018 nA
+     - 6.0 ps
+     - 0.90 ns
+     - 0.986 to 1.008
+   * - ss, 1.98 V, 125 C
+     - 0.11%
+     - 9.1 ns
+     - 0.018 nA
+     - 33.0 ps
+     - 0.89 ns
+     - 0.983 to 1.004
+   * - ff, 1.62 V, -40 C
+     - 0.49%
+     - 1.8 ns
+     - 0.0006 nA
+     - 61.9 ps
+     - 0.89 ns
+     - 0.983 to 1.014
+   * - sf, 1.8 V, 27 C
+     - 0.15%
+     - 3.8 ns
+     - 0.0007 nA
+     - 4.0 ps
+     - 0.96 ns
+     - 0.983 to 1.012
+   * - fs, 1.8 V, 27 C
+     - 0.28%
+     - 6.9 ns
+     - 0.0007 nA
+     - 13.1 ps
+     - 0.89 ns
+     - 0.986 to 1.008
+   * - ss, 1.62 V, -40 C, passives low
+     - 0.46%
+     - 6.0 ns
+     - 0.0006 nA
+     - 66.2 ps
+     - 0.94 ns
+     - 0.982 to 1.021
+   * - ff, 1.98 V, 125 C, passives high
+     - 0.15%
+     - 7.7 ns
+     - 0.018 nA
+     - 8.9 ps
+     - 0.97 ns
+     - 0.989 to 1.006
+
+The design notes give the phase margin, the idle-branch error and the release error at each crossing.
+
+Plots
+-----
+
+``doc/plots.py`` draws the plots above from a sign-off run's folder, and ``make layout-png`` renders
+the layout. The plots in this folder were drawn from the CI run of commit 24dbeb4 with
+``python3 doc/plots.py build/signoff/sissyncpump "..."`` (it needs matplotlib, ``pip install -e ".[plot]"``).

@@ -32,14 +32,17 @@ Supply 1.62 to 1.98 V, reference 1 to 4 MHz at 50% duty, -40 to 125 C.
 
 ## Results
 
-Every figure below comes from one `signoff run` on each configuration in `signoff/`, inside the
-clean-clone CI run of 2026-12-23, at the tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
-1.98 V, 125 C) corners. In the rows marked extracted, `cp` is the netlist that Magic extracted from
-its drawn layout (capacitance only) and the PFD, `bias` and `ota` are schematics. The bench named in
-each row made the figure, and the worst value over the corners and samples that the row covers is
-given.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, modes and sequencing,
+the trim procedure, the model and its records, the crossing corners and the plots.
 
-| Row | Limit | Value | Corner | Netlist | Bench |
+Every figure below comes from one `signoff run` on each configuration in `signoff/`, inside the CI run
+of commit 24dbeb4 on 2026-12-23 (`.ci/run` in a clean clone, 9 min 20 s on 8 cores), at the tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners. Both configurations ended in
+SIGNOFF PASS. In the rows marked extracted, `cp` is the netlist that Magic extracted from its drawn
+layout (capacitance only) and the PFD, `bias` and `ota` are schematics. The bench named in each row
+made the figure, and the worst value over the corners and samples that the row covers is given.
+
+| Row | Limit | Value | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | function_tt, charge of every comparison over an ideal PFD's | 0.9 to 1.1 | 0.987 to 1.010 | tt | extracted `cp` | `function` |
 | function, the same at every corner | 0.5 to 1.5 | 0.981 to 1.021 | all | extracted `cp` | `function` |
@@ -52,10 +55,13 @@ given.
 | leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.018 nA | ff_hot | extracted `cp` | `leak` |
 | power, 4 MHz, IREF included | at most 0.55 mW | 0.312 mW | tt | extracted `cp` | `power` |
 | follower_stability, phase margin, idle and steering | at least 60 deg | 83.6 deg | ff_hot | extracted `cp` | `ota_loop` |
+| model_gain, model gain against the transistors | at most 3% | 0.49% (0.12 to 0.49%) | ff_hot | model and extracted `cp` | `model` |
 | noise at 100 kHz while steering, .noise estimate (stretch) | at most 8 pA/rtHz | 7.69 pA/rtHz | tt | extracted `cp` | `noise` |
-| model_gain | at most 3% | not built | | | |
-| logic_bench, logic_reset | 0 | not built | | | |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not built | | | |
+| logic_bench, failed checks against the reference model | 0 | 0 | one | RTL, Verilator | `logic` |
+| logic_reset, outputs unknown after reset | 0 | 0 | one | RTL, Icarus | `logic` |
+| flow_setup, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.33 ns | slow | routed netlist | `flow` |
+| flow_hold, worst hold slack, the same | at least 0 ns | 0.150 ns | fast | routed netlist | `flow` |
+| flow_violations, routing DRC and antenna | 0 | 0 | one | routed layout | `flow` |
 
 `signoff/cp.toml` judges the drawn pump alone: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match of 169 devices and 19 ports, and its one row, mismatch_trimmed, at
@@ -68,6 +74,7 @@ The project adds rows for the design review's cases, all with the extracted `cp`
 |---|---|---|---|---|
 | pfd_quiet, widest UP or DN pulse at zero skew, 1 MHz, 5 us | at most 5 ns | 1.58 ns | ss_cold | `pfd_hold` |
 | overlap, UP and DN both high at a zero-skew comparison | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `offset` |
+| model_overlap, the model's own t_ov | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `model` |
 | release, first comparison after wake against the ideal | at most 2 ns | 0.52 ns | ss_cold | `release` |
 | follower_idle_error, DUM against OUT, both sources on DUM | at most 20 mV | 14.8 mV | ff_hot | `ota_loop` |
 | follower_error, the same while steering (stretch, unmet) | at most 20 mV | 112 mV | ff_hot | `ota_loop` |
@@ -75,26 +82,34 @@ The project adds rows for the design review's cases, all with the extracted `cp`
 | lead_balance, DN-leading against UP-leading mean charge ratio | at most 1% | 0.084% | tt | `function` |
 | trim_settle, DN current within 0.1% after a trim step from 15 to 16 | at most 1 us | 8.5 ns | ff_hot | `trim_step` |
 
-`function` starts with the logic's reset outputs in the operating point. Its lead_balance figure is
-0.31% at ss_cold and 0.61% at ff_hot, where the reset code 16 is not the corner's trimmed code. A trim
-step from 15 to 16, which switches every slice, moves the DN current by a spike of 17 to 25% for about
-2 ns, and the current is within 0.1% of its final value 5.4 to 8.5 ns after the step (`trim_step`, three
-corners).
+The four planted faults are caught in the same run: `fault_circuit_one` (standard-Vt follower mirror)
+by follower_idle_error, `fault_circuit_model` (reset-delay gate ten times too long) by model_overlap at
+4.33 to 4.86 ns, `fault_logic` (`hold` released three clocks after `active`) by logic_bench with 6,075
+failed checks, and `fault_layout` (one DN base unit wired as a dummy) by LVS of `cp`.
 
-Two runs outside CI, at tt with the extracted `cp`, are recorded here, both made on 2026-12-23 from the
-same commit as the table. `make skew-chgtol` ran `skew` with chgtol at 1e-17 instead of 1e-16, and each
-comparison's charge moved by 0.007 fC at most, so the 50 ps steps (2.5 fC) are resolved. The INL figure
-is less settled than that: on the schematic, reordering the same netlist moved it from 0.23% to 0.26%,
-because the order changes ngspice's time steps. `make offset-duty` ran `offset` with SYNC at 45% duty:
-the rising comparison gave +1.51 fC and the falling one +1247.5 fC (25 ns of UP), a pair offset of
--12.49 ns, as a locked loop would settle at.
+Runs outside CI, each recorded in the datasheet with its figures, were made on 2026-12-23 from commit
+41dedef, whose circuits are those of the table:
+
+| Run | What it gives | Figures |
+|---|---|---|
+| `make skew-chgtol` | `skew` at tt with chgtol 1e-17 in place of 1e-16 | each comparison's charge moved by 0.007 fC at most, so the 2.5 fC of a 50 ps step is resolved |
+| `make offset-duty` | `offset` at tt with SYNC at 45% duty | Q_rise +1.51 fC, Q_fall +1247.5 fC, pair -12.49 ns |
+| `make model-inl` | model INL over half a period either way at 1, 2 and 4 MHz | 0.055%, 0.059%, 0.041% |
+| `make model-duty` | model pair figure against SYNC duty, 40 to 60% at 2 MHz | -24.95 to +25.01 ns |
+| `make model-yield` | 300-sample trim yield at tt from the 30 samples of the CI run of 24dbeb4 | 300 of 300 within 3%, worst 0.41% |
+| `make crossings` (commit dac6bfc, same circuits) | eight crossing corners | every binding and project row met |
+
+The INL figure of the `inl` bench is less settled than its 0.16% suggests: on the schematic,
+reordering the same netlist moved it from 0.23% to 0.26%, because the order changes ngspice's time
+steps.
 
 ## Using it
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with its shared library, Icarus Verilog 13
-(with `libvvp` for ngspice's `d_cosim`), Magic with the kit's sky130A set-up, Python 3.10 or newer,
-and `signoff`, the project's sign-off command (it runs KLayout and Netgen for the drawn pump). From a
-fresh clone:
+(with `libvvp` for ngspice's `d_cosim`), Verilator 5 with a C++ compiler, Magic with the kit's sky130A
+set-up, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.10 or newer, and
+`signoff`, the project's sign-off command (it runs KLayout and Netgen for the drawn pump). From a fresh
+clone:
 
 ```
 make        # installs the Python package, builds the logic for co-simulation, draws cp, runs the function bench at tt
@@ -102,66 +117,14 @@ make test   # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `signoff` judges every figure against the specification's limits. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends in SIGNOFF OPEN. To run
-one bench at one corner while working, use `make bench BENCH=trim CORNER=ss_cold`. `make layout` draws
-`cp` into `build/layout/cp.gds`, and `make layout-png` renders `doc/cp_layout.png` from it.
+only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` as unmet binding rows it ends in
+SIGNOFF OPEN. To run one bench at one corner while working, use `make bench BENCH=trim CORNER=ss_cold`.
+`make logic` and `make flow` run the control logic's bench and its OpenROAD flow, `make layout` draws
+`cp` into `build/layout/cp.gds`, and `make layout-png` renders `doc/cp_layout.png` from it. `make
+records` runs the model's records, and `python3 doc/plots.py build/signoff/sissyncpump "run name"`
+redraws the datasheet's plots from a sign-off run (with matplotlib, from `pip install -e ".[plot]"`).
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| REF | input | SYNC, 1 to 4 MHz, 50% duty |
-| FB | input | divided switching clock, 50% duty |
-| ACTIVE | input | 1 connects the flip-flop rail VDDF to VDD; 0 leaves VDDF a diode drop below VDD |
-| HOLD | input | 1 holds both flip-flops reset at once; its fall is released between complete edge pairs |
-| TRIM0 to TRIM4 | input | static DN trim code, binary, TRIM0 is the LSB, 16 is nominal |
-| TEST_UP, TEST_DN | input | static test steering of the UP or DN source into OUT |
-| IREF | input | 10 uA reference current sunk by the macro |
-| OUT | output | pump output into the loop filter |
-
-## Modes
-
-| Mode | ACTIVE | HOLD | TEST_UP, TEST_DN | Pump |
-|---|---|---|---|---|
-| Standby | 0 | 1 | 0, 0 | both sources steered to DUM, OUT holds its voltage |
-| Active | 1 | 0 | 0, 0 | the PFD steers UP and DN |
-| UP-only test | 0 | 1 | 1, 0 | UP source into OUT, DN into DUM |
-| DN-only test | 0 | 1 | 0, 1 | DN source into OUT, UP into DUM |
-| Both test | 0 | 1 | 1, 1 | both sources into OUT |
-
-`syncpump_ctrl` sequences these modes on the chip's 20 MHz clock. After the synchronised `en` rises it
-raises `active` one clock later and drops `hold` four clocks after that. On sleep `hold` rises at once
-and `active` falls one clock later. Its reset state is standby with trim code 16 and no test steering,
-and the trim register loads `trim_in` on `trim_load`.
-
-### Release after wake
-
-A double-edge PFD pairs any REF edge with any FB edge, so the release of HOLD must fall between two
-complete edge pairs. The release latch in `pfd` passes HOLD's fall only while no edge is in flight on
-either input and the present relation of REF and FB (equal or opposite levels) is the one that has
-prevailed over the last microsecond or so. The flip-flops are clocked from matched delayed copies of
-REF and FB, about 2 ns late, so a fall that passes just before an edge still frees them in time for
-it. The prevailing relation is filtered from REF XNOR FB while the clocks run, also in standby. After
-power-up the filter starts from 0 V and needs 1 to 2.5 us of running clocks, a figure from schematic
-transients run while the PFD was designed, not from a project bench. Until then there is no lock to
-keep, so the first wake only decides which edges the loop pairs while it acquires.
-
-### Trim
-
-The tester forces OUT to mid-rail at 27 C and 1.8 V, reads the UP-only and DN-only currents with the
-nominal code, and calls `sissyncpump.trim.trim_code(up, dn)`. Readings are currents out of OUT into the
-forcing source, so UP-only is positive and DN-only negative. The procedure refuses a missing or
-non-numeric reading, one of the wrong sign, one outside Icp +-20%, and readings that need a code more
-than half a step outside 0 to 31. It flags codes 0 and 31 as saturated.
-
-The gate lines of both sources are filtered (2 MOhm and 20 pF) to keep the reference noise off OUT.
-After power-up the source currents need about 0.4 ms to settle within 0.2%, so the tester waits that
-long before its readings. That figure comes from schematic start-up transients at the three corners,
-run while the pump was designed; no project bench repeats it yet. A later trim load settles far
-sooner, because the DAC steers each slice to the DN source or to a dump node held at the same level,
-so its units conduct at every code: the DN current is within 0.1% of its final value 5.4 to 8.5 ns
-after a step from code 15 to 16 (`trim_step`, extracted `cp`, three corners).
+The pins, modes, sequencing and trim procedure are in the datasheet.
 
 ## Layout of the repository
 
@@ -169,19 +132,18 @@ after a step from code 15 to 16 (`trim_step`, extracted `cp`, three corners).
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `detff`, `pfd`, `cp`, `trimdac`, `ota`, `bias` and the top `sissyncpump` |
 | `rtl/` | `syncpump_ctrl.sv` |
+| `flow/` | the OpenROAD flow's settings and constraints for `syncpump_ctrl`, and `run.py`, which runs it |
 | `layout/` | `cp.tcl`, the Magic script that draws `cp`, and `render.py`, which renders its picture |
-| `benches/` | ngspice decks and command benches, one for each figure |
-| `sissyncpump/` | the trim procedure and the bench measurements (edges, charge windows, the ideal PFD, the INL fit) |
-| `tests/` | unit tests with known answers, and the planted faults in `tests/faults/` |
+| `benches/` | ngspice decks and command benches, one for each figure; `benches/logic/` holds the control logic's testbenches |
+| `sissyncpump/` | the trim procedure, the pump model and its records, and the bench measurements (edges, charge windows, the ideal PFD, the INL fit) |
+| `tests/` | unit tests with known answers, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the macro's configuration, the drawn pump's own (`cp.toml`), the specification's limits and the list of open items |
-| `doc/` | the design review, the design notes and the picture of the drawn pump |
+| `doc/` | the datasheet, the design review, the design notes, the plots with their generator, and the 30 trim samples that the yield record reads (`doc/records/`, generated by `python3 -m sissyncpump.records samples`) |
 
 ## Status
 
-The charge pump `cp`, with its trim DAC and gate filters, is drawn in Magic (`layout/cp.tcl`) and
-every row of the macro simulates its extracted netlist. The PFD, `bias` and `ota` stay schematics.
-`make crossings` runs each block's shorter benches at eight corners that cross the specification's
-ranges, outside CI. Every binding and project row was met there on 2026-12-23 with `cp` extracted, and
-`doc/design_notes.rst` holds the figures. Open items, printed by CI, are in `signoff/pending`: the Python
-model and its gain row, the control logic's own bench, reset test and flow, the two planted faults that
-need them, and the unmet stretch row follower_error.
+Every part of the specification is built: the macro at transistor level with `cp` drawn and
+extracted, the Python model with its gain row and records, the trim procedure, the control logic with
+its bench, reset test and routed flow, and four planted faults. Both configurations end in SIGNOFF
+PASS. The one item in `signoff/pending` is the unmet stretch row follower_error, which gates nothing:
+the idle branch sits up to 112 mV from OUT while it carries a whole source.
