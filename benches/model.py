@@ -8,7 +8,6 @@ import numpy as np
 
 import tester
 from session import SimulationError
-from sissyncpump import ICP
 from sissyncpump import model
 from sissyncpump.measure import MeasureError, charge, edges
 from sissyncpump.trim import TrimError
@@ -71,6 +70,9 @@ def sweep(session, corner, mode):
     values = session.vector("vforce#branch")
     if len(values) != SWEEP_POINTS:
         raise SimulationError(f"the {mode} sweep gave {len(values)} points, not {SWEEP_POINTS}")
+    sign = 1 if mode == "up" else -1
+    if np.any(values * sign <= 0):
+        raise MeasureError(f"the {mode}-only current has the wrong sign somewhere in the range")
     return np.abs(values)
 
 
