@@ -426,7 +426,7 @@ I_UP and I_DN are the source currents against OUT, t_ov is the overlap of UP and
 and d_DN are the widths of each pulse beyond the overlap, and Q_inj is the charge of a zero-skew
 comparison that the pulses don't explain (switch charge, feedthrough and the idle branch's moves). The
 model also gives the standby leakage I_leak(V, T), from three points at the corner's temperature,
-scaled as junction generation current, and the output current noise with both sources on,
+scaled as junction diffusion current (as n_i squared), and the output current noise with both sources on,
 S_i(f) = S_white + S_filtered / (1 + (f / f_c)^2) + K / f, where f_c is the gate filters' pole.
 
 The ``model`` bench builds the model at each corner from block runs of the macro with OUT forced:

@@ -238,7 +238,8 @@ Reset release
 Setup slack set by the asynchronous inputs
    The worst setup path is the 5 ns bound on ``en`` and ``test_mode`` to the first synchroniser stage,
    not a register path (register paths have about 28 ns of slack). With a minimum input delay of 0 on
-   the synchronous inputs, the flow repairs hold on 15 input endpoints with delay cells.
+   the synchronous inputs, the flow repairs hold on 15 input endpoints with delay cells. The flow's
+   final report uses one nominal RC set at both Liberty corners.
 
 Crossing corners
 ----------------

@@ -173,7 +173,7 @@ def gain_error_percent(model_slope, transistor_slope):
 
 
 def leakage(model, out_v, temp_c):
-    """I_leak(V, T), from the corner's points scaled as junction generation current.
+    """I_leak(V, T), from the corner's points scaled as junction diffusion current (as n_i squared).
 
     The points are taken at the corner's own temperature, so the scaling only moves
     the figure to another temperature.
