@@ -8,7 +8,8 @@ charge of 50 uA times their skew into your loop filter, positive into OUT when R
 detector is built from two double-edge-triggered TSPC flip-flops with LECTOR transistors in their output
 stages, on a rail that drops by a diode in standby. The pump is a cascoded current-steering pair with
 a follower that holds the idle branch at the output voltage. A 5-bit DAC trims the DN source to the UP
-source, so the two match within 0.5% over the output range after one trim at test.
+source, so the two match within 0.5% over the output range after one trim at test (0.46% worst in the
+results below).
 
 .. image:: cp_layout.png
    :width: 60%
@@ -160,12 +161,14 @@ complete edge pairs. The release latch in ``pfd`` passes HOLD's fall only while 
 and REF and FB stand in the relation (equal or opposite levels) that has prevailed over the last
 microsecond, filtered from REF XNOR FB while the clocks run. The flip-flops are clocked from copies of
 REF and FB delayed by about 2 ns, so a fall just before an edge still frees them in time. After
-power-up the filter needs 1 to 2.5 us of running clocks; until then there is no lock to keep.
+power-up the filter needs 1 to 2.5 us of running clocks, a figure from schematic transients run while the
+phase detector was designed. Until then there is no lock to keep.
 
 .. image:: plot_wake.png
    :width: 80%
 
-Standby, wake and the first comparisons of the ``function`` bench at tt, with the logic co-simulated:
+Standby, wake and the first comparisons of the ``function`` bench at tt (CI run of commit 24dbeb4,
+extracted ``cp``), with the logic co-simulated:
 HOLD at the macro pin, REF and FB at 2 MHz with REF leading by 50 ns, the current into the loop filter,
 and OUT.
 
@@ -184,7 +187,7 @@ Trim once per part at test, at 27 C and 1.8 V, and hold the code at every supply
 5. Load the code through ``trim_in`` and ``trim_load``. The DAC steers each slice to the DN source or to
    a dump node held at the same level, so a load settles fast: the DN current is within 0.1% of its
    final value 5.4 to 8.5 ns after a step from 15 to 16, which switches every slice (``trim_step``,
-   three corners).
+   three corners, CI run of commit 24dbeb4, extracted ``cp``).
 
 The procedure refuses a missing or non-numeric reading, one of the wrong sign, one outside Icp +-20%,
 and readings that need a code more than half a step outside 0 to 31. It flags codes 0 and 31 as
@@ -355,7 +358,7 @@ The project's own rows, all on the extracted ``cp``:
 step is resolved.
 
 Noise is an estimate from a .noise run with both test steerings on, because ngspice has no periodic
-noise analysis and its devices are silent in transient. The idle branch sits 45 to 112 mV from OUT
+noise analysis and its devices are silent in transient. The idle branch sits up to 112 mV from OUT (``ota_loop``, ff_hot)
 while it carries a whole source, since a 75 uA five-transistor follower must split its tail 62.5 to
 12.5 uA to deliver 50 uA. Each move of that branch shares a few femtocoulombs with OUT, which the offset
 figure above includes.
