@@ -51,7 +51,7 @@ XBASE22 dn_foot dn_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 
 
 * Trim the DN source
 XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 dn_gate dn_foot dac_dump VDD VSS trimdac
-XDAC_DUMP_CASCODE VDD VBNC dac_dump VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 idle units at code 16, the DN cascode's density
+XDAC_DUMP_CASCODE VDD VBNC dac_dump VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 31 idle units at code 0 at the DN cascode's density, so DUMP never falls below SUM
 
 * Cascode the DN source
 XDN_CASCODE dn_drain VBNC dn_foot VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ five cascode units

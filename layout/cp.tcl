@@ -485,13 +485,13 @@ foreach {net slot x y} [list up_out_gate m1 $up_out_exit $up_out_gate_y up_dum_g
 
 # Place the DAC dump cascode above the DN cascode
 set dump_cascode_y [expr {$dn_cascode_y + 5.0}]
-fet n dac_dump_cascode $cascode_x $dump_cascode_y 1 0.5
+fet n dac_dump_cascode $cascode_x $dump_cascode_y 2 0.5
 rect m1 [expr {$vbnc_trunk - 0.15}] [expr {$dump_cascode_y - 0.39}] [expr {[gate $cascode_x 0.5 0] + 0.23}] [expr {$dump_cascode_y - 0.16}]
 vwire m1 $vbnc_trunk [expr {$dn_cascode_y - 0.39}] [expr {$dump_cascode_y - 0.16}]
-vwire m1 [strip $cascode_x 0.5 0] [expr {$dump_cascode_y + 0.9}] $level(m2) 0.23
+vwire m1 [strip $cascode_x 0.5 0] [expr {$dump_cascode_y + 1.9}] $level(m2) 0.23
 via1 [strip $cascode_x 0.5 0] $level(m2)
 attach m2 dac_dump [strip $cascode_x 0.5 0]
-vwire m1 [strip $cascode_x 0.5 1] [expr {$dump_cascode_y + 0.9}] $level(t0) 0.23
+vwire m1 [strip $cascode_x 0.5 1] [expr {$dump_cascode_y + 1.9}] $level(t0) 0.23
 via1 [strip $cascode_x 0.5 1] $level(t0)
 attach t0 VDD [strip $cascode_x 0.5 1]
 set dn_foot_riser [expr {$cascode_x + 1.8}]
