@@ -10,7 +10,7 @@ CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,
 CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold release offset function
 CROSSING_JOBS ?= 3
 
-.PHONY: all setup build layout layout-png function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings clean
+.PHONY: all setup build layout layout-png function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings modcheck clean
 
 all: setup layout function
 
@@ -105,6 +105,19 @@ crossings: build layout
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# The release bench at ss_cold once more under plain ngspice, whose BSIM4 parameter check the kit's
+# start-up file turns off: run the deck that signoff wrote in a copy of its folder, with no .spiceinit
+# there or in HOME, and fail on any fatal model check.
+modcheck: build layout
+	rm -rf build/modcheck
+	signoff sim $(CONFIG) release --corner ss_cold --out build/modcheck/signoff
+	mkdir -p build/modcheck/plain build/modcheck/home
+	cp build/modcheck/signoff/spec/release/ss_cold/run.sp build/modcheck/signoff/spec/release/ss_cold/cells.spice build/modcheck/plain/
+	cd build/modcheck/plain && HOME=$(CURDIR)/build/modcheck/home ngspice -b run.sp >run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@if grep -i "fatal" build/modcheck/plain/run.log; then echo "modcheck: a model check failed"; exit 1; fi
+	@grep "release_error_ns" build/modcheck/plain/run.log
+	@echo "modcheck: no fatal model check, $$(grep -c '^Warning' build/modcheck/plain/run.log) warnings, log in build/modcheck/plain/run.log"
 
 test: pytest signoff
 

@@ -57,12 +57,22 @@ XRfilt_5 filt_4 filt VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 10
 XCfilt filt VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tau about 1 us
 
 * prevailing relation threshold with hysteresis
+* Each feedback device is five W 0.42 L 4 units in series, because a single L 20 device falls
+* in a model bin whose ss parameters fail ngspice's own check (Pclm not positive).
 XMsch_1 sch_p filt VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ long, little current with filt mid-rail
 XMsch_2 pol_b filt sch_p VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the nMOS, centres the thresholds
-XMsch_3 sch_p pol_b VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
+XMsch_3_0 sch_p pol_b sch_p_fb1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
+XMsch_3_1 sch_p_fb1 pol_b sch_p_fb2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_3_2 sch_p_fb2 pol_b sch_p_fb3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_3_3 sch_p_fb3 pol_b sch_p_fb4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_3_4 sch_p_fb4 pol_b VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsch_4 sch_n filt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little current with filt mid-rail
 XMsch_5 pol_b filt sch_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little current with filt mid-rail
-XMsch_6 sch_n pol_b VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
+XMsch_6_0 sch_n pol_b sch_n_fb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
+XMsch_6_1 sch_n_fb1 pol_b sch_n_fb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_6_2 sch_n_fb2 pol_b sch_n_fb3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_6_3 sch_n_fb3 pol_b sch_n_fb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_6_4 sch_n_fb4 pol_b VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpol_inv pol_b pol VDD VSS VDD pfd_inv $ minimum
 
 * release window
