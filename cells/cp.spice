@@ -50,11 +50,10 @@ XBASE21 dn_foot dn_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 
 XBASE22 dn_foot dn_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Trim the DN source
-XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 dn_gate dn_foot dac_dump VDD VSS trimdac
-XDAC_DUMP_CASCODE VDD VBNC dac_dump VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 31 idle units at code 0 at the DN cascode's density, so DUMP never falls below SUM
+XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 dn_gate VBNC dn_drain VDD VSS trimdac
 
 * Cascode the DN source
-XDN_CASCODE dn_drain VBNC dn_foot VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ five cascode units
+XDN_CASCODE dn_drain VBNC dn_foot VSS sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ five cascode units, for the DN base alone
 
 * Mirror the reference in the pMOS array
 XPMOS_DIODE0 pmos_foot pmos_gate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ array unit, 5 uA at 0.625 uA per square, 50 um2
