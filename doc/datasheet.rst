@@ -184,10 +184,10 @@ Trim once per part at test, at 27 C and 1.8 V, and hold the code at every supply
 3. Select the UP-only test and read the current out of OUT (positive), then the DN-only test (negative).
 4. Pass both readings to ``sissyncpump.trim.trim_code(up, dn)``. It returns the code, the exact
    fractional code and a saturation flag.
-5. Load the code through ``trim_in`` and ``trim_load``. The DAC steers each slice to the DN source or to
-   a dump node held at the same level, so a load settles fast: the DN current is within 0.1% of its
-   final value 5.4 to 8.5 ns after a step from 15 to 16, which switches every slice (``trim_step``,
-   three corners, CI run of commit 24dbeb4, extracted ``cp``).
+5. Load the code through ``trim_in`` and ``trim_load``. Each DAC slice has its own cascode and is
+   steered at the cascode's drain, to the DN source or to VDD, so no unit drain moves when the code
+   changes and a load settles fast. The settling figure is in the results below (``trim_settle``, the
+   worst of the steps 15 to 16, 0 to 31 and 31 to 0).
 
 The procedure refuses a missing or non-numeric reading, one of the wrong sign, one outside Icp +-20%,
 and readings that need a code more than half a step outside 0 to 31. It flags codes 0 and 31 as

@@ -46,6 +46,16 @@ Antiphase comparisons 0.2 ns (tt) to 0.45 ns (ss_cold) short, open
    loop. It shows in the ``function`` bench as ratios of 0.985 and 1.007 on 20 ns antiphase
    comparisons at tt.
 
+Schmitt feedback in a model bin that fails its own check at ss
+   The relation filter's two feedback devices were single W 0.42 L 20 devices. At ss and -40 C the
+   nfet falls in a BSIM4 bin whose parameters fail ngspice's check (Pclm = -0.0043 is not positive,
+   nshort_model.41), which the kit's start-up file turns off, so no bench showed it. Each feedback
+   device is now five W 0.42 L 4 units in series. ``make modcheck`` runs the deck of ``release`` at
+   ss_cold once more under plain ngspice with the check on: the old netlist stops with 34 fatal
+   checks, the new one passes with none and gives the same release error as the signed-off run
+   (0.499 ns, schematic PFD, commit 5743ee0). ``release`` through signoff read 0.516 ns at ss_cold and
+   0.188 ns at tt on the new netlist, and ``pfd_hold`` 1.58 ns at ss_cold.
+
 Charge pump, trim DAC and bias
 ------------------------------
 
@@ -86,6 +96,22 @@ DN current 4% high through a whole run after a trim code change
    cascode on VBNC holds at SUM's level, so the units conduct at every code. The same bench now reads
    10 to 16 ns and 0.021 to 0.035%. A spike of about 2 ns from the switches' own charge remains on
    both designs (27 to 34% of the DN current at its peak).
+
+DN current 0.22% off for 45 us after a full-scale trim step
+   ``trim_step`` now also steps the code from 0 to 31 and from 31 to 0. With the slices steered to
+   SUM or to a dump node, the extracted ``cp`` at tt settled within 0.1% in 7.9 ns from 15 to 16 but
+   in 44.6 us from 0 to 31 and 45.2 us from 31 to 0, with 0.22% left 1 us after the step (commit
+   5743ee0, dump cascode already widened to W 2 for the 31 dumped units of code 0). A probe of the same
+   run showed the cause: the DN cascode carried the base and the selected slices, so SUM, the drain of
+   every DN base and DAC unit, moved 9 mV with the code (0.240 V at code 0, 0.231 V at code 31). The
+   units' gate-drain capacitance put that step on the filtered DN gate, which moved 0.225 mV and
+   relaxed with the 40 us filter. The dump node also floated to 0.73 V at code 31, where no slice
+   used it. Each slice now has its own cascode on VBNC, sized at the DN cascode's 2 uA per square,
+   and its switches steer the cascode's drain to the DN cascode's drain or to VDD. Every unit drain
+   then sits still at every code, and the DN cascode carries the base alone. On the schematic
+   ``cp`` the three steps settle in 1.2 to 9.0 ns at tt and ss_cold with at most 0.016% left after
+   1 us (commit 8e05d53). The switching spike into OUT grows to 1.0 to 2.6 times the DN current for
+   about 1 ns, which only a trim load in a test mode puts into OUT.
 
 Filter plates larger than the generator draws
    The 35 x 36 um filter plates would have been drawn as 30 x 30 um, because Magic's cap_mim_m3_1
