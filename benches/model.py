@@ -3,23 +3,35 @@
 
 import os
 import sys
+import types
 
 import numpy as np
 
 import tester
 from session import SimulationError
-from sissyncpump import model
+from sissyncpump import ICP, model
 from sissyncpump.measure import MeasureError, charge, edges
 from sissyncpump.trim import TrimError
 from stimulus import NS
 
-EDGE = 800 * NS
-WINDOW = (550 * NS, 1250 * NS)
-STOP = 1300 * NS
-SKEWS = np.array([-20, -10, 0, 10, 20]) * NS
+RISE = 800 * NS
+HALF_PERIOD = 250 * NS
+WINDOW_START = 550 * NS
+SETTLE = 100 * NS
 SWEEP_POINTS = 13
+SHARING_SKEWS = np.array([40e-12, 80e-12, 160e-12, 400e-12, 2 * NS])
+CHECK_PAIRS = np.array([50e-12, 1 * NS, 20 * NS])
+CHECK_SINGLE = 200 * NS
 LEAK_WINDOW = (1000 * NS, 1500 * NS)
+LEAK_TEMPS = (85.0, 125.0)
+LEAK_TOLERANCE = "abstol=1e-15 gmin=1e-15"
+DEFAULT_TOLERANCE = "abstol=1e-12 gmin=1e-12"
+UNHOOKED = "1e18"
 NOISE_SWEEP = "dec 4 1k 10meg"
+
+
+def clock(start_ns, fall_ns):
+    return f"0 0 {start_ns - 0.05}n 0 {start_ns + 0.05}n {{vdd}} {fall_ns - 0.05}n {{vdd}} {fall_ns + 0.05}n 0"
 
 
 def deck(corner):
@@ -30,8 +42,8 @@ def deck(corner):
         "vdd vdd 0 {vdd}",
         "vio vio 0 {vdd}",
         "iref vdd iref 10u",
-        f"vref_src ref_src 0 pulse(0 {{vdd}} {EDGE / NS - 0.05}n 0.1n 0.1n 10u 20u)",
-        f"vfb_src fb_src 0 pulse(0 {{vdd}} {EDGE / NS - 0.05}n 0.1n 0.1n 10u 20u)",
+        f"vref_src ref_src 0 pwl({clock(RISE / NS, (RISE + HALF_PERIOD) / NS)})",
+        f"vfb_src fb_src 0 pwl({clock(RISE / NS, (RISE + HALF_PERIOD) / NS)})",
         "xbref ref_src 0 0 vio vio ref sky130_fd_sc_hd__buf_2",
         "xbfb fb_src 0 0 vio vio fb sky130_fd_sc_hd__buf_2",
         "vactive_src active_src 0 pwl(0 0 99.95n 0 100.05n {vdd})",
@@ -45,6 +57,7 @@ def deck(corner):
         "xdut ref fb active hold trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump",
         "vsense out filt 0",
         # Noiseless links let the runs switch between the forcing source and the loop filter.
+        # Unhooked, a link is 1e18 ohm, since 1e12 passes 0.3 pA, more than the leakage at 27 C.
         "rlink filt lf 1 noisy=0",
         "xfilter lf 0 loop_filter",
         "rforce filt force 1 noisy=0",
@@ -57,10 +70,33 @@ def deck(corner):
     return lines
 
 
-def fb_delay(session, corner, skew):
-    """Move FB's edge so that REF leads by the skew."""
-    start = (EDGE + skew) / NS - 0.05
-    session.command(f"alter @vfb_src[pulse] = [ 0 {corner.vdd} {start}n 0.1n 0.1n 10u 20u ]")
+def fb_edges(session, corner, rise_skew, fall_skew):
+    """Move FB's rising and falling edges so that REF leads each by its skew."""
+    rise = (RISE + rise_skew) / NS
+    fall = (RISE + HALF_PERIOD + fall_skew) / NS
+    points = clock(rise, fall).replace("{vdd}", f"{corner.vdd}")
+    session.command(f"alter @vfb_src[pwl] = [ {points} ]")
+
+
+def comparisons(session, corner, rise_skew, fall_skew):
+    """Charges of the rising and the falling comparison at these skews, each in its own window."""
+    # The step is left to the error control. Forcing 5 ps steps across each comparison moved the
+    # 50 ps points at tt by 0.011 fC at most, a fortieth of their tolerance, at five times the CPU.
+    fb_edges(session, corner, rise_skew, fall_skew)
+    rising_end = RISE + max(rise_skew, 0)
+    falling_start = RISE + HALF_PERIOD + min(fall_skew, 0)
+    split = (rising_end + falling_start) / 2
+    stop = RISE + HALF_PERIOD + max(fall_skew, 0) + SETTLE
+    session.command(f"tran 0.1n {stop / NS}n 0 1n")
+    times = session.vector("time")
+    current = session.vector("vsense#branch")
+    return charge(times, current, WINDOW_START, split), charge(times, current, split, stop - 5 * NS)
+
+
+def hook(session, loop_filter):
+    """Load OUT with the loop filter, or force it through the tester's source."""
+    session.command(f"alter rlink {1 if loop_filter else UNHOOKED}")
+    session.command(f"alter rforce {UNHOOKED if loop_filter else 1}")
 
 
 def sweep(session, corner, mode):
@@ -93,12 +129,6 @@ def leakage_point(session, out_v):
     times = session.vector("time")
     current = session.vector("vforce#branch")
     return charge(times, current, *LEAK_WINDOW) / (LEAK_WINDOW[1] - LEAK_WINDOW[0])
-
-
-def transient(session):
-    session.command(f"tran 0.1n {STOP / NS}n 0 1n")
-    times = session.vector("time")
-    return times, session.vector("vsense#branch")
 
 
 def rising_falling(times, values, level):
@@ -149,17 +179,39 @@ def noise_spectrum(session, corner):
     return frequency, density
 
 
+def current_terms(pulses, skew, level):
+    """Charge of the current pulses alone, from the figures taken so far."""
+    return float(model.current_charge(types.SimpleNamespace(**pulses), skew, level))
+
+
+def check_points():
+    """(edge, skew) of every checked comparison, and the skews of each run that makes them."""
+    runs = [(0.0, 0.0)]
+    for skew in CHECK_PAIRS:
+        runs += [(skew, skew), (-skew, -skew)]
+    runs += [(CHECK_SINGLE, 0.0), (-CHECK_SINGLE, 0.0), (0.0, CHECK_SINGLE), (0.0, -CHECK_SINGLE)]
+    return runs
+
+
+def model_point(parameters, skew, centre, edge):
+    """The model's charge for a checked comparison; a long one moves OUT, so it is stepped through the filter."""
+    if abs(skew) > CHECK_PAIRS[-1]:
+        return model.comparison_in_filter(parameters, skew, centre, step_s=0.01 * NS, edge=edge)[0]
+    return float(model.charge(parameters, skew, centre, edge))
+
+
 def main():
     corner = tester.Corner()
     session = tester.open_session(corner, "model.sp", deck(corner))
     figures = {"temp_c": corner.temp}
+    low, high = corner.range
+    centre = corner.centre
     try:
         found = tester.find_code(session)
         tester.set_supply(session, corner.vdd, corner.temp)
         tester.set_code(session, found.code, corner.vdd)
 
         # Sweep each source over the output range
-        low, high = corner.range
         figures["out_v"] = np.linspace(low, high, SWEEP_POINTS).tolist()
         figures["up_a"] = sweep(session, corner, "up").tolist()
         figures["dn_a"] = sweep(session, corner, "dn").tolist()
@@ -167,43 +219,72 @@ def main():
         print(f"model: I_UP {figures['up_a'][0] * 1e6:.3f} to {figures['up_a'][-1] * 1e6:.3f} uA, "
               f"I_DN {figures['dn_a'][0] * 1e6:.3f} to {figures['dn_a'][-1] * 1e6:.3f} uA over {low:.2f} to {high:.2f} V")
 
-        # Take standby leakage at three levels, the loop filter unhooked
-        session.command("alter rlink 1e12")
+        # Take standby leakage at three levels and two temperatures, with fine tolerances
+        hook(session, False)
         standby(session, corner, True)
         levels = [low, corner.vdd / 2, high]
-        figures["leak_v"] = levels
-        figures["leak_a"] = [leakage_point(session, level) for level in levels]
+        session.command(f"option {LEAK_TOLERANCE}")
+        signed = {}
+        for temp in LEAK_TEMPS:
+            session.command(f"option temp={temp}")
+            signed[temp] = [leakage_point(session, level) for level in levels]
+            print(f"model: standby current at {temp:.0f} C: "
+                  + ", ".join(f"{a * 1e12:+.4f} pA at {v:.2f} V" for v, a in zip(levels, signed[temp])))
+        session.command(f"option {DEFAULT_TOLERANCE}")
+        session.command(f"option temp={corner.temp}")
         standby(session, corner, False)
-        print("model: standby leakage " + ", ".join(f"{a * 1e12:+.2f} pA at {v:.2f} V" for v, a in zip(levels, figures["leak_a"])))
+        figures.update({"leak_v": levels, "leak_warm_c": LEAK_TEMPS[0], "leak_hot_c": LEAK_TEMPS[1],
+                        "leak_warm_a": [abs(a) for a in signed[LEAK_TEMPS[0]]],
+                        "leak_hot_a": [abs(a) for a in signed[LEAK_TEMPS[1]]]})
 
-        # Time the PFD at mid-rail, then take the charge that the pulses don't explain at each level
-        charges = {}
-        for level in [levels[1], levels[0], levels[2]]:
+        # Time the PFD at the centre, then take the charge that the pulses don't explain at each level
+        zero = {}
+        for level in [centre, low, high]:
             session.command(f"alter vforce dc={level}")
-            times, current = transient(session)
-            charges[level] = charge(times, current, *WINDOW)
-            if level == levels[1]:
+            zero[level] = comparisons(session, corner, 0.0, 0.0)
+            if level == centre:
                 figures.update(pulse_timing(session, corner))
-        up_time = figures["overlap_s"] + figures["up_delay_s"]
-        dn_time = figures["overlap_s"] + figures["dn_delay_s"]
+        levels = [low, centre, high]
+        pulses = {name: np.asarray(figures[name]) for name in ("out_v", "up_a", "dn_a", "overlap_s", "up_delay_s", "dn_delay_s")}
         figures["injection_v"] = levels
-        figures["injection_c"] = [charges[level] - np.interp(level, figures["out_v"], figures["up_a"]) * up_time
-                                  + np.interp(level, figures["out_v"], figures["dn_a"]) * dn_time for level in levels]
+        for index, edge in enumerate(model.EDGES):
+            figures[f"injection_{edge}_c"] = [zero[level][index] - current_terms(pulses, 0.0, level) for level in levels]
         print(f"model: overlap {figures['overlap_s'] / NS:.3f} ns, widths beyond it UP {figures['up_delay_s'] * 1e12:.1f} ps "
               f"DN {figures['dn_delay_s'] * 1e12:.1f} ps, REF to UP {figures['ref_to_up_s'] / NS:.3f} ns, "
               f"FB to DN {figures['fb_to_dn_s'] / NS:.3f} ns")
-        print("model: injected charge " + ", ".join(f"{q * 1e15:+.2f} fC at {v:.2f} V" for v, q in zip(levels, figures["injection_c"])))
+        for edge in model.EDGES:
+            print(f"model: injected charge, {edge}: " + ", ".join(
+                f"{q * 1e15:+.3f} fC at {v:.3f} V" for v, q in zip(levels, figures[f"injection_{edge}_c"])))
 
-        # Charge of the whole macro at five skews into the loop filter
-        session.command("alter rforce 1e12")
-        session.command("alter rlink 1")
-        session.command(f"alter vforce dc={corner.centre}")
-        transistor = []
-        for skew in SKEWS:
-            fb_delay(session, corner, skew)
-            times, current = transient(session)
-            transistor.append(charge(times, current, *WINDOW))
-            print(f"model: skew {skew / NS:+5.1f} ns: {transistor[-1] * 1e15:+9.2f} fC")
+        # Take the charge that the switch edges share from forced-output runs near zero skew
+        session.command(f"alter vforce dc={centre}")
+        figures["sharing_s"] = SHARING_SKEWS.tolist()
+        for side, sign in (("up", 1), ("dn", -1)):
+            for edge in model.EDGES:
+                figures[f"sharing_{side}_{edge}_c"] = []
+            for skew in sign * SHARING_SKEWS:
+                charges = comparisons(session, corner, skew, skew)
+                for index, edge in enumerate(model.EDGES):
+                    beyond = charges[index] - zero[centre][index] - (current_terms(pulses, skew, centre) - current_terms(pulses, 0.0, centre))
+                    figures[f"sharing_{side}_{edge}_c"].append(beyond)
+                print(f"model: forced at {skew * 1e12:+.0f} ps: rise {charges[0] * 1e15:+.3f} fC, fall {charges[1] * 1e15:+.3f} fC")
+        for side in ("up", "dn"):
+            for edge in model.EDGES:
+                print(f"model: shared charge, {side.upper()} leading, {edge}: " + ", ".join(
+                    f"{q * 1e15:+.3f} fC at {s * 1e12:.0f} ps" for s, q in zip(SHARING_SKEWS, figures[f"sharing_{side}_{edge}_c"])))
+
+        # Charge of the whole macro into the loop filter at the checked skews
+        tester.steer(session, None, corner.vdd)
+        hook(session, True)
+        session.command(f"alter vforce dc={centre}")
+        measured = {}
+        for rise_skew, fall_skew in check_points():
+            charges = comparisons(session, corner, rise_skew, fall_skew)
+            for edge, skew, value in zip(model.EDGES, (rise_skew, fall_skew), charges):
+                if (edge, skew) not in measured:
+                    measured[edge, skew] = value
+            print(f"model: into the filter, rise {rise_skew / NS:+8.3f} ns {charges[0] * 1e15:+10.3f} fC, "
+                  f"fall {fall_skew / NS:+8.3f} ns {charges[1] * 1e15:+10.3f} fC")
 
         # Fit the noise terms
         frequency, density = noise_spectrum(session, corner)
@@ -216,17 +297,44 @@ def main():
         print(f"model: failed: {error!r}", file=sys.stderr)
         return 1
 
-    transistor_gain = model.gain(SKEWS, transistor)
-    model_gain = model.model_gain(parameters, SKEWS, corner.centre)
-    error = model.gain_error_percent(model_gain, transistor_gain)
-    print(f"model: gain {model_gain * 1e6:.4f} uA from the model, {transistor_gain * 1e6:.4f} uA from the transistors")
-    print(f"gain_error_pct = {abs(error):.4f}")
-    print(f"gain_ua = {model_gain * 1e6:.4f}")
-    print(f"transistor_gain_ua = {transistor_gain * 1e6:.4f}")
-    print(f"up_ua = {float(model.up_current(parameters, corner.centre)) * 1e6:.4f}")
-    print(f"dn_ua = {float(model.dn_current(parameters, corner.centre)) * 1e6:.4f}")
+    # Compare each point's gain, (Q(s) - Q(0)) / s, with the same from the transistors
+    rows = []
+    for edge in model.EDGES:
+        zero_transistor = measured[edge, 0.0]
+        zero_model = model_point(parameters, 0.0, centre, edge)
+        for (point_edge, skew), value in sorted(measured.items(), key=lambda item: (item[0][0], item[0][1])):
+            if point_edge != edge or skew == 0:
+                continue
+            predicted = model_point(parameters, skew, centre, edge)
+            transistor_gain = model.point_gains([skew], [value], zero_transistor)[0]
+            model_gain = model.point_gains([skew], [predicted], zero_model)[0]
+            rows.append((edge, skew, value, predicted, transistor_gain, model_gain))
+    errors = model.gain_error_percent([row[5] for row in rows], [row[4] for row in rows])
+    print("model: edge   skew ns   Q transistors fC   Q model fC   gain/Icp transistors   gain/Icp model   error %")
+    for (edge, skew, value, predicted, transistor_gain, model_gain), error in zip(rows, errors):
+        print(f"model: {edge:4s} {skew / NS:+9.3f} {value * 1e15:+16.3f} {predicted * 1e15:+12.3f} "
+              f"{transistor_gain / ICP:20.4f} {model_gain / ICP:16.4f} {error:+9.3f}")
+    for edge in model.EDGES:
+        print(f"model: zero skew, {edge}: {measured[edge, 0.0] * 1e15:+.3f} fC from the transistors, "
+              f"{model_point(parameters, 0.0, centre, edge) * 1e15:+.3f} fC from the model")
+    worst = model.worst_point(errors)
+    print(f"model: worst point {rows[worst][0]} at {rows[worst][1] / NS:+.3f} ns")
+    try:
+        lock = model.lock_offset(parameters, centre)
+    except model.ModelError as error:
+        print(f"model: failed: {error!r}", file=sys.stderr)
+        return 1
+    law = model.leakage(parameters, np.array(parameters.leak_v), 125.0)
+    print("model: leakage law at 125 C " + ", ".join(f"{a * 1e12:.3f} pA" for a in law) + ", activation "
+          + ", ".join(f"{e:.3f} eV" for e in model.activation_ev(parameters)))
+
+    print(f"gain_error_pct = {abs(errors[worst]):.4f}")
+    print(f"lock_offset_ps = {lock * 1e12:.3f}")
+    print(f"up_ua = {float(model.up_current(parameters, centre)) * 1e6:.4f}")
+    print(f"dn_ua = {float(model.dn_current(parameters, centre)) * 1e6:.4f}")
     print(f"overlap_ns = {parameters.overlap_s / NS:.4f}")
-    print(f"leak_model_na = {float(np.max(np.abs(parameters.leak_a))) * 1e9:.5f}")
+    print(f"leak_model_na = {float(np.max(law)) * 1e9:.5f}")
+    print(f"leak_corner_na = {float(np.max(model.leakage(parameters, np.array(parameters.leak_v), corner.temp))) * 1e9:.3e}")
     print(f"noise_model_pa = {float(np.sqrt(model.noise_density(parameters, 100e3))) * 1e12:.3f}")
     print(f"code = {found.code}")
     tester.report_cpu()

@@ -9,8 +9,8 @@ import numpy as np
 from . import ICP
 
 BOLTZMANN_EV = 8.617333e-5
-SILICON_GAP_EV = 1.12
 ZERO_CELSIUS = 273.15
+EDGES = ("rise", "fall")
 
 LOOP_R1 = 5e3
 LOOP_C1 = 500e-12
@@ -55,7 +55,11 @@ def _curve(figures, name, low, high, length=None):
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
-    """Figures of block simulations at one corner, in SI units; currents are magnitudes."""
+    """Figures of block simulations at one corner, in SI units; currents are magnitudes.
+
+    Figures of the rising and falling comparisons are kept apart. The sharing figures hold the
+    charge beyond the current terms at the sharing skews, UP-leading then DN-leading.
+    """
 
     out_v: np.ndarray
     up_a: np.ndarray
@@ -64,9 +68,18 @@ class Parameters:
     up_delay_s: float
     dn_delay_s: float
     injection_v: np.ndarray
-    injection_c: np.ndarray
+    injection_rise_c: np.ndarray
+    injection_fall_c: np.ndarray
+    sharing_s: np.ndarray
+    sharing_up_rise_c: np.ndarray
+    sharing_dn_rise_c: np.ndarray
+    sharing_up_fall_c: np.ndarray
+    sharing_dn_fall_c: np.ndarray
     leak_v: np.ndarray
-    leak_a: np.ndarray
+    leak_warm_a: np.ndarray
+    leak_hot_a: np.ndarray
+    leak_warm_c: float
+    leak_hot_c: float
     temp_c: float
     noise_white_a2: float
     noise_filtered_a2: float
@@ -87,6 +100,21 @@ class Parameters:
         leak_v = _curve(figures, "leak_v", 0, 2.5)
         if np.any(np.diff(leak_v) <= 0):
             raise ModelError("parameter leak_v does not rise")
+        sharing_s = _curve(figures, "sharing_s", 1e-12, 10e-9)
+        if np.any(np.diff(sharing_s) <= 0):
+            raise ModelError("parameter sharing_s does not rise")
+        sharing = {f"sharing_{side}_{edge}_c": _curve(figures, f"sharing_{side}_{edge}_c", -50e-15, 50e-15, sharing_s.size)
+                   for side in ("up", "dn") for edge in EDGES}
+
+        # The law needs two temperatures and a current that rises between them
+        leak_warm_c = _number(figures, "leak_warm_c", -60, 175)
+        leak_hot_c = _number(figures, "leak_hot_c", -60, 175)
+        if leak_hot_c <= leak_warm_c:
+            raise ModelError("parameter leak_hot_c is not above leak_warm_c")
+        leak_warm_a = _curve(figures, "leak_warm_a", 1e-18, 1e-6, leak_v.size)
+        leak_hot_a = _curve(figures, "leak_hot_a", 1e-18, 1e-6, leak_v.size)
+        if np.any(leak_hot_a <= leak_warm_a):
+            raise ModelError("parameter leak_hot_a is not above leak_warm_a at every level")
         return cls(
             out_v=out_v,
             up_a=_curve(figures, "up_a", 0.5 * ICP, 1.5 * ICP, out_v.size),
@@ -95,9 +123,15 @@ class Parameters:
             up_delay_s=_number(figures, "up_delay_s", 0, 20e-9),
             dn_delay_s=_number(figures, "dn_delay_s", 0, 20e-9),
             injection_v=injection_v,
-            injection_c=_curve(figures, "injection_c", -1e-12, 1e-12, injection_v.size),
+            injection_rise_c=_curve(figures, "injection_rise_c", -1e-12, 1e-12, injection_v.size),
+            injection_fall_c=_curve(figures, "injection_fall_c", -1e-12, 1e-12, injection_v.size),
+            sharing_s=sharing_s,
+            **sharing,
             leak_v=leak_v,
-            leak_a=_curve(figures, "leak_a", -1e-6, 1e-6, leak_v.size),
+            leak_warm_a=leak_warm_a,
+            leak_hot_a=leak_hot_a,
+            leak_warm_c=leak_warm_c,
+            leak_hot_c=leak_hot_c,
             temp_c=_number(figures, "temp_c", -60, 175),
             noise_white_a2=_number(figures, "noise_white_a2", 0, 1e-18),
             noise_filtered_a2=_number(figures, "noise_filtered_a2", 0, 1e-18),
@@ -136,17 +170,60 @@ def dn_current(model, out_v):
     return np.interp(out_v, model.out_v, model.dn_a)
 
 
-def injected_charge(model, out_v):
+def _edge(edge):
+    if edge not in EDGES:
+        raise ModelError(f"a comparison is 'rise' or 'fall', not {edge!r}")
+    return edge
+
+
+def injected_charge(model, out_v, edge="rise"):
     """Q_inj(V): the charge of a zero-skew comparison that the current pulses don't explain."""
-    return np.interp(out_v, model.injection_v, model.injection_c)
+    return np.interp(out_v, model.injection_v, getattr(model, f"injection_{_edge(edge)}_c"))
 
 
-def charge(model, skew_s, out_v):
-    """Q(s, V) of one comparison; skew is positive where REF leads, charge positive into OUT."""
+def shared_charge(model, skew_s, edge="rise"):
+    """Q_sh(s): the charge that the switch edges add once UP and DN no longer switch together.
+
+    At zero skew the UP and DN steering pairs switch at once, their edges exchange charge with each
+    other through the idle branch, and none of it reaches OUT. Once the skew exceeds the edges'
+    width each edge settles on its own and leaves part of its charge in OUT, so Q_sh grows from zero
+    and then holds:
+
+        Q_sh(s) = q_k at s = s_k, linear between (0, 0) and the s_k, held at the last q_k beyond
+
+    where q_k is the charge of a forced-output comparison at skew s_k, less its current terms and
+    its zero-skew charge, on each side and for each comparison.
+    """
+    skew = np.asarray(skew_s, dtype=float)
+    edge = _edge(edge)
+    knots = np.concatenate(([0.0], model.sharing_s))
+    up_side = np.interp(skew, knots, np.concatenate(([0.0], getattr(model, f"sharing_up_{edge}_c"))))
+    dn_side = np.interp(-skew, knots, np.concatenate(([0.0], getattr(model, f"sharing_dn_{edge}_c"))))
+    return np.where(skew >= 0, up_side, dn_side)
+
+
+def current_charge(model, skew_s, out_v):
+    """The charge of the UP and DN current pulses alone, with OUT held."""
     skew_s = np.asarray(skew_s, dtype=float)
     up_time = np.maximum(skew_s, 0) + model.overlap_s + model.up_delay_s
     dn_time = np.maximum(-skew_s, 0) + model.overlap_s + model.dn_delay_s
-    return up_current(model, out_v) * up_time - dn_current(model, out_v) * dn_time + injected_charge(model, out_v)
+    return up_current(model, out_v) * up_time - dn_current(model, out_v) * dn_time
+
+
+def charge(model, skew_s, out_v, edge="rise"):
+    """Q(s, V) of one comparison; skew is positive where REF leads, charge positive into OUT."""
+    return current_charge(model, skew_s, out_v) + shared_charge(model, skew_s, edge) + injected_charge(model, out_v, edge)
+
+
+def point_gains(skews_s, charges_c, zero_charge_c):
+    """(Q(s) - Q(0)) / s at each skew."""
+    skews = np.asarray(skews_s, dtype=float)
+    charges = np.asarray(charges_c, dtype=float)
+    if skews.shape != charges.shape or skews.size < 1 or np.any(skews == 0):
+        raise ModelError("each point needs a skew other than zero and its charge")
+    if not (np.all(np.isfinite(charges)) and math.isfinite(zero_charge_c)):
+        raise ModelError("a charge is not a number")
+    return (charges - zero_charge_c) / skews
 
 
 def gain(skews_s, charges_c):
@@ -161,27 +238,72 @@ def gain(skews_s, charges_c):
     return float(slope)
 
 
-def model_gain(model, skews_s, out_v):
-    return gain(skews_s, charge(model, skews_s, out_v))
+def model_gain(model, skews_s, out_v, edge="rise"):
+    return gain(skews_s, charge(model, skews_s, out_v, edge))
 
 
 def gain_error_percent(model_slope, transistor_slope):
     """Model gain against the transistors' gain, signed."""
-    if transistor_slope == 0 or not math.isfinite(transistor_slope) or not math.isfinite(model_slope):
+    model_slope = np.asarray(model_slope, dtype=float)
+    transistor_slope = np.asarray(transistor_slope, dtype=float)
+    if np.any(transistor_slope == 0) or not (np.all(np.isfinite(transistor_slope)) and np.all(np.isfinite(model_slope))):
         raise ModelError("the transistors' gain is zero or not a number")
-    return 100 * (model_slope / transistor_slope - 1)
+    error = 100 * (model_slope / transistor_slope - 1)
+    return float(error) if error.ndim == 0 else error
+
+
+def worst_point(errors_pct):
+    """Index of the point with the largest error, either sign."""
+    errors = np.asarray(errors_pct, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("the point errors are missing or not numbers")
+    return int(np.argmax(np.abs(errors)))
+
+
+def lock_offset(model, out_v, reach_s=2e-9):
+    """Skew at which the rising and falling charges of a period cancel, as a locked loop settles.
+
+    The pair charge rises with skew, so a bisection within +-reach finds its zero.
+    """
+    def pair(skew):
+        return float(charge(model, skew, out_v, "rise") + charge(model, skew, out_v, "fall"))
+
+    low, high = -reach_s, reach_s
+    if not pair(low) < 0 < pair(high):
+        raise ModelError(f"the pair charge does not cross zero within +-{reach_s * 1e9:g} ns")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if pair(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def leakage(model, out_v, temp_c):
-    """I_leak(V, T), from the corner's points scaled as junction diffusion current (as n_i squared).
+    """I_leak(V, T), the standby current's magnitude, from points at two temperatures.
 
-    The points are taken at the corner's own temperature, so the scaling only moves
-    the figure to another temperature.
+    Each level follows an Arrhenius law through its two points,
+
+        I_leak(V, T) = I_hot(V) exp(-(E_a(V) / k) (1/T - 1/T_hot)),
+        E_a(V) = k ln(I_hot / I_warm) / (1/T_warm - 1/T_hot),
+
+    so it stays positive and rises with temperature.
     """
     kelvin = np.asarray(temp_c, dtype=float) + ZERO_CELSIUS
-    measured = model.temp_c + ZERO_CELSIUS
-    scale = (kelvin / measured) ** 3 * np.exp(-SILICON_GAP_EV / BOLTZMANN_EV * (1 / kelvin - 1 / measured))
-    return np.interp(out_v, model.leak_v, model.leak_a) * scale
+    warm = model.leak_warm_c + ZERO_CELSIUS
+    hot = model.leak_hot_c + ZERO_CELSIUS
+    activation = np.log(model.leak_hot_a / model.leak_warm_a) / (1 / warm - 1 / hot)
+    current_hot = np.interp(out_v, model.leak_v, np.log(model.leak_hot_a))
+    slope = np.interp(out_v, model.leak_v, activation)
+    return np.exp(current_hot - slope * (1 / kelvin - 1 / hot))
+
+
+def activation_ev(model):
+    """E_a at each leakage level, in eV."""
+    warm = model.leak_warm_c + ZERO_CELSIUS
+    hot = model.leak_hot_c + ZERO_CELSIUS
+    return BOLTZMANN_EV * np.log(model.leak_hot_a / model.leak_warm_a) / (1 / warm - 1 / hot)
 
 
 def noise_density(model, frequency_hz):
@@ -219,7 +341,7 @@ def fit_noise(frequency_hz, density_a2):
             "noise_corner_hz": float(corner), "noise_flicker_a2": float(flicker), "fit_error": error}
 
 
-def comparison_in_filter(model, skew_s, start_v, step_s=0.1e-9, settle_s=20e-9):
+def comparison_in_filter(model, skew_s, start_v, step_s=0.1e-9, settle_s=20e-9, edge="rise"):
     """Charge of one comparison into the loop filter, with OUT moving as the pump drives it.
 
     Returns the charge and the highest and lowest OUT. Both capacitors start at start_v.
@@ -244,7 +366,7 @@ def comparison_in_filter(model, skew_s, start_v, step_s=0.1e-9, settle_s=20e-9):
         mid += through_r1 * step_s / LOOP_C1
         total += current * step_s
         low, high = min(low, out), max(high, out)
-    return total + float(injected_charge(model, start_v)), low, high
+    return total + float(shared_charge(model, skew, edge) + injected_charge(model, start_v, edge)), low, high
 
 
 def inl_percent(skews_s, charges_c, full_scale_c):
@@ -261,6 +383,6 @@ def duty_offset(model, duty, period_s, out_v):
     REF falls (0.5 - duty) x period ahead of FB, so its falling comparison has that skew.
     The pair figure is the skew, -(Q_rise + Q_fall) / (2 Icp), that a locked loop settles at.
     """
-    rising = float(charge(model, 0.0, out_v))
-    falling = float(charge(model, (0.5 - duty) * period_s, out_v))
+    rising = float(charge(model, 0.0, out_v, "rise"))
+    falling = float(charge(model, (0.5 - duty) * period_s, out_v, "fall"))
     return rising, falling, -(rising + falling) / (2 * ICP)

@@ -166,6 +166,7 @@ def main(arguments=None):
             print("records: REF duty against FB at 50%, 2 MHz: duty, Q_rise fC, Q_fall fC, pair ns")
             for duty, rising, falling, pair in duty_sweep(parameters, np.linspace(0.40, 0.60, 21), 2e6):
                 print(f"duty {duty:.2f} {rising * 1e15:+10.3f} {falling * 1e15:+10.3f} {pair / NS:+8.3f}")
+            print(f"lock_offset_ps = {model.lock_offset(parameters, centre(parameters)) * 1e12:.3f}")
         else:
             samples = read_samples(options.samples)
             print(f"records: {samples['sample'].size} transistor samples from {options.samples}")

@@ -12,7 +12,7 @@ NS = 1e-9
 
 
 def figures(**changes):
-    """An ideal pump: 50 uA each way over the range, a 1 ns overlap, no delays, no injection."""
+    """An ideal pump: 50 uA each way over the range, a 1 ns overlap, no delays, injection or sharing."""
     base = {
         "out_v": [0.7, 1.0, 1.35],
         "up_a": [ICP] * 3,
@@ -21,9 +21,18 @@ def figures(**changes):
         "up_delay_s": 0.0,
         "dn_delay_s": 0.0,
         "injection_v": [0.7, 1.35],
-        "injection_c": [0.0, 0.0],
+        "injection_rise_c": [0.0, 0.0],
+        "injection_fall_c": [0.0, 0.0],
+        "sharing_s": [25e-12, 100e-12],
+        "sharing_up_rise_c": [0.0, 0.0],
+        "sharing_dn_rise_c": [0.0, 0.0],
+        "sharing_up_fall_c": [0.0, 0.0],
+        "sharing_dn_fall_c": [0.0, 0.0],
         "leak_v": [0.7, 1.35],
-        "leak_a": [1e-12, 2e-12],
+        "leak_warm_a": [0.5e-12, 0.6e-12],
+        "leak_hot_a": [18e-12, 20e-12],
+        "leak_warm_c": 85,
+        "leak_hot_c": 125,
         "temp_c": 27,
         "noise_white_a2": 4e-26,
         "noise_filtered_a2": 1e-24,
@@ -76,12 +85,13 @@ def test_current_follows_the_output_voltage():
 
 
 def test_delays_and_injection_move_the_offset_and_leave_the_gain():
-    offset = pump(up_delay_s=100e-12, injection_c=[-2e-15, -2e-15])
+    offset = pump(up_delay_s=100e-12, injection_rise_c=[-2e-15, -2e-15])
     assert float(model.charge(offset, 0.0, 1.0)) == pytest.approx(ICP * 100e-12 - 2e-15, rel=1e-9)
     assert model.model_gain(offset, SKEWS, 1.0) == pytest.approx(ICP, rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["up_a", "overlap_s", "injection_c", "leak_a", "temp_c", "noise_corner_hz"])
+@pytest.mark.parametrize("name", ["up_a", "overlap_s", "injection_rise_c", "injection_fall_c", "sharing_s",
+                                  "sharing_dn_fall_c", "leak_hot_a", "leak_warm_c", "temp_c", "noise_corner_hz"])
 def test_a_missing_parameter_fails(name):
     broken = figures()
     del broken[name]
@@ -99,6 +109,13 @@ def test_a_missing_parameter_fails(name):
     ("dn_a", [ICP, ICP, 500e-6]),
     ("out_v", [1.35, 1.0, 0.7]),
     ("temp_c", None),
+    ("sharing_s", [100e-12, 25e-12]),
+    ("sharing_up_rise_c", [1e-15]),
+    ("sharing_dn_rise_c", [1e-15, "x"]),
+    ("leak_hot_a", [18e-12, -20e-12]),
+    ("leak_warm_a", [0.0, 0.6e-12]),
+    ("leak_hot_a", [0.4e-12, 20e-12]),
+    ("leak_hot_c", 85),
 ])
 def test_a_garbled_parameter_fails(name, value):
     with pytest.raises(model.ModelError):
@@ -123,6 +140,9 @@ def test_parameters_survive_a_round_trip(tmp_path):
 def test_gain_error_has_its_sign_and_refuses_a_zero_gain():
     assert model.gain_error_percent(51e-6, 50e-6) == pytest.approx(2.0)
     assert model.gain_error_percent(49e-6, 50e-6) == pytest.approx(-2.0)
+    assert model.gain_error_percent([51e-6, 49e-6], [50e-6, 50e-6]).tolist() == pytest.approx([2.0, -2.0])
+    with pytest.raises(model.ModelError):
+        model.gain_error_percent([50e-6, 50e-6], [50e-6, 0.0])
     with pytest.raises(model.ModelError):
         model.gain_error_percent(50e-6, 0.0)
     with pytest.raises(model.ModelError):
@@ -131,15 +151,116 @@ def test_gain_error_has_its_sign_and_refuses_a_zero_gain():
         model.gain([0.0, 1e-9], [1e-15])
 
 
-def test_leakage_holds_its_points_and_grows_with_temperature():
+def test_leakage_holds_its_points_and_follows_its_activation_energy():
     leaky = pump()
-    assert float(model.leakage(leaky, 0.7, 27)) == pytest.approx(1e-12)
-    assert float(model.leakage(leaky, 1.35, 27)) == pytest.approx(2e-12)
-    hot = float(model.leakage(leaky, 0.7, 125))
-    kelvin, measured = 125 + 273.15, 27 + 273.15
-    expected = 1e-12 * (kelvin / measured) ** 3 * math.exp(-1.12 / 8.617333e-5 * (1 / kelvin - 1 / measured))
-    assert hot == pytest.approx(expected, rel=1e-9)
-    assert hot > 1000 * 1e-12
+    assert float(model.leakage(leaky, 0.7, 125)) == pytest.approx(18e-12, rel=1e-9)
+    assert float(model.leakage(leaky, 0.7, 85)) == pytest.approx(0.5e-12, rel=1e-9)
+    assert float(model.leakage(leaky, 1.35, 125)) == pytest.approx(20e-12, rel=1e-9)
+
+    # 36 times over 85 to 125 C is 1.105 eV
+    warm, hot = 85 + 273.15, 125 + 273.15
+    activation = 8.617333e-5 * math.log(36) / (1 / warm - 1 / hot)
+    assert model.activation_ev(leaky)[0] == pytest.approx(activation, rel=1e-9)
+    assert 1.0 < activation < 1.2
+    room = 18e-12 * math.exp(-activation / 8.617333e-5 * (1 / (27 + 273.15) - 1 / hot))
+    assert float(model.leakage(leaky, 0.7, 27)) == pytest.approx(room, rel=1e-9)
+
+
+@pytest.mark.parametrize("temp", [27, -40, 125])
+def test_leakage_is_positive_and_rises_with_temperature(temp):
+    leaky = pump()
+    levels = np.linspace(0.7, 1.35, 5)
+    here = model.leakage(leaky, levels, temp)
+    print(f"leakage at {temp} C: {here * 1e12} pA")
+    assert np.all(here > 0)
+    assert np.all(model.leakage(leaky, levels, temp + 1) > here)
+    assert np.all(here <= 20e-12 * (1 + 1e-9))
+
+
+def test_leakage_over_the_range_ends():
+    leaky = pump()
+    cold = float(model.leakage(leaky, 1.0, -40))
+    hot = float(model.leakage(leaky, 1.0, 125))
+    assert 0 < cold < 1e-6 * hot
+    assert math.log(hot) == pytest.approx(np.interp(1.0, [0.7, 1.35], [math.log(18e-12), math.log(20e-12)]), rel=1e-12)
+
+
+def sharing(up, dn, edge="rise"):
+    """A pump whose switch edges share charge on one comparison: up and dn in fC at 25 and 100 ps."""
+    return pump(**{f"sharing_up_{edge}_c": [q * 1e-15 for q in up], f"sharing_dn_{edge}_c": [q * 1e-15 for q in dn]})
+
+
+def test_shared_charge_follows_its_points_and_holds_beyond():
+    shared = sharing([0.2, 1.0], [-0.15, -0.6])
+    expected = {10e-12: 0.08, 25e-12: 0.2, 50e-12: 0.2 + 0.8 / 3, 100e-12: 1.0, 1 * NS: 1.0, 200 * NS: 1.0,
+                -10e-12: -0.06, -50e-12: -0.15 - 0.45 / 3, -1 * NS: -0.6, 0.0: 0.0}
+    for skew, fc in expected.items():
+        print(f"shared charge at {skew * 1e12:+.0f} ps: {float(model.shared_charge(shared, skew)) * 1e15:+.4f} fC")
+        assert float(model.shared_charge(shared, skew)) == pytest.approx(fc * 1e-15, rel=1e-9, abs=1e-24)
+        assert float(model.shared_charge(shared, skew, "fall")) == 0.0
+
+
+def test_sharing_raises_the_gain_near_zero_skew_only():
+    shared = sharing([0.2, 1.0], [-0.15, -0.6])
+    gains = model.point_gains([10e-12, -10e-12, 20 * NS], model.charge(shared, [10e-12, -10e-12, 20 * NS], 1.0),
+                              float(model.charge(shared, 0.0, 1.0)))
+    assert gains[0] == pytest.approx(ICP + 0.08e-15 / 10e-12, rel=1e-9)
+    assert gains[0] / ICP == pytest.approx(1.16, rel=1e-9)
+    assert gains[1] / ICP == pytest.approx(1.12, rel=1e-9)
+    assert gains[2] == pytest.approx(ICP + 1e-15 / (20 * NS), rel=1e-9)
+
+
+def test_sharing_sides_swapped_mirror_the_charge():
+    forward = pump(up_a=[52e-6] * 3, sharing_up_fall_c=[0.3e-15, 1.2e-15], sharing_dn_fall_c=[-0.1e-15, -0.4e-15])
+    swapped = pump(dn_a=[52e-6] * 3, sharing_up_fall_c=[0.1e-15, 0.4e-15], sharing_dn_fall_c=[-0.3e-15, -1.2e-15])
+    for skew in [-1 * NS, -60e-12, -5e-12, 0.0, 5e-12, 60e-12, 1 * NS]:
+        assert float(model.charge(swapped, skew, 1.0, "fall")) == pytest.approx(
+            -float(model.charge(forward, -skew, 1.0, "fall")), rel=1e-12, abs=1e-24)
+
+
+def test_an_unknown_comparison_fails():
+    with pytest.raises(model.ModelError):
+        model.charge(pump(), 0.0, 1.0, "both")
+
+
+def test_point_gains_have_their_known_answer_and_refuse_a_zero_skew():
+    gains = model.point_gains([1 * NS, -2 * NS], [51e-15, -99e-15], 1e-15)
+    assert gains.tolist() == pytest.approx([50e-6, 50e-6], rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.point_gains([0.0, 1 * NS], [0.0, 50e-15], 0.0)
+    with pytest.raises(model.ModelError):
+        model.point_gains([1 * NS], [float("nan")], 0.0)
+
+
+@pytest.mark.parametrize("errors, index", [([1.0, -3.0, 2.0], 1), ([-3.0, 1.0, 2.0], 0), ([1.0, 2.0, -3.0], 2),
+                                           ([2.5, -2.4], 0), ([-2.4, 2.5], 1)])
+def test_worst_point_takes_the_largest_of_either_sign(errors, index):
+    assert model.worst_point(errors) == index
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, float("nan")], [[1.0, 2.0]]])
+def test_worst_point_refuses_missing_or_garbled_errors(errors):
+    with pytest.raises(model.ModelError):
+        model.worst_point(errors)
+
+
+def test_lock_offset_of_a_known_pair():
+    # +1.5 fC a pair at zero skew against 2 Icp of pair gain
+    late = pump(injection_rise_c=[1e-15, 1e-15], injection_fall_c=[0.5e-15, 0.5e-15])
+    assert model.lock_offset(late, 1.0) == pytest.approx(-15e-12, rel=1e-6)
+    early = pump(injection_rise_c=[-1e-15, -1e-15], injection_fall_c=[-0.5e-15, -0.5e-15])
+    assert model.lock_offset(early, 1.0) == pytest.approx(15e-12, rel=1e-6)
+
+    # sharing of 0.25 fC at 25 ps on both comparisons adds 0.2 Icp near zero
+    shared = pump(injection_rise_c=[1e-15, 1e-15], injection_fall_c=[0.5e-15, 0.5e-15],
+                  sharing_dn_rise_c=[-0.25e-15, -1e-15], sharing_dn_fall_c=[-0.25e-15, -1e-15])
+    print("lock offset with sharing:", model.lock_offset(shared, 1.0))
+    assert model.lock_offset(shared, 1.0) == pytest.approx(-12.5e-12, rel=1e-6)
+
+
+def test_lock_offset_out_of_reach_fails():
+    with pytest.raises(model.ModelError):
+        model.lock_offset(pump(injection_rise_c=[0.3e-12, 0.3e-12]), 1.0)
 
 
 def test_noise_fit_recovers_a_known_spectrum():

@@ -94,3 +94,14 @@ def test_inl_over_the_period_of_a_flat_pump_is_small_and_spans_the_range():
     assert result["gain_ua"] == pytest.approx(ICP * 1e6, rel=0.01)
     assert result["inl_pct"] < 0.1
     assert result["out_max_v"] > records.centre(pump()) + 0.1
+
+
+def test_duty_record_prints_the_pair_figures_and_the_lock_offset(tmp_path, capsys):
+    path = tmp_path / "parameters.json"
+    pump(injection_rise_c=[1e-15, 1e-15], injection_fall_c=[0.5e-15, 0.5e-15]).save(path)
+    assert records.main(["duty", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "duty 0.50     +1.000     +0.500   -0.015" in printed
+    assert "lock_offset_ps = -15.000" in printed
+    (tmp_path / "garbled.json").write_text('{"out_v": [0.7')
+    assert records.main(["duty", str(tmp_path / "garbled.json")]) == 1
