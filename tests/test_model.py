@@ -185,6 +185,20 @@ def test_leakage_over_the_range_ends():
     assert math.log(hot) == pytest.approx(np.interp(1.0, [0.7, 1.35], [math.log(18e-12), math.log(20e-12)]), rel=1e-12)
 
 
+@pytest.mark.parametrize("temp", [27, -40, 125])
+def test_leakage_of_the_ff_hot_points_at_each_corner_temperature(temp):
+    # standby points of the model bench at ff_hot, and the leak bench's 0.0185 nA there
+    hot_corner = pump(out_v=[0.7, 1.1, 1.53], leak_v=[0.70, 0.99, 1.53],
+                      leak_warm_a=[0.3116e-12, 0.4671e-12, 0.6869e-12], leak_hot_a=[17.66e-12, 17.77e-12, 18.23e-12])
+    worst = float(np.max(model.leakage(hot_corner, np.array([0.70, 0.99, 1.53]), temp)))
+    print(f"ff_hot law at {temp} C: {worst * 1e9:.3e} nA")
+    assert worst > 0
+    if temp == 125:
+        assert 0.5 < worst / 0.0185e-9 < 2
+    else:
+        assert worst < 0.01 * 0.0185e-9
+
+
 def sharing(up, dn, edge="rise"):
     """A pump whose switch edges share charge on one comparison: up and dn in fC at 25 and 100 ps."""
     return pump(**{f"sharing_up_{edge}_c": [q * 1e-15 for q in up], f"sharing_dn_{edge}_c": [q * 1e-15 for q in dn]})
