@@ -238,10 +238,50 @@ Noise analysis with no data
    The deck's ``.save`` list holds only what the transients measure, and ngspice then saved nothing of
    the .noise run. The bench issues ``save all`` just before the .noise run, which it makes last.
 
-The gain agrees within 0.12 to 0.49% at the three corners (CI run of commit 24dbeb4). The model's
-zero-skew charge is exact at the three forced levels by construction, because Q_inj is the remainder
-there. Its noise form fits the .noise spectrum within 9.5 to 13.4% over 1 kHz to 10 MHz, and gives
-7.64 pA/rtHz at 100 kHz at tt, where the ``noise`` bench gives 7.69.
+Gain near zero skew missed by 14 to 26%, lock offset of the wrong sign
+   The first model held only the current terms, the overlap and one injected charge, and its gain
+   was checked as a slope over -20 to +20 ns, where the currents alone decide it. It agreed there
+   within 0.12 to 0.49% (CI run of commit 24dbeb4), but near zero skew it gave a slope of 1.00 Icp
+   where the transistors give 1.09 to 1.26, and a lock offset of about +13 ps at tt where the
+   transistors give about -6 ps. Two terms were missing. The steering-switch edges leave charge in
+   OUT once UP and DN no longer switch together, and the injected charge is strongly curved in V
+   (-2.29, -0.33 and -0.60 fC at 0.7, 1.025 and 1.35 V at tt), so interpolating it to the range
+   centre from VDD/2 missed by about 1 fC. The model now gains the shared charge Q_sh(s) below and
+   takes Q_inj at the range centre itself, for the rising and the falling comparison apart.
+
+Leakage law giving -113 nA at 125 C
+   The standby points at tt (+0.63, +0.10 and -1.14 pA at 27 C) changed sign, and scaling them as
+   n_i squared turned -1.14 pA into -113 nA at 125 C. Solving them at abstol 1e-15 moved them by
+   under 0.01 pA, so abstol was not the cause. They were set by ngspice's default gmin of 1 pS across
+   each junction and by the 1 TOhm link to the unhooked loop filter, which passed up to 0.3 pA. The
+   points are now solved with abstol and gmin at 1e-15, with the unhooked links at 1e18 Ohm, at 85 C
+   and 125 C at the corner's process and supply, because the current at 27 C or -40 C lies below
+   what a transient resolves. Each level follows an Arrhenius law through its two points, with an
+   activation energy of 1.0 to 1.24 eV.
+
+The model now reads
+
+   Q(s, V) = I_UP(V) (max(s, 0) + t_ov + d_UP) - I_DN(V) (max(-s, 0) + t_ov + d_DN) + Q_sh(s) + Q_inj(V)
+
+with separate Q_sh and Q_inj for the rising and the falling comparison. Q_sh is zero at zero skew,
+rises over about the width of the switch edges (0.1 ns at tt, up to 1 ns at ss_cold) to 1 to 4 fC and
+then holds. The ``model`` bench takes it from transients of the macro with OUT forced at the range
+centre at 40, 80, 160 and 400 ps and 2 ns either way, less their current terms and their own
+zero-skew charge, and the model interpolates linearly between those points. The physical reading
+rests on the charges and on the idle node, which stays quiet at zero skew and dips 0.5 mV at +50 ps
+and 8 mV at +1 ns at tt; no other internal node was probed. An earlier set of points (25, 100 and
+400 ps and 2 ns) gave 5.0% at ss_cold and +1 ns and 2.79% at ff_hot and -50 ps.
+
+The bench checks the model against the macro's charge into the loop filter at +-50 ps, +-1 ns,
++-20 ns and +-200 ns, rising and falling, each +-200 ns point a single comparison from the range
+centre. No checked skew is one of the sharing points. Each point's gain is (Q(s) - Q(0)) / s, and
+``gain_error_pct`` is the worst point. ``lock_offset_ps`` is the skew at which the model's rising and
+falling charges cancel, which divides by the local gain of 1.14 to 1.25 Icp, where the ``offset``
+bench's pair figure divides by Icp. On the redrawn ``cp`` of the layout before this one (branch
+commit e7fb70d, extracted) the worst points were 0.45% (tt), 0.84% (ss_cold) and 0.89% (ff_hot), and
+the lock offsets -4.4, -49.5 and +7.9 ps against pair figures of -5.1, -63.1 and +8.8 ps. The law gave
+0.0182 nA at ff_hot and 125 C, where ``leak`` gave 0.0185 nA. The README has the figures of the
+present circuit. The noise form fits .noise within 9.9 to 10.5% over 1 kHz to 10 MHz.
 
 Control logic
 -------------
