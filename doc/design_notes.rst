@@ -277,8 +277,8 @@ The bench checks the model against the macro's charge into the loop filter at +-
 centre. No checked skew is one of the sharing points. Each point's gain is (Q(s) - Q(0)) / s, and
 ``gain_error_pct`` is the worst point. ``lock_offset_ps`` is the skew at which the model's rising and
 falling charges cancel, which divides by the local gain of 1.14 to 1.25 Icp, where the ``offset``
-bench's pair figure divides by Icp. On the redrawn ``cp`` of the layout before this one (branch
-commit e7fb70d, extracted) the worst points were 0.45% (tt), 0.84% (ss_cold) and 0.89% (ff_hot), and
+bench's pair figure divides by Icp. On the first layout of ``cp`` (commit e7fb70d,
+extracted, before the pump was redrawn) the worst points were 0.45% (tt), 0.84% (ss_cold) and 0.89% (ff_hot), and
 the lock offsets -4.4, -49.5 and +7.9 ps against pair figures of -5.1, -63.1 and +8.8 ps. The law gave
 0.0182 nA at ff_hot and 125 C, where ``leak`` gave 0.0185 nA. The README has the figures of the
 present circuit. The noise form fits .noise within 9.9 to 10.5% over 1 kHz to 10 MHz.
