@@ -10,7 +10,7 @@ CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,
 CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold release offset function
 CROSSING_JOBS ?= 3
 
-.PHONY: all setup build layout layout-png function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings clean
+.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings clean
 
 all: setup layout function
 
@@ -48,6 +48,12 @@ build/layout/cp.gds: layout/cp.tcl
 # Render the committed picture of the drawn pump
 layout-png: build/layout/cp.gds
 	klayout -zz -r layout/render.py
+
+# Report the steering-switch gate line loads and the plate coverage of the drawn pump
+layout-report: build/layout/cp.gds
+	signoff run signoff/cp.toml --only pex
+	$(PYTHON) layout/wires.py
+	klayout -zz -r layout/coverage.py
 
 # Main job: the whole macro at one corner
 function: build layout

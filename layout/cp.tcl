@@ -596,7 +596,7 @@ hwire m2 $vbpc_track [expr {[gate $pmos_cascode_x 0.5 0] - 0.16}] [expr {[gate $
 # Draw the steering cells
 # The UP cell sits below the DN cell, so OUT and DUM run straight up from one switch pair
 # to the other and both drain tracks face the gap between the cells.
-set switch_x 186.0
+set switch_x 185.5
 set up_cell_y 36.0
 set dn_cell_y 54.5
 set up_sd {
@@ -856,6 +856,13 @@ name dn_gate m3 $dn_gate_riser 60.0
 name up_gate m4 $up_gate_riser 20.0
 name pmos_gate m3 $pmos_gate_riser 20.0
 name dn_foot m1 $dn_foot_trunk 62.5
+name iref_foot m1 $iref_foot_trunk 62.5
+name sink_foot m1 $sink_foot_trunk 62.5
+name pmos_foot m2 [expr {$pmos_cascode_x + 1.0}] $pmos_foot_y
+name up_foot m2 [expr {$up_cascode_x - 3.0}] $up_foot_y
+for {set k 0} {$k < 5} {incr k} {
+    name slice$k m2 [expr {$dac_x1 + 1.0 + 0.7 * $k}] $level(m[expr {4 + $k}])
+}
 name dac_dump m2 [expr {$switch_x0 + 26.5}] $level(m2)
 
 # Write the flat cell
