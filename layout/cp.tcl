@@ -182,11 +182,11 @@ proc name {text layer x y} {
 
 # Draw one steering cell
 # The switch pair sits in the middle with a VSS line between its gates. The drivers of the
-# OUT switch's gate stand to its left and those of the DUM switch to its right, nearest
-# first, each bay in its own well or substrate strip with its own tap. Both gate lines run
-# on one track on the side away from OUT and DUM, so they meet only across the VSS line.
-# dir 1 puts OUT, DUM, the drain and the inputs above the devices, dir -1 below.
-# A device is {name type inner outer gate}, inner being the strip nearer the switches.
+# OUT switch stand to its left and those of the DUM switch to its right, each bay in its own
+# well or substrate strip with its own tap. Both gate lines run on one track on the side away
+# from OUT and DUM, so they meet only across the VSS line. A dir of 1 puts OUT, DUM, the
+# drain and the inputs above the devices and -1 puts them below. A device is listed as
+# {name type inner outer gate}, inner being the strip nearer the switches.
 proc steering {prefix dir cy sx switch_kind switches left right sd_of gate_of} {
     set sw 0.0
     foreach device $switches { set sw [expr {max($sw, [lindex $::size([lindex $device 0]) 0])}] }
@@ -234,13 +234,8 @@ proc steering {prefix dir cy sx switch_kind switches left right sd_of gate_of} {
                 }
                 set tallest [expr {max($tallest, $w)}]
             }
-            if {$side < 0} {
-                lappend bays [list $kind $x0 $x1 $tallest]
-                set edge [expr {$x0 - 1.6}]
-            } else {
-                lappend bays [list $kind $x0 $x1 $tallest]
-                set edge [expr {$x1 + 1.6}]
-            }
+            lappend bays [list $kind $x0 $x1 $tallest]
+            set edge [expr {$side < 0 ? $x0 - 1.6 : $x1 + 1.6}]
         }
         set far($side) [expr {$side < 0 ? $edge + 0.8 : $edge - 0.8}]
     }
@@ -381,7 +376,6 @@ set vdd_y [expr {$py0 + 1.0}]
 set pmos_foot_y [expr {$py0 + 1.7}]
 set up_foot_y [expr {$py0 + 2.4}]
 set pmos_gate_y [expr {$py0 + 3.1}]
-set up_drain_y [expr {$py0 + 3.8}]
 set pmos_gate_track [expr {$py0 - 1.0}]
 set up_gate_track [expr {$py0 - 1.7}]
 set vbpc_track [expr {$py0 - 2.4}]
@@ -595,7 +589,8 @@ hwire m2 $vbpc_track [expr {[gate $pmos_cascode_x 0.5 0] - 0.16}] [expr {[gate $
 
 # Draw the steering cells
 # The UP cell sits below the DN cell, so OUT and DUM run straight up from one switch pair
-# to the other and both drain tracks face the gap between the cells.
+# to the other and both drain tracks face the gap between the cells. About 5 um is left free
+# at either end of the cells, so the drivers can grow or gain a device.
 set switch_x 185.5
 set up_cell_y 36.0
 set dn_cell_y 54.5
