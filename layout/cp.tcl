@@ -591,7 +591,7 @@ hwire m2 $vbpc_track [expr {[gate $pmos_cascode_x 0.5 0] - 0.16}] [expr {[gate $
 # The UP cell sits below the DN cell, so OUT and DUM run straight up from one switch pair
 # to the other and both drain tracks face the gap between the cells. About 5 um is left free
 # at either end of the cells, so the drivers can grow or gain a device.
-set switch_x 185.5
+set switch_x 186.5
 set up_cell_y 36.0
 set dn_cell_y 54.5
 set up_sd {
