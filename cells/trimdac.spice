@@ -9,7 +9,7 @@
 
 * Slice 0, 1 unit
 XUNIT0_0 slice0 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, L 14 rather than 16 to make up the narrow-width loss
-XCASCODE0 slice0_drain CASCODE slice0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.25 uA at the DN cascode's 2 uA per square
+XCASCODE0 slice0_drain CASCODE slice0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short to fit beside the switches; the few mV of Vds between slices moves an L 14 unit by far less than a step
 XSWITCH0 OUT TRIM0 slice0_drain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 15 mV at 4 uA
 XDUMP0 VDD trim0_b slice0_drain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINV0_N trim0_b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -18,7 +18,7 @@ XINV0_P trim0_b TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 * Slice 1, 2 units
 XUNIT1_0 slice1 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUNIT1_1 slice1 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCASCODE1 slice1_drain CASCODE slice1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.68 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCASCODE1 slice1_drain CASCODE slice1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSWITCH1 OUT TRIM1 slice1_drain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUMP1 VDD trim1_b slice1_drain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINV1_N trim1_b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,7 +29,7 @@ XUNIT2_0 slice2 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd
 XUNIT2_1 slice2 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUNIT2_2 slice2 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUNIT2_3 slice2 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCASCODE2 slice2_drain CASCODE slice2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCASCODE2 slice2_drain CASCODE slice2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSWITCH2 OUT TRIM2 slice2_drain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUMP2 VDD trim2_b slice2_drain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINV2_N trim2_b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

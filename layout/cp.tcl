@@ -713,42 +713,46 @@ rect m3 [expr {$dac_spine - 0.25}] [expr {$dac_tie_y - 0.25}] [expr {$mim_x0 + 0
 # Lay out the trim switches
 # An nMOS row and a pMOS row share three metal2 channels: g below the nMOS row, m between
 # the rows and t above the pMOS row. In m the nMOS terminals take the low tracks and the
-# pMOS gates the high ones, so that straps from the two rows never cross.
+# pMOS gates the high ones, so that straps from the two rows never cross. Each slice runs
+# left to right as cascode, switch, dump and inverter, the cascode drain, switch source and
+# dump source sharing the slice's own track m2.
 set ln_y 104.5
 set lp_y 115.0
 foreach {slot offset} {
     g0 -1.0 g1 -1.6 g2 -2.2 g3 -2.8
-    m0 2.6 m1 3.2 m2 3.8 m3 4.4 m4 5.0 m5 5.6 m6 6.2 m7 6.8 m8 7.4
-    u0 8.2 u1 8.8 u2 9.4
+    m0 2.6 m1 3.2 m2 3.8 m3 4.4 m4 5.0 m5 5.6 m6 6.2 m7 6.8 m8 7.4 m9 8.0
+    u0 8.8
     t0 17.1 t1 17.7 t2 18.3 t3 18.9 t4 19.5
 } { set level($slot) [expr {$ln_y + $offset}] }
 set switch_x0 175.0
+set slice_dx 6.5
+array set cascode_w {0 0.42 1 0.42 2 0.42 3 0.5 4 1}
 for {set k 0} {$k < 5} {incr k} {
-    set xs [expr {$switch_x0 + 5.0 * $k}]
-    row n $ln_y [list VSS m0 dn_foot m1 dac_dump m2 trim${k}_b m3 slice$k m[expr {4 + $k}]] \
-        [list TRIM$k g0 trim${k}_b g1] [list \
-        dac_switch$k $xs 1 0.5 slice$k TRIM$k dn_foot \
-        dac_dump$k [expr {$xs + 1.9}] 1 0.5 slice$k trim${k}_b dac_dump \
-        dac_inv${k}_n [expr {$xs + 3.8}] 0.42 0.15 VSS TRIM$k trim${k}_b]
+    set xs [expr {$switch_x0 + $slice_dx * $k}]
+    row n $ln_y [list VSS m0 dn_drain m1 slice${k}_drain m2 trim${k}_b m3 slice$k m[expr {4 + $k}] VDD m9] \
+        [list TRIM$k g0 trim${k}_b g1 VBNC g2] [list \
+        dac_cascode$k $xs $cascode_w($k) 0.5 slice$k VBNC slice${k}_drain \
+        dac_switch$k [expr {$xs + 1.5}] 1 0.5 slice${k}_drain TRIM$k dn_drain \
+        dac_dump$k [expr {$xs + 3.4}] 1 0.5 slice${k}_drain trim${k}_b VDD \
+        dac_inv${k}_n [expr {$xs + 5.3}] 0.42 0.15 VSS TRIM$k trim${k}_b]
     row p $lp_y [list VDD t0 trim${k}_b t1] [list TRIM$k u0] [list \
-        dac_inv${k}_p [expr {$xs + 3.8}] 0.84 0.15 VDD TRIM$k trim${k}_b]
-    jumper TRIM$k [expr {$xs + 1.49}] g0 u0
-    jumper trim${k}_b [expr {$xs + 3.34}] g1 m3 t1
+        dac_inv${k}_p [expr {$xs + 5.3}] 0.84 0.15 VDD TRIM$k trim${k}_b]
+    jumper TRIM$k [expr {$xs + 2.99}] g0 u0
+    jumper trim${k}_b [expr {$xs + 4.84}] g1 m3 t1
 }
-
-# Place the DAC dump cascode at the end of the row
-row n $ln_y {dac_dump m2 VDD t0} {VBNC g2} [list dac_dump_cascode [expr {$switch_x0 + 26.0}] 2 0.5 dac_dump VBNC VDD]
 
 # Climb from the slice tracks to the rows
 for {set k 0} {$k < 5} {incr k} {
     jumper slice$k [expr {$dac_x1 + 1.0 + 0.7 * $k}] m[expr {4 + $k}] {*}[lsort -unique $slice_rows($k)]
 }
 
-# Bring VBNC and dn_foot up beside the DAC ring
+# Bring VBNC and dn_drain up beside the DAC ring
+# dn_drain leaves the DN cell's drain track in metal2 past the DN cascode.
 set vbnc_riser [expr {$dac_ring_x1 + 0.5}]
-set dn_foot_riser [expr {$dac_ring_x1 + 1.3}]
+set dn_drain_riser [expr {$dac_ring_x1 + 1.3}]
+set dn_drain_jog 157.0
 set vbnc_turn 61.0
-set dn_foot_turn 61.7
+set dn_drain_turn 61.7
 set vbnc_jog 166.8
 drop $vbnc_jog $vbnc_track $vbnc_turn
 via1 $vbnc_jog $vbnc_track
@@ -757,15 +761,15 @@ hwire m2 $vbnc_turn [expr {$vbnc_jog - 0.16}] [expr {$vbnc_riser + 0.16}]
 jumper VBNC $vbnc_riser g2
 vwire m1 $vbnc_riser $vbnc_turn $level(g2)
 via1 $vbnc_riser $vbnc_turn
-via1 $dn_foot_trunk $dn_foot_turn
-hwire m2 $dn_foot_turn [expr {$dn_foot_trunk - 0.16}] [expr {$dn_foot_riser + 0.16}]
-jumper dn_foot $dn_foot_riser m1
-vwire m1 $dn_foot_riser $dn_foot_turn $level(m1)
-via1 $dn_foot_riser $dn_foot_turn
+vwire m2 $dn_drain_jog $level(ddrain) [expr {$dn_drain_turn + 0.15}]
+hwire m2 $dn_drain_turn [expr {$dn_drain_jog - 0.15}] [expr {$dn_drain_riser + 0.16}]
+jumper dn_drain $dn_drain_riser m1
+vwire m1 $dn_drain_riser $dn_drain_turn $level(m1)
+via1 $dn_drain_riser $dn_drain_turn
 
 # Tap the trim switches
 set logic_x0 [expr {$switch_x0 - 1.0}]
-set logic_x1 [expr {$switch_x0 + 28.6}]
+set logic_x1 [expr {$switch_x0 + 4 * $slice_dx + 7.0}]
 rect nwell $logic_x0 [expr {$lp_y - 1.1}] $logic_x1 [expr {$level(t4) + 1.7}]
 tap n [expr {$logic_x0 + 0.5}] [expr {$level(t4) + 0.6}] [expr {$logic_x1 - 0.5}] [expr {$level(t4) + 1.2}]
 tap p $logic_x0 [expr {$level(g3) - 1.3}] $logic_x1 [expr {$level(g3) - 0.7}]
@@ -774,13 +778,15 @@ foreach x [list [expr {$logic_x0 + 0.3}] [expr {$logic_x1 - 0.3}]] {
     via1 $x $level(m0)
     attach m0 VSS $x
 }
-vwire m1 [expr {$logic_x0 + 0.8}] $level(t0) [expr {$level(t4) + 1.2}]
-via1 [expr {$logic_x0 + 0.8}] $level(t0)
-attach t0 VDD [expr {$logic_x0 + 0.8}]
+vwire m1 [expr {$logic_x0 + 0.8}] $level(m9) [expr {$level(t4) + 1.2}]
+foreach slot {m9 t0} {
+    via1 [expr {$logic_x0 + 0.8}] $level($slot)
+    attach $slot VDD [expr {$logic_x0 + 0.8}]
+}
 
 # Run the supply spines down the right edge
-set vdd_spine 205.2
-set vss_spine 206.2
+set vdd_spine [expr {$logic_x1 + 1.2}]
+set vss_spine [expr {$logic_x1 + 2.2}]
 foreach {slot net spine} [list uvdd VDD $vdd_spine uvss VSS $vss_spine dvdd VDD $vdd_spine dvss VSS $vss_spine \
         t0 VDD $vdd_spine m0 VSS $vss_spine] {
     via1 $spine $level($slot)
@@ -837,7 +843,7 @@ name DNB m2 [expr {$switch_x - 4.0}] $level(di0)
 name DN m2 [expr {$switch_x + 4.0}] $level(di0)
 name TEST_DN m2 [expr {$switch_x + 1.0}] $level(di1)
 for {set k 0} {$k < 5} {incr k} {
-    name TRIM$k m2 [expr {$switch_x0 + 5.0 * $k + 1.0}] $level(g0)
+    name TRIM$k m2 [expr {$switch_x0 + $slice_dx * $k + 3.0}] $level(g0)
 }
 name IREF m1 [expr {$iref_leg + 0.17}] [expr {$cascode_y + 3.0}]
 name VBN m1 $vbn_trunk [expr {$link_y + 1.0}]
@@ -858,7 +864,7 @@ name up_foot m2 [expr {$up_cascode_x - 3.0}] $up_foot_y
 for {set k 0} {$k < 5} {incr k} {
     name slice$k m2 [expr {$dac_x1 + 1.0 + 0.7 * $k}] $level(m[expr {4 + $k}])
 }
-name dac_dump m2 [expr {$switch_x0 + 26.5}] $level(m2)
+name dn_drain m2 $dn_drain_jog 55.0
 
 # Write the flat cell
 select top cell
