@@ -135,38 +135,25 @@ XTEST_DN_PULLDOWN test_dn_b TEST_DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 XTEST_DN_PULLUP test_dn_b TEST_DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Drive the UP switches
-* The two gates form a cross-coupled NOR pair: a switch's gate leaves the level that turns it
-* on only once its partner's gate has come to that level, so the source always has a path and
-* both switches conduct for a moment at each change. The charge then moves near the mean of a
-* falling and a rising edge, in the UP pair and in the DN pair alike, so a skewed process moves
-* the edges of both sources together. The OUT and DUM gates are built alike, device for device,
-* so their delays cancel in each pulse's width.
-XUP_OUT_PULLDOWN up_out_gate UP up_out_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns OUT on; stacked like its DUM twin
-XUP_OUT_PULLDOWN_TEST up_out_foot test_up_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on outside test
-XUP_OUT_HOLD up_out_gate up_dum_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the gate low while DUM is off
-XUP_OUT_FORCE up_out_gate TEST_UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test: OUT on
-XUP_OUT_PULLUP up_out_gate UP up_out_stack VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turns OUT off
-XUP_OUT_PULLUP_FB up_out_stack up_dum_gate VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ once the DUM gate is low; off in test, where DUM is held off
-XUP_DUM_PULLDOWN up_dum_gate UPB up_dum_foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUP_DUM_PULLDOWN_TEST up_dum_foot test_up_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUP_DUM_HOLD up_dum_gate up_out_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUP_DUM_FORCE up_dum_gate test_up_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test: DUM off
-XUP_DUM_PULLUP up_dum_gate UPB up_dum_stack VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XUP_DUM_PULLUP_FB up_dum_stack up_out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Each driver pulls hard toward the level that turns its switch on and weakly
+* the other way, so the switch being turned on conducts before its partner opens.
+XUP_OUT_PULLDOWN up_out_gate UP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall
+XUP_OUT_PULLDOWN_TEST up_out_gate TEST_UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUP_OUT_PULLUP_TEST up_out_stack TEST_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUP_OUT_PULLUP up_out_gate UP up_out_stack VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow rise, done within the shortest overlap with 20 fF of drawn wire
+XUP_DUM_PULLDOWN up_dum_gate UPB up_dum_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall
+XUP_DUM_PULLDOWN_TEST up_dum_stack test_up_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUP_DUM_PULLUP up_dum_gate UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slow rise, done within the shortest overlap
+XUP_DUM_PULLUP_TEST up_dum_gate test_up_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Drive the DN switches
-* The same pair for the nMOS switches, of NAND gates.
-XDN_OUT_PULLUP dn_out_gate DNB dn_out_head VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns OUT on; stacked like its DUM twin
-XDN_OUT_PULLUP_TEST dn_out_head TEST_DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on outside test
-XDN_OUT_HOLD dn_out_gate dn_dum_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the gate high while DUM is off
-XDN_OUT_FORCE dn_out_gate test_dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test: OUT on
-XDN_OUT_PULLDOWN dn_out_gate DNB dn_out_stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns OUT off
-XDN_OUT_PULLDOWN_FB dn_out_stack dn_dum_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ once the DUM gate is high; off in test
-XDN_DUM_PULLUP dn_dum_gate DN dn_dum_head VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN_DUM_PULLUP_TEST dn_dum_head TEST_DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDN_DUM_HOLD dn_dum_gate dn_out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDN_DUM_FORCE dn_dum_gate TEST_DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test: DUM off
-XDN_DUM_PULLDOWN dn_dum_gate DN dn_dum_stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN_DUM_PULLDOWN_FB dn_dum_stack dn_out_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN_OUT_PULLUP dn_out_gate DNB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast rise
+XDN_OUT_PULLUP_TEST dn_out_gate test_dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDN_OUT_PULLDOWN dn_out_gate DNB dn_out_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, sets the DN charge at the end of a comparison against UP's
+XDN_OUT_PULLDOWN_TEST dn_out_stack test_dn_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDN_DUM_PULLUP_TEST dn_dum_stack TEST_DN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDN_DUM_PULLUP dn_dum_gate DN dn_dum_stack VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise, nMOS switches need a gate near VDD at ss_cold
+XDN_DUM_PULLDOWN dn_dum_gate DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, done within the shortest overlap
+XDN_DUM_PULLDOWN_TEST dn_dum_gate TEST_DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cp

@@ -7,32 +7,24 @@ array set size {
     up_to_dum            {8 0.15}
     dn_to_out            {4 0.15}
     dn_to_dum            {4 0.15}
-    up_out_pulldown      {2 0.15}
-    up_out_pulldown_test {2 0.15}
-    up_out_hold          {0.42 0.15}
-    up_out_force         {0.42 0.15}
-    up_out_pullup        {3 0.15}
-    up_out_pullup_fb     {3 0.15}
+    up_out_pulldown      {1 0.15}
+    up_out_pulldown_test {0.42 0.15}
+    up_out_pullup        {2 0.15}
+    up_out_pullup_test   {2 0.15}
     up_dum_pulldown      {2 0.15}
     up_dum_pulldown_test {2 0.15}
-    up_dum_hold          {0.42 0.15}
-    up_dum_force         {0.42 0.15}
-    up_dum_pullup        {3 0.15}
-    up_dum_pullup_fb     {3 0.15}
+    up_dum_pullup        {1.5 0.15}
+    up_dum_pullup_test   {0.42 0.15}
     test_up_pulldown     {0.42 0.15}
     test_up_pullup       {0.84 0.15}
-    dn_out_pullup        {4 0.15}
-    dn_out_pullup_test   {4 0.15}
-    dn_out_hold          {0.42 0.15}
-    dn_out_force         {0.42 0.15}
-    dn_out_pulldown      {1 0.15}
-    dn_out_pulldown_fb   {1 0.15}
-    dn_dum_pullup        {4 0.15}
-    dn_dum_pullup_test   {4 0.15}
-    dn_dum_hold          {0.42 0.15}
-    dn_dum_force         {0.42 0.15}
-    dn_dum_pulldown      {1 0.15}
-    dn_dum_pulldown_fb   {1 0.15}
+    dn_out_pullup        {3 0.15}
+    dn_out_pullup_test   {0.42 0.15}
+    dn_out_pulldown      {0.42 0.35}
+    dn_out_pulldown_test {0.42 0.35}
+    dn_dum_pullup        {6 0.15}
+    dn_dum_pullup_test   {6 0.15}
+    dn_dum_pulldown      {1 0.35}
+    dn_dum_pulldown_test {0.42 0.15}
     test_dn_pulldown     {0.42 0.15}
     test_dn_pullup       {0.84 0.15}
 }
@@ -194,20 +186,16 @@ proc name {text layer x y} {
 # well or substrate strip with its own tap. Both gate lines run on one track on the side away
 # from OUT and DUM, so they meet only across the VSS line. A dir of 1 puts OUT, DUM, the
 # drain and the inputs above the devices and -1 puts them below. A device is listed as
-# {name type inner outer gate ?slot?}, inner being the strip nearer the switches; slot, where
-# given, is the track that the gate takes in place of its net's own. The two cross-coupling
-# tracks i3 and i4 lie one track apart. floor sets the lowest driver height that the input
-# tracks are placed for.
-proc steering {prefix dir cy sx switch_kind switches left right sd_of gate_of {floor 0.0}} {
+# {name type inner outer gate}, inner being the strip nearer the switches.
+proc steering {prefix dir cy sx switch_kind switches left right sd_of gate_of} {
     set sw 0.0
     foreach device $switches { set sw [expr {max($sw, [lindex $::size([lindex $device 0]) 0])}] }
-    set hd $floor
+    set hd 0.0
     foreach bay [concat $left $right] {
         foreach device [lrange $bay 1 end] { set hd [expr {max($hd, [lindex $::size([lindex $device 0]) 0])}] }
     }
     foreach {slot offset} [list near -0.45 g -1.0 vss -1.7 vdd -2.4 drain [expr {$sw + 0.8}] \
-            i0 [expr {$hd + 0.95}] i1 [expr {$hd + 1.65}] i2 [expr {$hd + 2.35}] \
-            i3 [expr {$hd + 3.05}] i4 [expr {$hd + 4.45}]] {
+            i0 [expr {$hd + 0.95}] i1 [expr {$hd + 1.65}] i2 [expr {$hd + 2.35}]] {
         set ::level($prefix$slot) [expr {$cy + $dir * $offset}]
     }
     set tap_y [expr {$cy - $dir * 3.25}]
@@ -255,7 +243,7 @@ proc steering {prefix dir cy sx switch_kind switches left right sd_of gate_of {f
     # Draw the devices and their straps
     foreach item $placed {
         lassign $item device x inner_right role
-        lassign $device name type inner outer gate_net slot_override
+        lassign $device name type inner outer gate_net
         lassign $::size($name) w l
         set y [expr {$dir > 0 ? $cy : $cy - $w}]
         set plus_top [expr {$dir > 0}]
@@ -264,7 +252,7 @@ proc steering {prefix dir cy sx switch_kind switches left right sd_of gate_of {f
         set lift [expr {$type eq "p" ? 0.32 : 0.275}]
         set pad_y [expr {$top ? $y + $w + $lift : $y - $lift}]
         set gate_x [gate $x $l 0]
-        set gate_slot [expr {$slot_override ne "" ? $slot_override : [dict get $gate_of $gate_net]}]
+        set gate_slot [dict get $gate_of $gate_net]
         vwire m1 $gate_x $pad_y $::level($prefix$gate_slot) 0.23
         via1 $gate_x $::level($prefix$gate_slot)
         attach $prefix$gate_slot $gate_net $gate_x
@@ -607,51 +595,31 @@ set switch_x 186.5
 set up_cell_y 36.0
 set dn_cell_y 54.5
 set up_sd {
-    up_out_gate g up_dum_gate g VSS vss VDD vdd up_out_foot near up_out_stack near up_dum_foot near
-    up_dum_stack near test_up_b near up_drain drain OUT riser DUM riser
+    up_out_gate g up_dum_gate g VSS vss VDD vdd up_out_stack near up_dum_stack near test_up_b near
+    up_drain drain OUT riser DUM riser
 }
 set up_gates {up_out_gate g up_dum_gate g UP i0 UPB i0 TEST_UP i1 test_up_b i2}
 set dn_sd {
-    dn_out_gate g dn_dum_gate g VSS vss VDD vdd dn_out_head near dn_out_stack near dn_dum_head near
-    dn_dum_stack near test_dn_b near dn_drain drain OUT riser DUM riser
+    dn_out_gate g dn_dum_gate g VSS vss VDD vdd dn_out_stack near dn_dum_stack near test_dn_b near
+    dn_drain drain OUT riser DUM riser
 }
 set dn_gates {dn_out_gate g dn_dum_gate g DNB i0 DN i0 TEST_DN i1 test_dn_b i2}
-# Each gate's feedback device sits nearest the switches, so the cross-coupling tracks stay short.
 steering u 1 $up_cell_y $switch_x p \
     {{up_to_out p up_drain OUT up_out_gate} {up_to_dum p up_drain DUM up_dum_gate}} \
-    {{n {up_out_hold n up_out_gate VSS up_dum_gate i3} {up_out_force n up_out_gate VSS TEST_UP}
-        {up_out_pulldown n up_out_gate up_out_foot UP} {up_out_pulldown_test n up_out_foot VSS test_up_b}}
-     {p {up_out_pullup_fb p VDD up_out_stack up_dum_gate i3} {up_out_pullup p up_out_stack up_out_gate UP}}} \
-    {{n {up_dum_hold n up_dum_gate VSS up_out_gate i4} {up_dum_pulldown n up_dum_gate up_dum_foot UPB}
-        {up_dum_pulldown_test n up_dum_foot VSS test_up_b}}
-     {p {up_dum_pullup_fb p VDD up_dum_stack up_out_gate i4} {up_dum_pullup p up_dum_stack up_dum_gate UPB}
-        {up_dum_force p up_dum_gate VDD test_up_b} {test_up_pullup p VDD test_up_b TEST_UP}}
+    {{n {up_out_pulldown n up_out_gate VSS UP} {up_out_pulldown_test n up_out_gate VSS TEST_UP}}
+     {p {up_out_pullup p up_out_gate up_out_stack UP} {up_out_pullup_test p up_out_stack VDD TEST_UP}}} \
+    {{n {up_dum_pulldown n up_dum_gate up_dum_stack UPB} {up_dum_pulldown_test n up_dum_stack VSS test_up_b}}
+     {p {up_dum_pullup p up_dum_gate VDD UPB} {up_dum_pullup_test p up_dum_gate VDD test_up_b} {test_up_pullup p VDD test_up_b TEST_UP}}
      {n {test_up_pulldown n VSS test_up_b TEST_UP}}} \
     $up_sd $up_gates
 steering d -1 $dn_cell_y $switch_x n \
     {{dn_to_out n dn_drain OUT dn_out_gate} {dn_to_dum n dn_drain DUM dn_dum_gate}} \
-    {{p {dn_out_hold p dn_out_gate VDD dn_dum_gate i3} {dn_out_force p dn_out_gate VDD test_dn_b}
-        {dn_out_pullup p dn_out_gate dn_out_head DNB} {dn_out_pullup_test p dn_out_head VDD TEST_DN}}
-     {n {dn_out_pulldown_fb n VSS dn_out_stack dn_dum_gate i3} {dn_out_pulldown n dn_out_stack dn_out_gate DNB}
-        {test_dn_pulldown n VSS test_dn_b TEST_DN}}
+    {{p {dn_out_pullup p dn_out_gate VDD DNB} {dn_out_pullup_test p dn_out_gate VDD test_dn_b}}
+     {n {dn_out_pulldown n dn_out_gate dn_out_stack DNB} {dn_out_pulldown_test n dn_out_stack VSS test_dn_b} {test_dn_pulldown n VSS test_dn_b TEST_DN}}
      {p {test_dn_pullup p VDD test_dn_b TEST_DN}}} \
-    {{p {dn_dum_hold p dn_dum_gate VDD dn_out_gate i4} {dn_dum_pullup p dn_dum_gate dn_dum_head DN}
-        {dn_dum_pullup_test p dn_dum_head VDD TEST_DN}}
-     {n {dn_dum_pulldown_fb n VSS dn_dum_stack dn_out_gate i4} {dn_dum_pulldown n dn_dum_stack dn_dum_gate DN}
-        {dn_dum_force n dn_dum_gate VSS TEST_DN}}} \
-    $dn_sd $dn_gates 4.5
-
-# Run each input track in to its pin
-attach ui0 UP [expr {$switch_x - 4.0}]
-attach ui0 UPB [expr {$switch_x + 4.0}]
-attach di0 DNB [expr {$switch_x - 4.0}]
-attach di0 DN [expr {$switch_x + 4.0}]
-
-# Bring each gate round the end of its cell to its partner's feedback devices
-jumper up_out_gate [expr {$far(uleft) - 0.7}] ug ui4
-jumper up_dum_gate [expr {$far(uright) + 0.7}] ug ui3
-jumper dn_out_gate [expr {$far(dleft) - 0.7}] dg di4
-jumper dn_dum_gate [expr {$far(dright) + 0.7}] dg di3
+    {{p {dn_dum_pullup p dn_dum_gate dn_dum_stack DN} {dn_dum_pullup_test p dn_dum_stack VDD TEST_DN}}
+     {n {dn_dum_pulldown n dn_dum_gate VSS DN} {dn_dum_pulldown_test n dn_dum_gate VSS TEST_DN}}} \
+    $dn_sd $dn_gates
 
 # Carry each inverted test bit round the end of its cell
 jumper test_up_b $far(uright) unear ui2
