@@ -14,8 +14,8 @@ results below).
 .. image:: cp_layout.png
    :width: 60%
 
-The charge pump ``cp`` with its DAC and gate filters, 206.6 x 125.2 um, drawn by ``layout/cp.tcl``
-and rendered by ``make layout-png``.
+The charge pump ``cp`` with its DAC and gate filters, 209.9 x 136.3 um, drawn by ``layout/cp.tcl``
+(commit 7940da1) and rendered by ``make layout-png``.
 
 Operating conditions
 --------------------
@@ -547,11 +547,23 @@ too. All 300 samples trim to within 3%, the worst to 0.41%, and the procedure re
 Crossing corners
 ----------------
 
-Each block's shorter benches were run once outside CI at eight corners that cross the specification's
-ranges, by ``make crossings`` in a clean clone of commit dac6bfc on 2026-12-23, with ``cp`` extracted.
-The circuits and the layout have not changed since that commit. Every row of the specification and of
-the project was met at every crossing, and the stretch row on the idle branch missed at each, 74 to
-112 mV.
+``benches/crossings.toml`` holds sixteen corners that cross the specification's ranges. The offset
+and the skew gain were run at all of them and at the three main corners on the present layout, with
+``cp`` extracted (commit 7940da1 or its layout at commit 4c93741, ``signoff sim benches/crossings.toml
+offset`` and ``skew`` with ``--samples 0``, on 2026-12-23):
+
+@@XTABLE@@
+
+The pair offset is -(Q_rise + Q_fall)/(2 Icp) after the tester's trim, and the skew gain is the
+charge change at +-50 ps over Icp x 50 ps at code 16, rising and falling, worst first. The offset stays
+within the 150 ps limit everywhere; it reaches 30 ps or more only at 1.62 V and -40 C, where the
+steering switches' edges are slowest (the design notes give the cause and three attempts to remove
+it).
+
+The other benches of ``make crossings`` ran at eight of these corners in a clean clone of commit
+dac6bfc on 2026-12-23, before the pump was redrawn, with ``cp`` extracted; they were not run on the
+present layout or at the eight skewed extremes. Every row of the specification and of the project was
+met at every crossing then, and the stretch row on the idle branch missed at each, 74 to 112 mV.
 
 .. list-table::
    :header-rows: 1

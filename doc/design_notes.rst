@@ -147,7 +147,7 @@ Layout of the pump
 ------------------
 
 ``layout/cp.tcl`` places every device of ``cp`` with Magic's sky130 generators and wires them with
-painted straps. The block is 206.6 x 125.2 um. Its arrays are arranged as follows, top row first, with
+painted straps. The block is 209.9 x 136.3 um. Its arrays are arranged as follows, top row first, with
 X a dummy whose gate, drain and source are tied to its rail.
 
 .. list-table::
@@ -164,18 +164,59 @@ X a dummy whose gate, drain and source are tied to its rail.
        so that their centroids also fall on the centre, and B is spread over the core's width,
        because the DN/UP ratio rests on C against B.
    * - DAC, W 1 L 14: slice digits 0 to 4
-     - ``XX42424XX`` / ``X4343434X`` / ``X4310134X`` / ``X4343434X`` / ``XX42424XX``
+     - ``XXXXXXXXX`` / ``XX42424XX`` / ``X4343434X`` / ``X4310134X`` / ``X4343434X`` / ``XX42424XX`` /
+       ``XXXXXXXXX``
      - Slice 0 holds the centre, and every slice is symmetric about both axes, so each centroid falls
        on the centre. Slice 4 spans every row and column. The units stand in the nMOS array's
-       orientation, with end dummies on every row and dummies in the four corner slots.
+       orientation, with end dummies on every row, a row of dummies above and below, and dummies in
+       the four corner slots.
    * - pMOS, W 20 L 2.5: D reference diode, E UP source
      - ``XEEEDEEEEDEEEX``
      - One row keeps every unit at the same height, so only the horizontal gradient must cancel, and
        the two diode units sit symmetric about its centre.
 
 The eleven MIM plates of each gate filter cover the block above the arrays, UP on the left and DN on
-the right, with only metal 1 and metal 2 below them. The twenty filter resistor segments lie side by side
-along the bottom edge.
+the right, with only metal 1 and metal 2 below them. The arrays are spaced on the plate pitch so that
+every matched unit lies wholly under one plate. ``make layout-report`` reads the cap layer over each
+unit's gate from the GDS, and every unit of the IREF diodes, the sinks, the DN base, each DAC slice,
+the UP sources and the pMOS reference is 100% covered (commit 4c93741). A closed p-tap ring runs round
+the nMOS array and another round the DAC, with tap strips between the DAC rows. The twenty filter
+resistor segments lie side by side along the bottom edge.
+
+Each steering switch pair sits in its own cell with a VSS line between its two gates. The drivers of
+the OUT switch stand to its left and those of the DUM switch to its right, each bay in its own well or
+substrate strip with its own tap, so the UP switches have an n-well of their own. Both gate lines of a
+pair leave on one track on the side away from OUT and DUM. The UP cell sits below the DN cell, so OUT
+and DUM run straight from one switch pair to the other. ``make layout-report`` also sums the extracted
+capacitance on each gate line (commit 4c93741):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Wire capacitance
+     - Against its like line
+   * - up_out_gate
+     - 2.81 fF
+     - +0.04 fF
+   * - dn_out_gate
+     - 2.77 fF
+     -
+   * - up_dum_gate
+     - 3.26 fF
+     - -0.73 fF
+   * - dn_dum_gate
+     - 3.99 fF
+     -
+
+The coupling within a pair is 0.014 fF (UP) and 0.013 fF (DN). The first layout had the UP drivers
+about 77 um from their switches, with 21.8 and 20.7 fF on the UP lines, 14.7 and 16.0 fF on the DN
+lines and 5.45 fF between the UP pair.
+
+The trim switches stand in one nMOS row and one pMOS row to the right of the DAC. Each slice runs left
+to right as its cascode, its switch to dn_drain, its dump switch to VDD and its inverter, the cascode's
+drain on a track of the slice's own. dn_drain leaves the DN cell's drain track in metal 2 past the DN
+cascode and climbs beside the DAC ring.
 
 Failures met while the pump was drawn:
 
@@ -214,6 +255,245 @@ Skew gain of 1.56 at ss_cold on the extracted pump
    pull-down W 1 as well moved the static phase offset at ss_cold to +125 ps, because UP then kept
    more of its charge than DN. That pull-down stays at W 0.42, and ``offset`` on the edited extracted
    netlist read 4.5 ps (tt), 62 ps (ss_cold) and 8.9 ps (ff_hot).
+
+Zero-skew charge
+----------------
+
+At a zero-skew comparison the trimmed pump should put nothing into OUT. On the extracted ``cp`` it put
++3.5 fC into OUT at fs, 1.62 V and -40 C, a static phase offset of 70 ps, and about +0.6 fC at tt.
+
+Cause: the switch edges
+   A probe of the ``offset`` bench's deck (a scratch script outside the project: the tester's trim code,
+   OUT at the range centre, zero-volt sources in series with the four steering switches of the
+   extracted ``cp`` of commit 4c93741, schematic PFD, ``bias`` and ``ota``) split the rising
+   comparison's charge. The width of each source's pulse is the charge through its OUT switch over
+   its current; DUM forced to OUT by an ideal source removes the charge that the source drains carry
+   between DUM's level and OUT's; the UP and DN sources' gates forced off leave the switches'
+   injection and feedthrough alone.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Q at zero skew
+        - UP width
+        - DN width
+        - DUM forced to OUT
+        - Sources off
+      * - fs_cold_lowvdd
+        - +3.51 fC
+        - 1.413 ns
+        - 1.341 ns
+        - +3.48 fC
+        - +0.06 fC
+      * - sf_cold_lowvdd
+        - +0.46 fC
+        - 1.268 ns
+        - 1.250 ns
+        - +0.53 fC
+        - -0.06 fC
+      * - tt
+        - +0.63 fC
+        - 0.879 ns
+        - 0.869 ns
+        - not run
+        - not run
+      * - fs_hot_highvdd
+        - +0.67 fC
+        - 0.878 ns
+        - 0.867 ns
+        - not run
+        - not run
+
+   At the cold fs corner UP's pulse is 72 ps wider than DN's, which is the whole charge; injection
+   (0.06 fC) and the DUM level (0.03 fC, DUM 1.4 mV above OUT) are small there. At sf the 18 ps of
+   width are partly cancelled by the 0.68% of mismatch that the trim leaves at -40 C (-0.43 fC). Of the
+   72 ps, 15 come from the PFD (UP 1.411 ns, DN 1.396 ns at VDD/2: the DN line carries about three
+   times UP's gate load) and the rest from the drivers. Measured from the mid-point of the input that starts
+   each change to the 50% point of the OUT switch's current, UP turns on in 97 ps and off in 58 ps,
+   and DN on in 126 ps and off in 11 ps. The drivers' part of each width (off less on) is -40, -52,
+   -50 and -40 ps for UP at fs_cold, sf_cold, tt and fs_hot, and -115, -86, -56 and -38 ps for DN.
+   A change of path completes only once the strong edge has nearly reached its rail, because its
+   partner's weak edge has hardly moved: the UP pair's changes are set by nMOS pull-downs and the DN
+   pair's by pMOS pull-ups, which must bring an nMOS switch gate close to VDD while its source sits at
+   0.65 V. With a slow pMOS at 1.62 V and -40 C that takes 126 ps, against 78 ps at fs and 125 C. The
+   DN pair's drivers also differ from each other (the DUM gate's weak pull-down is W 1 L 0.35, the
+   OUT gate's two W 0.42 L 0.35 in series), so DN's on and off edges do not cancel.
+
+First attempt: the drivers of each pair built alike
+   Every strong edge through a two-device stack in both drivers of a pair, and the DN pair's weak
+   pull-downs alike (two W 0.84 L 0.35, or two W 0.42, in series). Run on the extracted netlist with
+   the devices edited in and their wiring left out, the pair offset read -57.3 and -54.9 ps at
+   fs_cold_lowvdd, +22.2 and +23.9 at sf_cold_lowvdd, -7.0 and -7.3 at tt and -24.5 and -29.0 at
+   fs_hot_highvdd. DN still turned on 73 ps after UP: matching the drivers leaves the pull-up's tail.
+
+Second attempt: cross-coupled drivers
+   A NOR pair for the UP switches and a NAND pair for the DN switches, each gate built alike device for
+   device: a gate leaves the level that turns its switch on only once its partner's gate has reached
+   that level, so both switches conduct for a moment and the charge moves near the mean of a falling
+   and a rising edge in either pair. Edited into the extracted netlist (three-device stacks), the pair
+   offset read -5.7 (fs_cold_lowvdd), +4.6 (ss_cold), +29.2 (sf_cold_lowvdd), -6.3 (tt), -13.4
+   (fs_cold_highvdd), -46.1 (ff_hot), -43.8 (fs_hot_highvdd) and -36.3 ps (sf_hot_highvdd). The process
+   skew was gone, but a term that grows with temperature had come in: with DUM forced to OUT, ff_hot
+   read -25.5 and fs_hot_highvdd -25.0 ps, so about 1 fC at the hot corners comes from DUM standing
+   8.4 mV above OUT while both switches of a pair conduct, and most of the rest from the PFD (UPB's
+   rise less UP's rise against DN's fall less DNB's fall, 20 ps at ff_hot against 7 ps at ss_cold).
+   Stronger second edges moved no corner by more than 4 ps, and two-device stacks gave -40.2 (ff_hot)
+   to +36.1 ps (sf_cold_lowvdd). Drawn (commit fd7fcb9), each gate line ran round the far end of its
+   cell to its partner's feedback devices and carried 9.5 to 12.1 fF, and ``offset`` on the extracted
+   ``cp`` read 22.8 to 68.6 ps over the 19 corners below (tt 40.1, ss_cold 44.7, ff_hot 68.6,
+   fs_cold_lowvdd 33.8). With the feedback taken up beside each switch (8.5 to 9.0 fF a line, like
+   lines 0.3 and 0.4 fF apart) it read 22.3 (tt), 23.2 (ss_cold), 24.7 (fs_cold_lowvdd), 0.4
+   (sf_cold_lowvdd), 46.4 (ss_hot_highvdd), 49.4 (sf_hot_highvdd), 55.4 (fs_hot_highvdd) and 59.1 ps
+   (ff_hot); the other corners were not run.
+
+Third attempt: the PFD's DN lines through one more inverter
+   With one more inverter on DN and on DNB, the DN pair's starting edges come through the same chain
+   of gates as UP's. On the edited netlist with the cross-coupled drivers it read -27.4 (ff_hot),
+   -24.3 (fs_hot_highvdd), -10.3 (sf_hot_highvdd) and -2.1 ps (tt), but -47.8 (fs_cold_lowvdd) and
+   -11.8 (ss_cold); the cold fs corner lost what the hot ones gained. The follower's mirror at L 2 in
+   place of L 1 moved ff_hot from -40.2 to -35.8 ps and no other corner by more than 4 ps, and was not
+   kept.
+
+None of the three kept every corner within 30 ps. The drawn cross-coupled pump moved the worst corner
+from the cold fs extreme (69.7 ps) to the hot, high-supply ones (59.1 ps) and made the three main
+corners worse (tt 22.3 against 10.9 ps, ff_hot 59.1 against 19.7 ps), so the pump keeps its first
+drivers (commit 7940da1, whose layout is that of commit 4c93741). The netlist edits left the added
+devices' wiring out, and the drawn feedback lines added 5 to 9 fF a line, which moved every corner that both
+runs share by 11 to 36 ps toward UP; the edited-netlist figures above are therefore only a guide. The charge is still
+set by the switch edges, and a next design would keep the cross-coupled pair, take its feedback from
+short local lines and hold DUM at OUT's level at the hot corners.
+
+``offset`` on the extracted ``cp`` (commit 7940da1 or its layout at 4c93741, ``signoff sim
+benches/crossings.toml offset --samples 0``; schematic PFD, ``bias`` and ``ota``) at every corner of
+``benches/crossings.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q rise / fall, fC
+     - Pair offset, ps
+     - Overlap, ns
+     - Mismatch at OUT, %
+   * - tt
+     - 15
+     - +0.62 / +0.47
+     - -10.9
+     - 0.86
+     - 0.18
+   * - ss_cold
+     - 16
+     - +1.83 / +1.53
+     - -33.6
+     - 1.05
+     - 0.07
+   * - ff_hot
+     - 14
+     - +1.02 / +0.95
+     - -19.7
+     - 0.80
+     - 0.40
+   * - ss_cold_highvdd
+     - 16
+     - -0.10 / -0.31
+     - +4.1
+     - 0.84
+     - 0.17
+   * - ff_hot_lowvdd
+     - 14
+     - +0.93 / +0.88
+     - -18.0
+     - 0.89
+     - 0.31
+   * - ss_hot_highvdd
+     - 16
+     - +0.18 / +0.11
+     - -2.9
+     - 0.89
+     - 0.39
+   * - ff_cold_lowvdd
+     - 14
+     - +1.86 / +1.58
+     - -34.3
+     - 0.89
+     - 0.11
+   * - sf_27
+     - 15
+     - -0.15 / -0.36
+     - +5.1
+     - 0.96
+     - 0.22
+   * - fs_27
+     - 16
+     - +0.82 / +0.76
+     - -15.8
+     - 0.89
+     - 0.12
+   * - sf_cold_lowvdd
+     - 15
+     - +0.44 / +0.11
+     - -5.6
+     - 1.28
+     - 0.68
+   * - sf_cold_highvdd
+     - 15
+     - -0.45 / -0.69
+     - +11.5
+     - 0.86
+     - 0.35
+   * - sf_hot_lowvdd
+     - 15
+     - +0.06 / -0.06
+     - +0.0
+     - 1.07
+     - 0.12
+   * - sf_hot_highvdd
+     - 15
+     - +0.10 / -0.01
+     - -0.9
+     - 0.95
+     - 0.01
+   * - fs_cold_lowvdd
+     - 16
+     - +3.53 / +3.44
+     - -69.7
+     - 1.38
+     - 0.07
+   * - fs_cold_highvdd
+     - 16
+     - +0.99 / +0.88
+     - -18.7
+     - 0.79
+     - 0.08
+   * - fs_hot_lowvdd
+     - 16
+     - +0.20 / +0.21
+     - -4.2
+     - 1.00
+     - 0.17
+   * - fs_hot_highvdd
+     - 16
+     - +0.62 / +0.65
+     - -12.7
+     - 0.85
+     - 0.23
+   * - ss_cold_lowrc
+     - 16
+     - +1.97 / +1.64
+     - -36.1
+     - 0.95
+     - 0.07
+   * - ff_hot_highrc
+     - 14
+     - +1.06 / +0.98
+     - -20.4
+     - 0.97
+     - 0.40
+
+The 30 ps aim is missed at fs_cold_lowvdd (69.7 ps), ss_cold_lowrc (36.1), ff_cold_lowvdd (34.3) and
+ss_cold (33.6), all at 1.62 V and -40 C; the limit is 150 ps.
 
 Model
 -----
@@ -310,8 +590,12 @@ Setup slack set by the asynchronous inputs
 Crossing corners
 ----------------
 
-Each block's shorter benches were run once outside CI at eight corners that cross the specification's
-ranges, by ``CROSSING_JOBS=8 make crossings`` in a clean clone of commit dac6bfc on 2026-12-23.
+``benches/crossings.toml`` holds sixteen corners that cross the specification's ranges: the eight
+below, and sf and fs at each pairing of -40 and 125 C with 1.62 and 1.98 V. Each block's shorter
+benches were run once outside CI at the eight below, by ``CROSSING_JOBS=8 make crossings`` in a clean
+clone of commit dac6bfc on 2026-12-23, before the pump was redrawn. At the sixteen corners of the
+present layout only ``offset`` (under Zero-skew charge) and ``skew`` (in the README) were run; the other
+benches of ``make crossings`` were not run at the eight skewed extremes.
 ``cp`` was the netlist that Magic extracted from its layout, with capacitance only, and the PFD,
 ``bias`` and ``ota`` were schematics. The 30-sample set was left out. Each figure is the worst over
 the bench's cases at that corner, and passives not named are typical.

@@ -4,7 +4,11 @@ Design review
 The findings below come from a review of the plan before design work, and each was fixed in the plan.
 Rows 12 to 17 come from a second review, of the plan's sections on drawing, the model, the logic and the
 datasheet, held against the first transistor-level circuit. Rows 18 and 19 were added by a reading of the
-plan and the specification while the first circuit was built. Each row gives the failing case, its
+plan and the specification while the first circuit was built. Rows 20, 21 and 24 to 30 come from a
+third review, of the built macro: its layout and extraction, the model, the logic and the datasheet, and
+probes of its transistor netlists. That review's rows 22, 23 and 31 to 35 concern the logic's test-mode
+path, the rising-edge mode and the CI budget, which later work builds; they are listed in
+``signoff/pending`` until then and are not in this table. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. The last column says whether that test runs now.
 
 .. list-table::
@@ -168,4 +172,96 @@ severity, the fix, and the test or run that covers it. The last column says whet
      - The flip-flops are clocked from matched delayed copies of REF and FB, and the latch opens only
        while the early and late copies agree.
      - ``release`` sweeps HOLD's fall across a REF edge and an FB edge (project row ``release``).
+     - now
+   * - 20
+     - The model was wrong where a locked loop works: a slope of 1.00 Icp near zero skew against 1.09 to
+       1.26 from the transistors, and a lock offset of about +13 ps at tt where the transistors give
+       about -6 ps, because ``model_gain`` was fitted over -20 to +20 ns.
+     - serious
+     - The model gains the charge that the switch edges share near zero skew (Q_sh, interpolated from
+       transients at 40, 80, 160 and 400 ps and 2 ns either way) and takes its injected charge at the
+       range centre. ``gain_error_pct`` is the worst of +-50 ps, +-1 ns, +-20 ns and +-200 ns, rising
+       and falling, none of them a sharing point, each +-200 ns point a single comparison from the
+       range centre. The bench prints ``lock_offset_ps``.
+     - ``model`` at tt, ss_cold and ff_hot (row ``model_gain``, at most 3%): @@MODEL@@. The datasheet
+       puts each corner's lock offset beside the ``offset`` bench's pair figure.
+     - now
+   * - 21
+     - The leakage law scaled solver noise: the tt points changed sign, and -1.14 pA at 27 C became
+       -113 nA at 125 C, where ``leak`` read 0.018 nA.
+     - serious
+     - The points are solved with abstol and gmin at 1e-15 and the unhooked links at 1e18 Ohm, at 85 and
+       125 C; each level follows an Arrhenius law through its two points.
+     - Unit tests in ``tests/test_model.py`` call the law at each corner's temperature and at -40 and
+       125 C, and check it positive, rising with temperature and within a factor of two of ``leak`` at
+       ff_hot and 125 C (points typed in from a ``model`` run at ff_hot: 0.0182 nA against 0.0185 nA from ``leak``).
+     - now
+   * - 24
+     - The UP switch gate lines ran about 77 um (21.8 and 20.7 fF against 14.7 and 16.0 fF for DN, and
+       5.45 fF between the UP pair), which set the offset at ss_cold (63 ps extracted) and a skew gain
+       of 1.26.
+     - serious
+     - Each driver beside its switch in a steering cell, a VSS line between the two gate lines of a
+       pair, like lines within 3 fF.
+     - ``make layout-report`` (commit 4c93741): 2.81, 3.26, 2.77 and 3.99 fF, like lines +0.04 and
+       -0.73 fF apart, 0.014 and 0.013 fF within the pairs. ``offset`` and ``skew`` on the extracted
+       ``cp`` at the 19 corners of ``benches/crossings.toml``: offset 0.9 to 69.7 ps, skew gain
+       @@SKEW@@; the 30 ps aim is missed at fs_cold_lowvdd, ss_cold_lowrc, ff_cold_lowvdd and ss_cold, all at 1.62 V and -40 C (design notes, zero-skew charge).
+     - now
+   * - 25
+     - The MIM plates left gaps over the matched arrays (67% over the IREF diodes, 90% over the sinks,
+       79% over the DN base, one bare DAC unit).
+     - moderate
+     - Arrays spaced on the plate pitch, every matched unit wholly under one plate.
+     - ``make layout-report`` reads the cap layer over each unit's gate from the GDS: 100% for every
+       unit of all ten groups (commit 4c93741).
+     - now
+   * - 26
+     - No guard rings; the UP switches in the UP source array's n-well; taps above and below the nMOS
+       array only; no dummy rows round the DAC.
+     - moderate
+     - A closed p-tap ring round the nMOS array and another round the DAC, the UP switches in an n-well
+       of their own, dummy rows above and below the DAC.
+     - DRC (KLayout deck and Magic) and LVS of ``cp`` pass in ``signoff/cp.toml``; ``trim`` on the
+       extracted ``cp`` (row ``mismatch_trimmed``): @@TRIM@@.
+     - now
+   * - 27
+     - The Schmitt trigger's W 0.42 L 20 feedback devices in ``pfd`` fall in a bin whose ss parameters
+       fail ngspice's own check (Pclm negative, nshort_model.41), which the kit's start-up file turns
+       off.
+     - moderate
+     - Each device is five W 0.42 L 4 units in series.
+     - ``make modcheck`` runs the ``release`` deck at ss_cold under plain ngspice with the check on: the
+       old netlist stops with 34 fatal checks, the new one runs with none (design notes).
+     - now
+   * - 28
+     - The DAC's dump cascode was sized for code 16; at code 0 it carried 31 units and DUMP left SUM's
+       level.
+     - minor
+     - Each slice has its own cascode, whose drain its switches steer to the DN cascode's drain or to
+       VDD, so every unit drain sits still at every code; no shared dump node is left.
+     - ``trim_step`` steps 15 to 16, 0 to 31 and 31 to 0, and ``trim_settle`` is the worst step. On the
+       extracted ``cp`` (commit 4c93741): 7.0 to 16.8 ns at tt and 2.0 to 15.1 ns at ss_cold, at most
+       0.016% left after 1 us.
+     - now
+   * - 29
+     - The datasheet's power-up figures came from transients with no bench, one loop filter only, two
+       different trim settling figures, and a headline of 0.5% against a 0.49% figure.
+     - moderate
+     - A power-up bench; the loop-filter range; one settling figure with its run; the headline as the
+       measured worst with its run.
+     - The datasheet now gives one settling figure (``trim_settle`` of the CI run) and the headline as
+       the CI run's worst. The power-up bench and the loop-filter range are not built: they stand in
+       ``signoff/pending``.
+     - partly
+   * - 30
+     - At the cold, low-supply extreme of a skewed process a zero-skew comparison put +6.6 fC into OUT
+       (132 ps, fs, 1.62 V, -40 C), and ``make crossings`` held sf and fs at 27 C and 1.8 V only.
+     - serious
+     - The cause found with figures; the zero-skew charge made to track.
+     - ``benches/crossings.toml`` holds sf and fs at both temperature and both supply extremes. The
+       cause is the switch edges (72 ps of width between UP and DN at fs, 1.62 V, -40 C; injection
+       0.06 fC, the DUM level 0.03 fC). Three recorded changes of the drivers and the PFD did not keep
+       every corner within 30 ps, and the pump keeps its drivers: ``offset`` reads 69.7 ps at that
+       corner (design notes, zero-skew charge).
      - now
