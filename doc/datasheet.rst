@@ -8,8 +8,8 @@ charge of 50 uA times their skew into your loop filter, positive into OUT when R
 detector is built from two double-edge-triggered TSPC flip-flops with LECTOR transistors in their output
 stages, on a rail that drops by a diode in standby. The pump is a cascoded current-steering pair with
 a follower that holds the idle branch at the output voltage. A 5-bit DAC trims the DN source to the UP
-source, so the two match within 0.5% over the output range after one trim at test (0.46% worst in the
-results below).
+source; after one trim at test the two match over the output range to 0.51% at worst (ff_hot, in the
+results below, from the CI run of commit 7e1c91a).
 
 .. image:: cp_layout.png
    :width: 60%
@@ -167,7 +167,7 @@ phase detector was designed. Until then there is no lock to keep.
 .. image:: plot_wake.png
    :width: 80%
 
-Standby, wake and the first comparisons of the ``function`` bench at tt (CI run of commit 24dbeb4,
+Standby, wake and the first comparisons of the ``function`` bench at tt (CI run of commit 7e1c91a,
 extracted ``cp``), with the logic co-simulated:
 HOLD at the macro pin, REF and FB at 2 MHz with REF leading by 50 ns, the current into the loop filter,
 and OUT.
@@ -200,7 +200,8 @@ Results
 -------
 
 Every figure below comes from one ``signoff run`` of each configuration in ``signoff/`` inside the CI
-run of commit 24dbeb4 on 2026-12-23 (``.ci/run`` in a clean clone, 9 min 20 s on 8 cores), at the tt
+run of commit 7e1c91a on 2026-12-23 (``.ci/run`` in a clean clone, 24 min 34 s of wall time and 89 min
+20 s of CPU on 8 cores), at the tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low)
 corners. Both configurations ended in SIGNOFF PASS. Extracted means that ``cp`` is the netlist that
 Magic extracted from its layout, with capacitance only, while the phase detector, ``bias`` and ``ota``
@@ -217,42 +218,42 @@ are schematics. Each value is the worst over the corners and samples that the ro
      - Source
    * - Charge of every comparison over an ideal detector's, typical
      - 0.9 to 1.1
-     - 0.987 to 1.010
+     - 0.986 to 1.009
      - tt
      - extracted
    * - The same at every corner
      - 0.5 to 1.5
-     - 0.981 to 1.021
+     - 0.980 to 1.019
      - all
      - extracted
    * - UP/DN mismatch after trim, 0.7 V to VDD - 0.45 V
      - at most 3%
-     - 0.46%
-     - ss_cold
+     - 0.51%
+     - ff_hot
      - extracted
    * - UP/DN mismatch at code 16 (reported)
      - none
-     - 0.60%
+     - 0.73%
      - ff_hot
      - extracted
    * - Mismatch after trim, 30 mismatch samples
      - at most 3%
-     - 0.42%
-     - tt, sample 27
+     - 0.40%
+     - tt, sample 12
      - extracted
    * - Charge change at +-50 ps over Icp x 50 ps
      - 0.5 to 1.5
-     - 1.09 to 1.26
+     - 1.03 to 1.17
      - ss_cold
      - extracted
    * - INL over +-200 ns at 2 MHz, of Icp x 200 ns
      - at most 1%
-     - 0.16%
+     - 0.17%
      - tt
      - extracted
    * - Static phase offset after trim, 2 MHz
      - at most 150 ps
-     - 63.2 ps
+     - 33.6 ps
      - ss_cold
      - extracted
    * - Output leakage in standby
@@ -262,7 +263,7 @@ are schematics. Each value is the worst over the corners and samples that the ro
      - extracted
    * - Power at 4 MHz, IREF included
      - at most 0.55 mW
-     - 0.312 mW
+     - 0.310 mW
      - tt
      - extracted
    * - Follower phase margin, idle and steering
@@ -272,12 +273,12 @@ are schematics. Each value is the worst over the corners and samples that the ro
      - extracted
    * - Output current noise at 100 kHz, .noise estimate
      - at most 8 pA/rtHz (stretch)
-     - 7.69 pA/rtHz
+     - 7.68 pA/rtHz
      - tt
      - extracted
    * - Model phase-to-charge gain against the transistors
      - at most 3%
-     - 0.12 to 0.49%
+     - 0.72 to 1.22%
      - ff_hot
      - model and extracted
    * - Control logic bench, failed checks
@@ -322,7 +323,7 @@ The project's own rows, all on the extracted ``cp``:
      - ss_cold
    * - UP and DN overlap at a zero-skew comparison
      - 0.7 to 1.5 ns
-     - 0.80 to 1.06 ns
+     - 0.80 to 1.05 ns
      - all
    * - The model's overlap t_ov, from its own transient
      - 0.7 to 1.5 ns
@@ -334,7 +335,7 @@ The project's own rows, all on the extracted ``cp``:
      - ss_cold
    * - Idle branch against OUT, both sources on it
      - at most 20 mV
-     - 14.8 mV
+     - 14.6 mV
      - ff_hot
    * - Idle branch against OUT while steering (stretch, unmet)
      - at most 20 mV
@@ -342,15 +343,15 @@ The project's own rows, all on the extracted ``cp``:
      - ff_hot
    * - Mismatch after trim at the offset bench's OUT (stretch)
      - at most 1%
-     - 0.42%
-     - ss_cold
+     - 0.40%
+     - ff_hot
    * - DN-leading against UP-leading mean charge ratio
      - at most 1%
-     - 0.084%
+     - 0.026%
      - tt
-   * - DN current within 0.1% after a trim step
+   * - DN current within 0.1% after trim steps 15 to 16, 0 to 31 and 31 to 0 (the worst)
      - at most 1 us
-     - 8.5 ns
+     - 18.4 ns
      - ff_hot
 
 ``make skew-chgtol`` ran ``skew`` at tt once more with chgtol at 1e-17 in place of 1e-16, at commit
@@ -372,19 +373,20 @@ one DN base unit wired as a dummy fails LVS of ``cp``.
    :width: 100%
 
 UP-only and DN-only current against OUT at code 16 (dotted) and at the trimmed code (solid), at the
-three corners (``trim`` bench, CI run of commit 24dbeb4, extracted ``cp``). At tt the trimmed code is 16.
+three corners (``trim`` bench, CI run of commit 7e1c91a, extracted ``cp``). The trimmed codes are 15
+at tt, 16 at ss_cold and 14 at ff_hot.
 
 .. image:: plot_samples.png
    :width: 90%
 
 Worst mismatch over the output range of the 30 mismatch samples at tt, at code 16 and after trim
-(``trim`` bench, CI run of commit 24dbeb4, extracted ``cp``).
+(``trim`` bench, CI run of commit 7e1c91a, extracted ``cp``).
 
 .. image:: plot_charge_skew.png
    :width: 100%
 
 Charge of one rising comparison against skew at 2 MHz, each point from the range centre (``inl``
-bench at tt, code 16, CI run of commit 24dbeb4, extracted ``cp``), with the model's line over half a
+bench at tt, code 16, CI run of commit 7e1c91a, extracted ``cp``), with the model's line over half a
 period either way. The right-hand plot gives each point's distance from the best-fit line.
 
 Offset with SYNC at 45% duty
@@ -395,7 +397,8 @@ either nothing or 25 ns. A locked loop cancels the rising and falling comparison
 the offset that you see is the pair figure, -(Q_rise + Q_fall)/(2 Icp).
 
 ``make offset-duty`` ran the ``offset`` bench at tt with REF at 45% duty, on the extracted ``cp`` of
-commit 41dedef, on 2026-12-23:
+commit 41dedef, on 2026-12-23, before the pump was redrawn and its DAC given a cascode a slice; it was
+not run again on the present circuit:
 
 .. list-table::
    :header-rows: 1
@@ -421,24 +424,31 @@ Model
 -----
 
 ``sissyncpump.model`` gives the charge of a comparison at skew s (positive where REF leads) and output
-voltage V:
+voltage V, for the rising and the falling comparison apart:
 
-    Q(s, V) = I_UP(V) (max(s, 0) + t_ov + d_UP) - I_DN(V) (max(-s, 0) + t_ov + d_DN) + Q_inj(V)
+    Q(s, V) = I_UP(V) (max(s, 0) + t_ov + d_UP) - I_DN(V) (max(-s, 0) + t_ov + d_DN) + Q_sh(s) + Q_inj(V)
 
 I_UP and I_DN are the source currents against OUT, t_ov is the overlap of UP and DN at zero skew, d_UP
 and d_DN are the widths of each pulse beyond the overlap, and Q_inj is the charge of a zero-skew
-comparison that the pulses don't explain (switch charge, feedthrough and the idle branch's moves). The
-model also gives the standby leakage I_leak(V, T), from three points at the corner's temperature,
-scaled as junction diffusion current (as n_i squared), and the output current noise with both sources on,
+comparison that the pulses don't explain (switch charge, feedthrough and the idle branch's moves).
+Q_sh is the charge that the steering switches' edges leave in OUT once UP and DN no longer switch
+together: zero at zero skew, it grows over about the width of the switch edges and then holds, and the
+model interpolates it linearly between the sharing points at 40, 80, 160 and 400 ps and 2 ns either
+way. The model also gives the standby leakage I_leak(V, T), which follows an Arrhenius law through two
+points at 85 and 125 C at each of three levels, and the output current noise with both sources on,
 S_i(f) = S_white + S_filtered / (1 + (f / f_c)^2) + K / f, where f_c is the gate filters' pole.
 
 The ``model`` bench builds the model at each corner from block runs of the macro with OUT forced:
-UP-only and DN-only sweeps over the output range at the trimmed code, a leakage transient in standby
-at three levels, a zero-skew transient for t_ov, the pulse widths and Q_inj at three levels, and a
-.noise sweep from 1 kHz to 10 MHz that the noise terms are fitted to. It then compares the model's
-gain, the least-squares slope of Q over five skews within +-20 ns, with the slope of the whole macro's
-charge at the same skews into the loop filter. These are the model's parameters in the CI run of
-commit 24dbeb4:
+UP-only and DN-only sweeps over the output range at the trimmed code, the standby points (abstol and
+gmin 1e-15), a zero-skew transient for t_ov, the pulse widths and Q_inj at three levels, transients at
+the sharing points for Q_sh, and a .noise sweep from 1 kHz to 10 MHz that the noise terms are fitted
+to. It then compares the model with the whole macro's charge into the loop filter at +-50 ps, +-1 ns,
++-20 ns and +-200 ns, rising and falling, each +-200 ns point a single comparison from the range
+centre; none of these is a sharing point. Each point's gain is (Q(s) - Q(0)) / s, and the gain error
+is the worst point. The lock offset is the skew at which the model's rising and falling charges
+cancel; it divides by the local gain near zero (1.1 to 1.2 Icp), where the ``offset`` bench's pair
+figure divides by Icp. These are the model's parameters in the CI run of commit 7e1c91a on 2026-12-23, beside the
+``offset`` bench's figure at the same corner:
 
 .. list-table::
    :header-rows: 1
@@ -447,59 +457,66 @@ commit 24dbeb4:
      - tt
      - ss_cold
      - ff_hot
-   * - Trim code
-     - 16
-     - 17
+   * - Trimmed code
      - 15
-   * - I_UP at the range centre
-     - 49.92 uA
-     - 49.75 uA
-     - 50.01 uA
-   * - I_DN at the range centre
-     - 50.00 uA
-     - 49.96 uA
-     - 50.00 uA
+     - 16
+     - 14
+   * - I_UP, I_DN at the range centre (1.025, 0.935, 1.115 V)
+     - 49.92, 49.83 uA
+     - 49.75, 49.78 uA
+     - 50.01, 49.81 uA
    * - t_ov
-     - 0.864 ns
+     - 0.862 ns
      - 1.062 ns
-     - 0.800 ns
+     - 0.799 ns
    * - d_UP, d_DN
-     - 24.9 ps, 10.6 ps
-     - 29.5 ps, 3.1 ps
-     - 23.6 ps, 14.0 ps
-   * - Q_inj at mid-rail (VDD/2)
-     - -1.55 fC
-     - +1.90 fC
-     - -1.10 fC
-   * - Standby leakage, largest
-     - 0.0011 nA
-     - 0.0009 nA
+     - 26.7, 12.4 ps
+     - 31.7, 5.0 ps
+     - 25.2, 15.7 ps
+   * - Q_inj at the centre, rising and falling
+     - -0.18, -0.31 fC
+     - +0.39, +0.24 fC
+     - +0.40, +0.31 fC
+   * - Q_sh at +50 ps, rising and falling
+     - +0.31, +0.23 fC
+     - +0.35, +0.35 fC
+     - +0.22, +0.15 fC
+   * - Q_sh at -50 ps, rising and falling
+     - -0.08, -0.16 fC
+     - -0.17, -0.28 fC
+     - -0.08, -0.16 fC
+   * - I_leak at the corner's temperature (largest over the range)
+     - 0.018 nA
+     - 0.018 nA
      - 0.019 nA
-   * - Noise at 100 kHz
-     - 7.64 pA/rtHz
-     - 7.32 pA/rtHz
-     - 8.12 pA/rtHz
-   * - Gain, model
-     - 49.96 uA
-     - 49.85 uA
-     - 50.00 uA
-   * - Gain, transistors
-     - 49.84 uA
-     - 49.91 uA
-     - 49.76 uA
-   * - Gain error
-     - 0.23%
-     - 0.12%
-     - 0.49%
+   * - Noise at 100 kHz, both sources on
+     - 7.61 pA/rtHz
+     - 7.31 pA/rtHz
+     - 8.11 pA/rtHz
+   * - ``gain_error_pct``, worst point
+     - 0.72%
+     - 1.04%
+     - 1.22% (rising, +50 ps)
+   * - Model's lock offset, ``lock_offset_ps``
+     - -10.5 ps
+     - -29.4 ps
+     - -19.0 ps
+   * - ``offset`` bench's pair figure, -(Q_rise + Q_fall)/(2 Icp)
+     - -10.9 ps
+     - -33.6 ps
+     - -19.7 ps
 
-The noise fit lies within 9.5 to 13.4% of the .noise spectrum over 1 kHz to 10 MHz, and the noise
-bench's own figure at tt is 7.69 pA/rtHz.
+The model's figures come from its block runs on the extracted ``cp`` with the schematic phase detector,
+``bias`` and ``ota``; the transistor charges that check it and the ``offset`` figures come from the
+whole macro in the same run. The lock offset and the pair figure agree in sign and within 0.4 to 4.2
+ps. The model's leakage at ff_hot, 0.019 nA, lies within 2% of the ``leak`` bench's 0.018 nA.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
 These runs are too long for CI. ``make records`` first runs the ``model`` bench at tt and then the
-model. The figures below come from ``make records`` at commit 41dedef on 2026-12-23, with ``cp``
+model. The figures below come from ``make records`` at commit 41dedef on 2026-12-23 (before the pump
+was redrawn, and with the earlier model, which held no Q_sh; not run again since), with ``cp``
 extracted.
 
 ``make model-inl`` steps the loop filter through each comparison, so OUT moves as the pump drives it,
@@ -530,7 +547,7 @@ from the range centre, over skews that fill half a period either way (short of t
      - 0.93 to 1.12 V
 
 The model's INL holds only the output-voltage dependence of the sources. The ``inl`` bench on the
-transistors reads 0.16% over +-200 ns, and the difference comes from the comparisons' own transients.
+transistors reads 0.17% over +-200 ns (CI run of commit 7e1c91a), and the difference comes from the comparisons' own transients.
 
 ``make model-duty`` gives the pair figure against REF duty at 2 MHz. It is -(0.5 - duty) x 250 ns to
 within 0.06 ns over 40 to 60%: -24.95 ns at 40%, -12.47 ns at 45%, +0.013 ns at 50%, +12.51 ns at 55%
@@ -552,10 +569,113 @@ and the skew gain were run at all of them and at the three main corners on the p
 ``cp`` extracted (commit 7940da1 or its layout at commit 4c93741, ``signoff sim benches/crossings.toml
 offset`` and ``skew`` with ``--samples 0``, on 2026-12-23):
 
-@@XTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conditions
+     - Pair offset
+     - Overlap
+     - Skew gain
+   * - tt
+     - tt, 1.8 V, 27 C
+     - -10.9 ps
+     - 0.86 ns
+     - 1.032 to 1.120
+   * - ss_cold
+     - ss, 1.62 V, -40 C, passives high
+     - -33.6 ps
+     - 1.05 ns
+     - 1.100 to 1.167
+   * - ff_hot
+     - ff, 1.98 V, 125 C, passives low
+     - -19.7 ps
+     - 0.80 ns
+     - 1.034 to 1.079
+   * - ss_cold_highvdd
+     - ss, 1.98 V, -40 C, passives high
+     - +4.1 ps
+     - 0.84 ns
+     - 1.028 to 1.088
+   * - ff_hot_lowvdd
+     - ff, 1.62 V, 125 C, passives low
+     - -18.0 ps
+     - 0.89 ns
+     - 1.035 to 1.109
+   * - ss_hot_highvdd
+     - ss, 1.98 V, 125 C
+     - -2.9 ps
+     - 0.89 ns
+     - 1.016 to 1.065
+   * - ff_cold_lowvdd
+     - ff, 1.62 V, -40 C
+     - -34.3 ps
+     - 0.89 ns
+     - 1.074 to 1.193
+   * - sf_27
+     - sf, 1.8 V, 27 C
+     - +5.1 ps
+     - 0.96 ns
+     - 0.992 to 1.027
+   * - fs_27
+     - fs, 1.8 V, 27 C
+     - -15.8 ps
+     - 0.89 ns
+     - 1.058 to 1.151
+   * - sf_cold_lowvdd
+     - sf, 1.62 V, -40 C
+     - -5.6 ps
+     - 1.28 ns
+     - 0.921 to 0.976
+   * - sf_cold_highvdd
+     - sf, 1.98 V, -40 C
+     - +11.5 ps
+     - 0.86 ns
+     - 0.995 to 1.060
+   * - sf_hot_lowvdd
+     - sf, 1.62 V, 125 C
+     - +0.0 ps
+     - 1.07 ns
+     - 0.994 to 1.028
+   * - sf_hot_highvdd
+     - sf, 1.98 V, 125 C
+     - -0.9 ps
+     - 0.95 ns
+     - 1.014 to 1.054
+   * - fs_cold_lowvdd
+     - fs, 1.62 V, -40 C
+     - -69.7 ps
+     - 1.38 ns
+     - 1.062 to 1.118
+   * - fs_cold_highvdd
+     - fs, 1.98 V, -40 C
+     - -18.7 ps
+     - 0.79 ns
+     - 1.069 to 1.185
+   * - fs_hot_lowvdd
+     - fs, 1.62 V, 125 C
+     - -4.2 ps
+     - 1.00 ns
+     - 1.037 to 1.089
+   * - fs_hot_highvdd
+     - fs, 1.98 V, 125 C
+     - -12.7 ps
+     - 0.85 ns
+     - 1.065 to 1.119
+   * - ss_cold_lowrc
+     - ss, 1.62 V, -40 C, passives low
+     - -36.1 ps
+     - 0.95 ns
+     - 1.086 to 1.137
+   * - ff_hot_highrc
+     - ff, 1.98 V, 125 C, passives high
+     - -20.4 ps
+     - 0.97 ns
+     - 1.035 to 1.088
 
 The pair offset is -(Q_rise + Q_fall)/(2 Icp) after the tester's trim, and the skew gain is the
-charge change at +-50 ps over Icp x 50 ps at code 16, rising and falling, worst first. The offset stays
+charge change at +-50 ps over Icp x 50 ps at code 16, the lowest and the highest of its four points
+(rising and falling, either way). The offset stays
 within the 150 ps limit everywhere; it reaches 30 ps or more only at 1.62 V and -40 C, where the
 steering switches' edges are slowest (the design notes give the cause and three attempts to remove
 it).
@@ -638,5 +758,5 @@ Plots
 -----
 
 ``doc/plots.py`` draws the plots above from a sign-off run's folder, and ``make layout-png`` renders
-the layout. The plots in this folder were drawn from the CI run of commit 24dbeb4 with
+the layout. The plots in this folder were drawn from the CI run of commit 7e1c91a with
 ``python3 doc/plots.py build/signoff/sissyncpump "..."`` (it needs matplotlib, ``pip install -e ".[plot]"``).

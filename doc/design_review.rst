@@ -183,7 +183,10 @@ severity, the fix, and the test or run that covers it. The last column says whet
        range centre. ``gain_error_pct`` is the worst of +-50 ps, +-1 ns, +-20 ns and +-200 ns, rising
        and falling, none of them a sharing point, each +-200 ns point a single comparison from the
        range centre. The bench prints ``lock_offset_ps``.
-     - ``model`` at tt, ss_cold and ff_hot (row ``model_gain``, at most 3%): @@MODEL@@. The datasheet
+     - ``model`` at tt, ss_cold and ff_hot (row ``model_gain``, at most 3%): met at every corner in
+       the CI run of commit 7e1c91a, 0.72% at tt, 1.04% at ss_cold and 1.22% at
+       ff_hot (worst point rising, +50 ps); lock offset -10.5, -29.4 and -19.0 ps against the
+       ``offset`` bench's -10.9, -33.6 and -19.7 ps. The datasheet
        puts each corner's lock offset beside the ``offset`` bench's pair figure.
      - now
    * - 21
@@ -194,7 +197,9 @@ severity, the fix, and the test or run that covers it. The last column says whet
        125 C; each level follows an Arrhenius law through its two points.
      - Unit tests in ``tests/test_model.py`` call the law at each corner's temperature and at -40 and
        125 C, and check it positive, rising with temperature and within a factor of two of ``leak`` at
-       ff_hot and 125 C (points typed in from a ``model`` run at ff_hot: 0.0182 nA against 0.0185 nA from ``leak``).
+       ff_hot and 125 C (points typed in from a ``model`` run at ff_hot: 0.0182 nA against 0.0185 nA
+       from ``leak``). In the CI run of commit 7e1c91a the model's law gives 0.0187 nA at ff_hot
+       against 0.0185 nA from ``leak``.
      - now
    * - 24
      - The UP switch gate lines ran about 77 um (21.8 and 20.7 fF against 14.7 and 16.0 fF for DN, and
@@ -206,7 +211,9 @@ severity, the fix, and the test or run that covers it. The last column says whet
      - ``make layout-report`` (commit 4c93741): 2.81, 3.26, 2.77 and 3.99 fF, like lines +0.04 and
        -0.73 fF apart, 0.014 and 0.013 fF within the pairs. ``offset`` and ``skew`` on the extracted
        ``cp`` at the 19 corners of ``benches/crossings.toml``: offset 0.9 to 69.7 ps, skew gain
-       @@SKEW@@; the 30 ps aim is missed at fs_cold_lowvdd, ss_cold_lowrc, ff_cold_lowvdd and ss_cold, all at 1.62 V and -40 C (design notes, zero-skew charge).
+       0.921 to 1.193, outside the 0.85 to 1.15 aim at ff_cold_lowvdd, fs_cold_highvdd, ss_cold and
+       fs_27; the 30 ps aim is missed at fs_cold_lowvdd, ss_cold_lowrc, ff_cold_lowvdd and ss_cold,
+       all at 1.62 V and -40 C (design notes, zero-skew charge).
      - now
    * - 25
      - The MIM plates left gaps over the matched arrays (67% over the IREF diodes, 90% over the sinks,
@@ -223,7 +230,8 @@ severity, the fix, and the test or run that covers it. The last column says whet
      - A closed p-tap ring round the nMOS array and another round the DAC, the UP switches in an n-well
        of their own, dummy rows above and below the DAC.
      - DRC (KLayout deck and Magic) and LVS of ``cp`` pass in ``signoff/cp.toml``; ``trim`` on the
-       extracted ``cp`` (row ``mismatch_trimmed``): @@TRIM@@.
+       extracted ``cp`` (row ``mismatch_trimmed``): 0.12 to 0.51% over tt, ss_cold and ff_hot in the
+       CI run of commit 7e1c91a.
      - now
    * - 27
      - The Schmitt trigger's W 0.42 L 20 feedback devices in ``pfd`` fall in a bin whose ss parameters
@@ -242,7 +250,8 @@ severity, the fix, and the test or run that covers it. The last column says whet
        VDD, so every unit drain sits still at every code; no shared dump node is left.
      - ``trim_step`` steps 15 to 16, 0 to 31 and 31 to 0, and ``trim_settle`` is the worst step. On the
        extracted ``cp`` (commit 4c93741): 7.0 to 16.8 ns at tt and 2.0 to 15.1 ns at ss_cold, at most
-       0.016% left after 1 us.
+       0.016% left after 1 us. In the CI run of commit 7e1c91a, ``trim_settle`` is 18.4 ns at worst
+       (ff_hot).
      - now
    * - 29
      - The datasheet's power-up figures came from transients with no bench, one loop filter only, two

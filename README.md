@@ -36,7 +36,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 the trim procedure, the model and its records, the crossing corners and the plots.
 
 Every figure below comes from one `signoff run` on each configuration in `signoff/`, inside the CI run
-of commit 24dbeb4 on 2026-12-23 (`.ci/run` in a clean clone, 9 min 20 s on 8 cores), at the tt (1.8 V,
+of commit 7e1c91a on 2026-12-23 (`.ci/run` in a clean clone, 24 min 34 s of wall time and 89 min 20 s
+of CPU on 8 cores), at the tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners. Both configurations ended in
 SIGNOFF PASS. In the rows marked extracted, `cp` is the netlist that Magic extracted from its drawn
 layout (capacitance only) and the PFD, `bias` and `ota` are schematics. The bench named in each row
@@ -44,19 +45,19 @@ made the figure, and the worst value over the corners and samples that the row c
 
 | Row | Limit | Value | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt, charge of every comparison over an ideal PFD's | 0.9 to 1.1 | 0.987 to 1.010 | tt | extracted `cp` | `function` |
-| function, the same at every corner | 0.5 to 1.5 | 0.981 to 1.021 | all | extracted `cp` | `function` |
-| mismatch_trimmed, UP/DN mismatch after trim, 0.7 V to VDD-0.45 V | at most 3% | 0.46% | ss_cold | extracted `cp` | `trim` |
-| mismatch_pretrim, the same at code 16 (reported) | none | 0.60% | ff_hot | extracted `cp` | `trim` |
-| mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.42% | tt, sample 27 | extracted `cp` | `trim` |
-| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.09 to 1.26 | ss_cold | extracted `cp` | `skew` |
-| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.16% | tt | extracted `cp` | `inl` |
-| phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 63.2 ps | ss_cold | extracted `cp` | `offset` |
+| function_tt, charge of every comparison over an ideal PFD's | 0.9 to 1.1 | 0.986 to 1.009 | tt | extracted `cp` | `function` |
+| function, the same at every corner | 0.5 to 1.5 | 0.980 to 1.019 | all | extracted `cp` | `function` |
+| mismatch_trimmed, UP/DN mismatch after trim, 0.7 V to VDD-0.45 V | at most 3% | 0.51% | ff_hot | extracted `cp` | `trim` |
+| mismatch_pretrim, the same at code 16 (reported) | none | 0.73% | ff_hot | extracted `cp` | `trim` |
+| mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.40% | tt, sample 12 | extracted `cp` | `trim` |
+| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.03 to 1.17 | ss_cold | extracted `cp` | `skew` |
+| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.17% | tt | extracted `cp` | `inl` |
+| phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 33.6 ps | ss_cold | extracted `cp` | `offset` |
 | leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.018 nA | ff_hot | extracted `cp` | `leak` |
-| power, 4 MHz, IREF included | at most 0.55 mW | 0.312 mW | tt | extracted `cp` | `power` |
+| power, 4 MHz, IREF included | at most 0.55 mW | 0.310 mW | tt | extracted `cp` | `power` |
 | follower_stability, phase margin, idle and steering | at least 60 deg | 83.6 deg | ff_hot | extracted `cp` | `ota_loop` |
-| model_gain, model gain against the transistors | at most 3% | 0.49% (0.12 to 0.49%) | ff_hot | model and extracted `cp` | `model` |
-| noise at 100 kHz while steering, .noise estimate (stretch) | at most 8 pA/rtHz | 7.69 pA/rtHz | tt | extracted `cp` | `noise` |
+| model_gain, model gain against the transistors | at most 3% | 1.22% (0.72 to 1.22%) | ff_hot | model and extracted `cp` | `model` |
+| noise at 100 kHz while steering, .noise estimate (stretch) | at most 8 pA/rtHz | 7.68 pA/rtHz | tt | extracted `cp` | `noise` |
 | logic_bench, failed checks against the reference model | 0 | 0 | one | RTL, Verilator | `logic` |
 | logic_reset, outputs unknown after reset | 0 | 0 | one | RTL, Icarus | `logic` |
 | flow_setup, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.33 ns | slow | routed netlist | `flow` |
@@ -64,31 +65,65 @@ made the figure, and the worst value over the corners and samples that the row c
 | flow_violations, routing DRC and antenna | 0 | 0 | one | routed layout | `flow` |
 
 `signoff/cp.toml` judges the drawn pump alone: zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match of 169 devices and 19 ports, and its one row, mismatch_trimmed, at
-0.46% worst (ss_cold), in a `trim` bench that reads `bias` and `ota` from `cells/` as bench
-circuitry. The block is 206.6 x 125.2 um.
+Magic's full rules, an LVS match of 173 devices and 19 ports, and its one row, mismatch_trimmed, at
+0.51% worst (ff_hot), in a `trim` bench that reads `bias` and `ota` from `cells/` as bench
+circuitry. The block is 209.9 x 136.3 um.
 
 The project adds rows for the design review's cases, all with the extracted `cp`:
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
 | pfd_quiet, widest UP or DN pulse at zero skew, 1 MHz, 5 us | at most 5 ns | 1.58 ns | ss_cold | `pfd_hold` |
-| overlap, UP and DN both high at a zero-skew comparison | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `offset` |
+| overlap, UP and DN both high at a zero-skew comparison | 0.7 to 1.5 ns | 0.80 to 1.05 ns | all | `offset` |
 | model_overlap, the model's own t_ov | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `model` |
 | release, first comparison after wake against the ideal | at most 2 ns | 0.52 ns | ss_cold | `release` |
-| follower_idle_error, DUM against OUT, both sources on DUM | at most 20 mV | 14.8 mV | ff_hot | `ota_loop` |
+| follower_idle_error, DUM against OUT, both sources on DUM | at most 20 mV | 14.6 mV | ff_hot | `ota_loop` |
 | follower_error, the same while steering (stretch, unmet) | at most 20 mV | 112 mV | ff_hot | `ota_loop` |
-| offset_mismatch, mismatch at the offset bench's OUT (stretch) | at most 1% | 0.42% | ss_cold | `offset` |
-| lead_balance, DN-leading against UP-leading mean charge ratio | at most 1% | 0.084% | tt | `function` |
-| trim_settle, DN current within 0.1% after a trim step from 15 to 16 | at most 1 us | 8.5 ns | ff_hot | `trim_step` |
+| offset_mismatch, mismatch at the offset bench's OUT (stretch) | at most 1% | 0.40% | ff_hot | `offset` |
+| lead_balance, DN-leading against UP-leading mean charge ratio | at most 1% | 0.026% | tt | `function` |
+| trim_settle, DN current within 0.1% after trim steps 15 to 16, 0 to 31 and 31 to 0 (the worst) | at most 1 us | 18.4 ns | ff_hot | `trim_step` |
+
+Offset and skew gain at every corner of `benches/crossings.toml` and the three main corners, outside
+CI, on the extracted `cp` of commit 7940da1 (its layout is that of commit 4c93741), schematic PFD,
+`bias` and `ota`, from `signoff sim benches/crossings.toml offset` and `... skew` with `--samples 0`
+on 2026-12-23. The pair offset is -(Q_rise + Q_fall)/(2 Icp) after the tester's trim; the skew gain
+is the lowest and highest of the bench's four points, at code 16:
+
+| Corner | Conditions | Pair offset | Overlap | Skew gain at +-50 ps |
+|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C | -10.9 ps | 0.86 ns | 1.032 to 1.120 |
+| ss_cold | ss, 1.62 V, -40 C, passives high | -33.6 ps | 1.05 ns | 1.100 to 1.167 |
+| ff_hot | ff, 1.98 V, 125 C, passives low | -19.7 ps | 0.80 ns | 1.034 to 1.079 |
+| ss_cold_highvdd | ss, 1.98 V, -40 C, passives high | +4.1 ps | 0.84 ns | 1.028 to 1.088 |
+| ff_hot_lowvdd | ff, 1.62 V, 125 C, passives low | -18.0 ps | 0.89 ns | 1.035 to 1.109 |
+| ss_hot_highvdd | ss, 1.98 V, 125 C | -2.9 ps | 0.89 ns | 1.016 to 1.065 |
+| ff_cold_lowvdd | ff, 1.62 V, -40 C | -34.3 ps | 0.89 ns | 1.074 to 1.193 |
+| sf_27 | sf, 1.8 V, 27 C | +5.1 ps | 0.96 ns | 0.992 to 1.027 |
+| fs_27 | fs, 1.8 V, 27 C | -15.8 ps | 0.89 ns | 1.058 to 1.151 |
+| sf_cold_lowvdd | sf, 1.62 V, -40 C | -5.6 ps | 1.28 ns | 0.921 to 0.976 |
+| sf_cold_highvdd | sf, 1.98 V, -40 C | +11.5 ps | 0.86 ns | 0.995 to 1.060 |
+| sf_hot_lowvdd | sf, 1.62 V, 125 C | +0.0 ps | 1.07 ns | 0.994 to 1.028 |
+| sf_hot_highvdd | sf, 1.98 V, 125 C | -0.9 ps | 0.95 ns | 1.014 to 1.054 |
+| fs_cold_lowvdd | fs, 1.62 V, -40 C | -69.7 ps | 1.38 ns | 1.062 to 1.118 |
+| fs_cold_highvdd | fs, 1.98 V, -40 C | -18.7 ps | 0.79 ns | 1.069 to 1.185 |
+| fs_hot_lowvdd | fs, 1.62 V, 125 C | -4.2 ps | 1.00 ns | 1.037 to 1.089 |
+| fs_hot_highvdd | fs, 1.98 V, 125 C | -12.7 ps | 0.85 ns | 1.065 to 1.119 |
+| ss_cold_lowrc | ss, 1.62 V, -40 C, passives low | -36.1 ps | 0.95 ns | 1.086 to 1.137 |
+| ff_hot_highrc | ff, 1.98 V, 125 C, passives high | -20.4 ps | 0.97 ns | 1.035 to 1.088 |
+
+The offset stays within its 150 ps limit everywhere. It misses the design's own 30 ps aim at four
+corners, all at 1.62 V and -40 C, and the skew gain misses its 0.85 to 1.15 aim at four; both stand in
+`signoff/pending`, and the design notes give the cause (the steering switches' edges) and three
+attempts to remove it.
 
 The four planted faults are caught in the same run: `fault_circuit_one` (standard-Vt follower mirror)
-by follower_idle_error, `fault_circuit_model` (reset-delay gate ten times too long) by model_overlap at
+by follower_idle_error at 207 mV (ss_cold), `fault_circuit_model` (reset-delay gate ten times too long) by model_overlap at
 4.33 to 4.86 ns, `fault_logic` (`hold` released three clocks after `active`) by logic_bench with 6,075
 failed checks, and `fault_layout` (one DN base unit wired as a dummy) by LVS of `cp`.
 
 Runs outside CI, each recorded in the datasheet with its figures, were made on 2026-12-23 from commit
-41dedef, whose circuits are those of the table:
+41dedef, before the pump was redrawn and its DAC given a cascode a slice, so their circuits are older
+than those of the table; they were not run again:
 
 | Run | What it gives | Figures |
 |---|---|---|
@@ -97,9 +132,9 @@ Runs outside CI, each recorded in the datasheet with its figures, were made on 2
 | `make model-inl` | model INL over half a period either way at 1, 2 and 4 MHz | 0.055%, 0.059%, 0.041% |
 | `make model-duty` | model pair figure against SYNC duty, 40 to 60% at 2 MHz | -24.95 to +25.01 ns |
 | `make model-yield` | 300-sample trim yield at tt from the 30 samples of the CI run of 24dbeb4 | 300 of 300 within 3%, worst 0.41% |
-| `make crossings` (commit dac6bfc, same circuits) | eight crossing corners | every binding and project row met |
+| `make crossings` (commit dac6bfc, the earlier layout) | eight crossing corners | every binding and project row met |
 
-The INL figure of the `inl` bench is less settled than its 0.16% suggests: on the schematic,
+The INL figure of the `inl` bench is less settled than its 0.17% suggests: on the schematic,
 reordering the same netlist moved it from 0.23% to 0.26%, because the order changes ngspice's time
 steps.
 
@@ -145,5 +180,9 @@ The pins, modes, sequencing and trim procedure are in the datasheet.
 Every part of the specification is built: the macro at transistor level with `cp` drawn and
 extracted, the Python model with its gain row and records, the trim procedure, the control logic with
 its bench, reset test and routed flow, and four planted faults. Both configurations end in SIGNOFF
-PASS. The one item in `signoff/pending` is the unmet stretch row follower_error, which gates nothing:
-the idle branch sits up to 112 mV from OUT while it carries a whole source.
+PASS. `signoff/pending`, which CI prints, holds the unmet stretch row follower_error, which gates
+nothing (the idle branch sits up to 112 mV from OUT while it carries a whole source); the design's
+30 ps offset aim and 0.85 to 1.15 skew-gain aim, each missed at four crossing corners after three
+recorded attempts; and the design review's third-round fixes not built yet: the control logic's
+agreement stage, the rising-edge mode with its dividers, pin and benches, the power-up bench, and the
+drawing of the other leaves.
