@@ -41,9 +41,10 @@ xbt1 l_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xbt0 l_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbtu l_test_up 0 0 vdd vdd test_up sky130_fd_sc_hd__buf_2
 xbtd l_test_dn 0 0 vdd vdd test_dn sky130_fd_sc_hd__buf_2
+xbedge zero 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
 
 * macro
-xdut ref fb active hold trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump
+xdut ref fb active hold edge trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump
 
 * loop filter behind the charge sense
 vsense out filt 0

@@ -12,7 +12,7 @@ xbref ref_src 0 0 vio vio ref sky130_fd_sc_hd__buf_2
 xbfb fb_src 0 0 vio vio fb sky130_fd_sc_hd__buf_2
 
 * macro into the loop filter, each point from the range centre
-xdut ref fb active hold low low low low trim4 low low iref out vdd 0 sissyncpump
+xdut ref fb active hold low low low low low trim4 low low iref out vdd 0 sissyncpump
 vsense out filt 0
 xfilter filt 0 loop_filter
 .ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}

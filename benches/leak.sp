@@ -19,7 +19,7 @@ xbactive zero 0 0 vio vio active sky130_fd_sc_hd__buf_2
 
 * OUT forced to the bottom, middle and top of the range in turn
 vforce out 0 pwl(0 0.7 3u 0.7 3.1u {vdd/2} 6u {vdd/2} 6.1u {vdd-0.45} 9u {vdd-0.45})
-xdut ref fb active hold low low low low trim4 low low iref out vdd 0 sissyncpump
+xdut ref fb active hold low low low low low trim4 low low iref out vdd 0 sissyncpump
 
 .tran 1n 9u 0 5n
 .control

@@ -51,10 +51,10 @@ def deck(corner):
         "xbactive active_src 0 0 vio vio active sky130_fd_sc_hd__buf_2",
         "xbhold hold_src 0 0 vio vio hold sky130_fd_sc_hd__buf_2",
     ]
-    for pin in ["test_up", "test_dn", *tester.TRIM_PINS]:
+    for pin in ["edge", "test_up", "test_dn", *tester.TRIM_PINS]:
         lines += tester.static_pin(pin)
     lines += [
-        "xdut ref fb active hold trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump",
+        "xdut ref fb active hold edge trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump",
         "vsense out filt 0",
         # Noiseless links let the runs switch between the forcing source and the loop filter.
         # Unhooked, a link is 1e18 ohm, since 1e12 passes 0.3 pA, more than the leakage at 27 C.

@@ -17,7 +17,7 @@ xbtu high 0 0 vio vio test_up sky130_fd_sc_hd__buf_2
 xbtd high 0 0 vio vio test_dn sky130_fd_sc_hd__buf_2
 xbref zero 0 0 vio vio ref sky130_fd_sc_hd__buf_2
 xbfb zero 0 0 vio vio fb sky130_fd_sc_hd__buf_2
-xdut ref fb active hold low low low low trim4 test_up test_dn iref out vdd 0 sissyncpump
+xdut ref fb active hold low low low low low trim4 test_up test_dn iref out vdd 0 sissyncpump
 
 * OUT held at mid-rail; the noiseless 1 ohm turns the output current noise into volts
 rsense out held 1 noisy=0

@@ -41,10 +41,10 @@ def deck(corner, duty):
         "xbhold hold_src 0 0 vio vio hold sky130_fd_sc_hd__buf_2",
         ticks("vtick", "tick", sorted({rise, fall_ref, fall_fb})),
     ]
-    for pin in ["test_up", "test_dn", *tester.TRIM_PINS]:
+    for pin in ["edge", "test_up", "test_dn", *tester.TRIM_PINS]:
         lines += tester.static_pin(pin)
     lines += [
-        "xdut ref fb active hold trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump",
+        "xdut ref fb active hold edge trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump",
         "vsense out filt 0",
         "xfilter filt 0 loop_filter",
         # The tester's forcing source sits behind a resistor that the transient sets to 1 Tohm.

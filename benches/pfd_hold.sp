@@ -1,8 +1,10 @@
 * pfd charge hold: 1 MHz at zero skew for 5 us after a short wake
 .include ../cells/pfd.spice
 .include ../cells/detff.spice
+.param edge_mode=0
 
 Vdd vdd 0 {vdd}
+Vedge edge_in 0 {edge_mode*vdd}
 
 * stimulus: wake at 100 ns, release at 300 ns, both clocks rise at 320 ns
 Vref ref_in 0 PULSE(0 {vdd} 320n 0.1n 0.1n 499.9n 1u)
@@ -15,9 +17,10 @@ Xbuf_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 Xbuf_fb fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 Xbuf_hold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 Xbuf_active active_in 0 0 vdd vdd active sky130_fd_sc_hd__buf_2
+Xbuf_edge edge_in 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
 
 * detector with pump switch loads
-Xdut ref fb active hold up upb dn dnb vdd 0 pfd
+Xdut ref fb active hold edge up upb dn dnb vdd 0 pfd
 Cup up 0 20f
 Cupb upb 0 20f
 Cdn dn 0 20f

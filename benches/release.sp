@@ -1,12 +1,14 @@
 * pfd release latch: HOLD fall across REF and FB edges, antiphase wake
 .include ../cells/pfd.spice
 .include ../cells/detff.spice
+.param edge_mode=0
 
 * timing of one run, changed by alterparam
 .param period=500n tref=20n fbshift=50n
 .param hold_fall=520n sleep_at=100u wake_at=102.2u
 
 Vdd vdd 0 {vdd}
+Vedge edge_in 0 {edge_mode*vdd}
 
 * stimulus
 Vref ref_in 0 PULSE(0 {vdd} {tref} 0.1n 0.1n {period/2-0.1n} {period})
@@ -21,9 +23,10 @@ Xbuf_ref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 Xbuf_fb fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 Xbuf_hold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 Xbuf_active active_in 0 0 vdd vdd active sky130_fd_sc_hd__buf_2
+Xbuf_edge edge_in 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
 
 * detector with pump switch loads
-Xdut ref fb active hold up upb dn dnb vdd 0 pfd
+Xdut ref fb active hold edge up upb dn dnb vdd 0 pfd
 Cup up 0 20f
 Cupb upb 0 20f
 Cdn dn 0 20f

@@ -1,6 +1,6 @@
 * pfd phase-frequency detector
 
-.subckt pfd REF FB ACTIVE HOLD UP UPB DN DNB VDD VSS
+.subckt pfd REF FB ACTIVE HOLD EDGE UP UPB DN DNB VDD VSS
 
 * AVLS header
 Xactive_inv ACTIVE active_b VDD VSS VDD pfd_inv $ minimum

@@ -1,6 +1,6 @@
 * sissyncpump top level
-.subckt sissyncpump REF FB ACTIVE HOLD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_UP TEST_DN IREF OUT VDD VSS
-xpfd REF FB ACTIVE HOLD up upb dn dnb VDD VSS pfd
+.subckt sissyncpump REF FB ACTIVE HOLD EDGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_UP TEST_DN IREF OUT VDD VSS
+xpfd REF FB ACTIVE HOLD EDGE up upb dn dnb VDD VSS pfd
 xcp up upb dn dnb TEST_UP TEST_DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF vbn vbnc vbpc OUT dum VDD VSS cp
 xbias vbn vbnc vbpc vtail VDD VSS bias
 xota OUT dum dum vtail VDD VSS ota
