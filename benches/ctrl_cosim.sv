@@ -6,8 +6,8 @@
 // reset to 1 (hold, trim[4]) therefore leave inverted, and the bench inverts them back with
 // kit inverters, so the operating point already holds the logic's reset state.
 module ctrl_cosim (
-    input  logic [10:0] pins_in,
-    output logic [8:0]  pins_out
+    input  logic [11:0] pins_in,
+    output logic [9:0]  pins_out
 );
 
     logic       active;
@@ -15,21 +15,24 @@ module ctrl_cosim (
     logic [4:0] trim;
     logic       test_up;
     logic       test_dn;
+    logic       edge_rising;
 
     syncpump_ctrl ctrl (
-        .clk       (pins_in[10]),
-        .rst_n     (pins_in[9]),
-        .en        (pins_in[8]),
-        .trim_load (pins_in[7]),
-        .trim_in   (pins_in[6:2]),
-        .test_mode (pins_in[1:0]),
-        .active    (active),
-        .hold      (hold),
-        .trim      (trim),
-        .test_up   (test_up),
-        .test_dn   (test_dn)
+        .clk         (pins_in[11]),
+        .rst_n       (pins_in[10]),
+        .en          (pins_in[9]),
+        .trim_load   (pins_in[8]),
+        .trim_in     (pins_in[7:3]),
+        .test_mode   (pins_in[2:1]),
+        .edge_mode   (pins_in[0]),
+        .active      (active),
+        .hold        (hold),
+        .trim        (trim),
+        .test_up     (test_up),
+        .test_dn     (test_dn),
+        .edge_rising (edge_rising)
     );
 
-    assign pins_out = {active, ~hold, ~trim[4], trim[3:0], test_up, test_dn};
+    assign pins_out = {active, ~hold, ~trim[4], trim[3:0], test_up, test_dn, edge_rising};
 
 endmodule

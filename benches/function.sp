@@ -17,6 +17,7 @@ vrst_src rst_src 0 pwl(0 0 59.95n 0 60.05n {vdd})
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xbrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbedge_mode edge_mode_src 0 0 vdd vdd edge_mode sky130_fd_sc_hd__buf_2
 vzero zero 0 0
 
 * syncpump_ctrl by co-simulation in Icarus
@@ -24,11 +25,11 @@ vzero zero 0 0
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 .model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl_cosim.vvp"]
-ain [clk rst_n en zero zero zero zero zero zero zero zero] [d_clk d_rst d_en d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_m1 d_m0] to_logic
-actrl [d_clk d_rst d_en d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_m1 d_m0]
-+ [d_active d_hold_b d_trim4_b d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn] ctrl
-aout [d_active d_hold_b d_trim4_b d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn]
-+ [l_active l_hold_b l_trim4_b l_trim3 l_trim2 l_trim1 l_trim0 l_test_up l_test_dn] to_pins
+ain [clk rst_n en zero zero zero zero zero zero zero zero edge_mode] [d_clk d_rst d_en d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_m1 d_m0 d_edge_mode] to_logic
+actrl [d_clk d_rst d_en d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_m1 d_m0 d_edge_mode]
++ [d_active d_hold_b d_trim4_b d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn d_edge] ctrl
+aout [d_active d_hold_b d_trim4_b d_trim3 d_trim2 d_trim1 d_trim0 d_test_up d_test_dn d_edge]
++ [l_active l_hold_b l_trim4_b l_trim3 l_trim2 l_trim1 l_trim0 l_test_up l_test_dn l_edge] to_pins
 
 * logic outputs reach the macro through kit buffers
 * HOLD and TRIM4 leave the wrapper inverted and pass kit inverters.
@@ -41,7 +42,7 @@ xbt1 l_trim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xbt0 l_trim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbtu l_test_up 0 0 vdd vdd test_up sky130_fd_sc_hd__buf_2
 xbtd l_test_dn 0 0 vdd vdd test_dn sky130_fd_sc_hd__buf_2
-xbedge zero 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
+xbedge l_edge 0 0 vdd vdd edge sky130_fd_sc_hd__buf_2
 
 * macro
 xdut ref fb active hold edge trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump
@@ -67,7 +68,7 @@ let start_trim_code = 16 * (v(trim4)[0] gt half) + 8 * (v(trim3)[0] gt half) + 4
 let start_test = (v(test_up)[0] gt half) + (v(test_dn)[0] gt half)
 print start_active start_hold start_trim_code start_test
 
-wrdata function.txt v(ref) v(fb) v(hold) i(vsense) v(out)
+wrdata function.txt v(ref) v(fb) v(hold) v(edge) i(vsense) v(out)
 meas tran out_min_v min v(out) from=2u
 meas tran out_max_v max v(out) from=2u
 .endc

@@ -22,12 +22,25 @@ class Timeline:
         self.ref = [start]
         self.fb = [start + 50 * NS]
         self.en = []
+        self.edge_mode = []
 
     def run(self, half_period, skews):
         """Add one REF edge per skew, each paired with an FB edge that follows it by the skew."""
         for skew in skews:
             self.ref.append(self.ref[-1] + half_period)
             self.fb.append(self.ref[-1] + skew)
+
+    def run_duty(self, period, duty, skew, periods):
+        """Add whole periods of a REF at the given duty, each FB rise following a REF rise by the skew.
+
+        FB keeps 50% duty. The next REF edge must be a rise, so the edge count must be even.
+        """
+        if len(self.ref) % 2:
+            raise SystemExit("stimulus: a duty run must start with a REF rise")
+        for _ in range(periods):
+            rise = self.ref[-1] + period - duty * period if len(self.ref) > 1 else self.ref[-1] + period
+            self.ref += [rise, rise + duty * period]
+            self.fb += [rise + skew, rise + skew + period / 2]
 
     def align(self, half_period, skew, clock_lead):
         """Add one pair, its REF edge stretched so that a clock edge comes clock_lead before it."""
@@ -93,10 +106,20 @@ def build():
     line.wake(line.clock_edge_inside(asleep + 1000 * NS))
     line.run(125 * NS, [-20 * NS] * 8)
 
+    # sleep, select the rising-edge mode, and wake at 2 MHz with REF at 45% duty leading 50 ns
+    last = line.ref[-1]
+    line.run(125 * NS, [-20 * NS] * (2 + len(line.ref) % 2))
+    asleep = line.sleep_between_pairs(last - 20 * NS)
+    line.edge_mode.append((asleep + 200 * NS, 1))
+    line.run_duty(500 * NS, 0.45, 50 * NS, 3)
+    line.wake(line.clock_edge_inside(asleep + 1200 * NS))
+    line.run_duty(500 * NS, 0.45, 50 * NS, 5)
+
     # sleep, slip FB into antiphase, and wake at 2 MHz with REF leading 20 ns
     last = line.ref[-1]
     line.run(250 * NS, [20 * NS])
     asleep = line.sleep_between_pairs(last - 20 * NS)
+    line.edge_mode.append((asleep + 200 * NS, 0))
     line.slip_fb()
     line.align(250 * NS, 20 * NS, -10 * NS)
     line.run(250 * NS, [20 * NS] * 12)
@@ -162,6 +185,7 @@ def function_bench():
         pwl("vref_src", "ref_src", toggles(line.ref)),
         pwl("vfb_src", "fb_src", toggles(line.fb)),
         pwl("ven_src", "en_src", line.en),
+        pwl("vedge_mode_src", "edge_mode_src", line.edge_mode),
         f".param tstop={stop / NS:.0f}n",
     ]
 

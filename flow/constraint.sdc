@@ -13,7 +13,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # Port environment
 set synchronous [get_ports {rst_n trim_in[*] trim_load}]
-set asynchronous [get_ports {en test_mode[*]}]
+set asynchronous [get_ports {en test_mode[*] edge_mode}]
 set outputs [all_outputs]
 set_input_transition 0.2 [all_inputs]
 set_load 0.03 $outputs
@@ -30,7 +30,7 @@ set_input_delay {*}$outside -min 0.0 $synchronous
 set_output_delay {*}$outside -max [expr {0.4 * $period}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
-# en and test_mode change with no relation to clk, so their delay counts from the port itself.
+# en, test_mode and edge_mode change with no relation to clk, so their delay counts from the port itself.
 set_input_delay 0.0 -clock clk $asynchronous
 
 # Both only feed the first stage of a two-flop synchroniser. The path is bounded to 5 ns, and

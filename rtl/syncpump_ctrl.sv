@@ -8,38 +8,60 @@ module syncpump_ctrl (
     input  logic [4:0] trim_in,
     input  logic       trim_load,
     input  logic [1:0] test_mode,
+    input  logic       edge_mode,
     output logic       active,
     output logic       hold,
     output logic [4:0] trim,
     output logic       test_up,
-    output logic       test_dn
+    output logic       test_dn,
+    output logic       edge_rising
 );
 
     localparam logic [4:0] TRIM_RESET = 5'd16;
     localparam logic [1:0] WAKE_WAIT = 2'd3;
 
     logic [1:0] en_sync;
-    logic [1:0] test_sync0;
-    logic [1:0] test_sync1;
+    logic [2:0] mode_sync0;
+    logic [2:0] mode_sync1;
+    logic [2:0] mode_last;
+    logic [2:0] mode_kept;
+    logic [2:0] mode;
     logic [1:0] wait_count;
     logic       awake;
     logic       in_test;
+    logic [4:0] trim_waiting;
+    logic       load_waiting;
 
     // synchronise the asynchronous inputs
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_sync    <= 2'b00;
-            test_sync0 <= 2'b00;
-            test_sync1 <= 2'b00;
+            mode_sync0 <= 3'b000;
+            mode_sync1 <= 3'b000;
         end else begin
             en_sync    <= {en_sync[0], en};
-            test_sync0 <= test_mode;
-            test_sync1 <= test_sync0;
+            mode_sync0 <= {edge_mode, test_mode};
+            mode_sync1 <= mode_sync0;
+        end
+    end
+
+    // agree on the mode bits
+    // Bits that change together can pass their synchronisers a clock apart. The mode follows only
+    // two equal successive samples, so such a change never shows a third mode.
+    assign mode = (mode_sync1 == mode_last) ? mode_sync1 : mode_kept;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_last <= 3'b000;
+            mode_kept <= 3'b000;
+        end else begin
+            mode_last <= mode_sync1;
+            mode_kept <= mode;
         end
     end
 
     // test steering keeps the macro in standby
-    assign in_test = |test_sync1;
+    assign in_test = |mode[1:0];
     assign awake = en_sync[1] && !in_test;
 
     // wake: active first, hold released four clocks later; sleep: hold first
@@ -63,23 +85,40 @@ module syncpump_ctrl (
         end
     end
 
-    // test steering decode, only from standby
+    // test steering and edge mode, only from standby
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            test_up <= 1'b0;
-            test_dn <= 1'b0;
+            test_up     <= 1'b0;
+            test_dn     <= 1'b0;
+            edge_rising <= 1'b0;
         end else begin
-            test_up <= test_sync1[0] && hold && !active;
-            test_dn <= test_sync1[1] && hold && !active;
+            test_up <= mode[0] && hold && !active;
+            test_dn <= mode[1] && hold && !active;
+            if (hold && !active)
+                edge_rising <= mode[2];
         end
     end
 
     // trim register
+    // A load while hold is low waits for the next standby, so the DAC never switches during a comparison.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            trim <= TRIM_RESET;
-        else if (trim_load)
-            trim <= trim_in;
+        if (!rst_n) begin
+            trim         <= TRIM_RESET;
+            trim_waiting <= TRIM_RESET;
+            load_waiting <= 1'b0;
+        end else begin
+            if (trim_load)
+                trim_waiting <= trim_in;
+            if (hold) begin
+                load_waiting <= 1'b0;
+                if (trim_load)
+                    trim <= trim_in;
+                else if (load_waiting)
+                    trim <= trim_waiting;
+            end else if (trim_load) begin
+                load_waiting <= 1'b1;
+            end
+        end
     end
 
 endmodule

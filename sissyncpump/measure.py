@@ -40,16 +40,28 @@ def _trace(times, values, what):
     return times, values
 
 
-def edges(times, values, level):
-    """Times at which the trace crosses level, either way, by linear interpolation."""
-    times, values = _trace(times, values, "edges")
+def _crossings(times, values, level, what, rising_only):
+    times, values = _trace(times, values, what)
     above = values > level
+    moved = above[1:] != above[:-1]
+    if rising_only:
+        moved &= above[1:]
     found = []
-    for index in np.nonzero(above[1:] != above[:-1])[0]:
+    for index in np.nonzero(moved)[0]:
         v0, v1 = values[index], values[index + 1]
         t0, t1 = times[index], times[index + 1]
         found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
     return found
+
+
+def edges(times, values, level):
+    """Times at which the trace crosses level, either way, by linear interpolation."""
+    return _crossings(times, values, level, "edges", rising_only=False)
+
+
+def rising_edges(times, values, level):
+    """Times at which the trace crosses level upwards."""
+    return _crossings(times, values, level, "rising_edges", rising_only=True)
 
 
 def level_at(times, values, when):
@@ -165,25 +177,34 @@ def awake_spans(times, hold, level, settle=20e-9):
     return list(zip(opens, falls, rises))
 
 
-def wake_comparisons(times, ref, fb, hold, current, icp):
+def wake_modes(times, hold, edge, level):
+    """For each wake, True where the EDGE pin is high when HOLD falls, so only rising edges count."""
+    if edge is None:
+        return [False] * len(awake_spans(times, hold, level))
+    return [level_at(times, edge, falls) > level for _, falls, _ in awake_spans(times, hold, level)]
+
+
+def wake_comparisons(times, ref, fb, hold, current, icp, edge=None):
     """(comparison, charge ratio) of every comparison while awake, one list for each wake.
 
-    The ideal PFD sees the same edges. A pair in progress when HOLD falls is left out, as the
-    release latch leaves it out.
+    The ideal PFD sees the same edges, or their rising edges alone in a wake with the EDGE pin
+    high. A pair in progress when HOLD falls is left out, as the release latch leaves it out.
     """
     times, ref = _trace(times, ref, "wake_comparisons")
     level = float(np.max(ref)) / 2
-    pulses = ideal_pfd(edges(times, ref, level), edges(times, fb, level))
+    both = ideal_pfd(edges(times, ref, level), edges(times, fb, level))
+    rising = ideal_pfd(rising_edges(times, ref, level), rising_edges(times, fb, level))
     wakes = []
-    for opens, falls, rises in awake_spans(times, hold, level):
+    for (opens, falls, rises), rising_only in zip(awake_spans(times, hold, level), wake_modes(times, hold, edge, level)):
+        pulses = rising if rising_only else both
         kept = [pulse for pulse in pulses if falls < pulse.start and pulse.end < rises]
         wakes.append(list(zip(kept, charge_ratios(times, current, kept, opens, rises, icp))))
     return wakes
 
 
-def wake_ratios(times, ref, fb, hold, current, icp):
+def wake_ratios(times, ref, fb, hold, current, icp, edge=None):
     """Charge ratios of every comparison while awake, one list for each wake."""
-    return [[ratio for _, ratio in wake] for wake in wake_comparisons(times, ref, fb, hold, current, icp)]
+    return [[ratio for _, ratio in wake] for wake in wake_comparisons(times, ref, fb, hold, current, icp, edge)]
 
 
 def lead_balance(pairs):

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from sissyncpump.measure import (Comparison, MeasureError, awake_spans, charge, charge_ratios, edges, ideal_pfd,
-                                 inl_percent, lead_balance, level_at, wake_comparisons, wake_ratios, windows)
+                                 inl_percent, lead_balance, level_at, rising_edges, wake_comparisons, wake_modes,
+                                 wake_ratios, windows)
 
 NS = 1e-9
 ICP = 50e-6
@@ -207,3 +208,36 @@ def test_wake_comparisons_keep_the_sign_of_each_lead():
     (lag,) = wake_comparisons(times, fb, ref, hold, -current, ICP)
     assert [pulse.sign for pulse, _ in lag] == [-1] * 7
     assert [ratio for _, ratio in lag] == pytest.approx([0.5] * 7, abs=0.01)
+
+
+def test_rising_edges_of_a_square_wave():
+    times = np.arange(0, 1000 * NS, 0.5 * NS)
+    ref = (((times - 100 * NS) % (500 * NS)) < 225 * NS) * (times >= 100 * NS) * 1.8
+    assert rising_edges(times, ref, 0.9) == pytest.approx([100 * NS, 600 * NS], abs=0.5 * NS)
+    assert len(edges(times, ref, 0.9)) == 4
+
+
+def rising_case(edge_level):
+    """REF at 45% duty leading FB by 50 ns at 2 MHz; the pump obeys a rising-edge PFD after HOLD falls."""
+    times = np.arange(0, 3000 * NS, 0.05 * NS)
+    ref = (((times - 100 * NS) % (500 * NS)) < 225 * NS) * (times >= 100 * NS) * 1.8
+    fb = (((times - 150 * NS) % (500 * NS)) < 250 * NS) * (times >= 150 * NS) * 1.8
+    hold = (times < 1125 * NS) * 1.8
+    edge = np.full_like(times, edge_level)
+    pulses = [pulse for pulse in ideal_pfd(rising_edges(times, ref, 0.9), rising_edges(times, fb, 0.9)) if pulse.start > 1125 * NS]
+    return times, ref, fb, hold, pump(pulses, times), edge
+
+
+def test_wake_in_the_rising_edge_mode_compares_rising_edges():
+    times, ref, fb, hold, current, edge = rising_case(1.8)
+    assert wake_modes(times, hold, edge, 0.9) == [True]
+    (pairs,) = wake_comparisons(times, ref, fb, hold, current, ICP, edge)
+    assert [pulse.width for pulse, _ in pairs] == pytest.approx([50 * NS] * 3, abs=0.1 * NS)
+    assert [ratio for _, ratio in pairs] == pytest.approx([1] * 3, abs=0.01)
+
+
+def test_rising_edge_pump_against_a_double_edge_ideal_misses():
+    times, ref, fb, hold, current, edge = rising_case(0)
+    assert wake_modes(times, hold, edge, 0.9) == [False]
+    (ratios,) = wake_ratios(times, ref, fb, hold, current, ICP, edge)
+    assert min(ratios) < 0.1

@@ -1,4 +1,4 @@
-// syncpump_ctrl against a sequencing model
+// syncpump_ctrl against the mode table
 `timescale 1ns/1ps
 
 module ctrl_tb;
@@ -9,6 +9,7 @@ module ctrl_tb;
     localparam int SHOWN_MISMATCHES = 10;
     localparam logic [4:0] TRIM_RESET = 5'd16;
     localparam int WAKE_CLOCKS = 4;
+    localparam int MODE_SPACING = 8;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -16,41 +17,55 @@ module ctrl_tb;
     logic [4:0] trim_in = 5'd0;
     logic       trim_load = 1'b0;
     logic [1:0] test_mode = 2'b00;
+    logic       edge_mode = 1'b0;
 
     logic       active;
     logic       hold;
     logic [4:0] trim;
     logic       test_up;
     logic       test_dn;
+    logic       edge_rising;
 
     syncpump_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .en        (en),
-        .trim_in   (trim_in),
-        .trim_load (trim_load),
-        .test_mode (test_mode),
-        .active    (active),
-        .hold      (hold),
-        .trim      (trim),
-        .test_up   (test_up),
-        .test_dn   (test_dn)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .en          (en),
+        .trim_in     (trim_in),
+        .trim_load   (trim_load),
+        .test_mode   (test_mode),
+        .edge_mode   (edge_mode),
+        .active      (active),
+        .hold        (hold),
+        .trim        (trim),
+        .test_up     (test_up),
+        .test_dn     (test_dn),
+        .edge_rising (edge_rising)
     );
 
+    // Mode pins as one request: {edge_mode, test_mode[1], test_mode[0]}
+    wire [2:0] pins = {edge_mode, test_mode};
+
     // Model state
+    // Each asynchronous pin passes two flip-flops. A mode is taken once two successive
+    // synchronised samples agree, and until then the last agreed mode stands.
     logic       en_first;
     logic       en_second;
-    logic [1:0] test_first;
-    logic [1:0] test_second;
+    logic [2:0] pins_first;
+    logic [2:0] pins_second;
+    logic [2:0] pins_previous;
+    logic [2:0] agreed;
     logic       model_active;
     int         wake_clocks;
     logic [4:0] model_trim;
+    logic [4:0] model_trim_waiting;
+    logic       model_load_waiting;
     logic       model_up;
     logic       model_dn;
+    logic       model_edge;
 
-    // hold is high until active has seen four clocks of an unbroken wake request
+    wire [2:0] taken = pins_second == pins_previous ? pins_second : agreed;
     wire model_hold = wake_clocks < WAKE_CLOCKS;
-    wire request = en_second && test_second == 2'b00;
+    wire request = en_second && taken[1:0] == 2'b00;
     wire standby = !model_active && model_hold;
 
     // Coverage counters
@@ -59,35 +74,47 @@ module ctrl_tb;
     int up_cycles;
     int dn_cycles;
     int both_cycles;
+    int rising_cycles;
     int wakes;
     int sleeps;
     int aborted_wakes;
     int tests_in_active;
+    int edge_requests_in_active;
     int trim_loads;
+    int deferred_loads;
     int resets;
     int resets_in_sequence;
+    int split_changes [3][2];
 
     int failures;
     int mismatches;
+    int violations;
     int checks;
 
     // Sequencing model
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            en_first     <= 1'b0;
-            en_second    <= 1'b0;
-            test_first   <= 2'b00;
-            test_second  <= 2'b00;
-            model_active <= 1'b0;
-            wake_clocks  <= 0;
-            model_trim   <= TRIM_RESET;
-            model_up     <= 1'b0;
-            model_dn     <= 1'b0;
+            en_first           <= 1'b0;
+            en_second          <= 1'b0;
+            pins_first         <= 3'b000;
+            pins_second        <= 3'b000;
+            pins_previous      <= 3'b000;
+            agreed             <= 3'b000;
+            model_active       <= 1'b0;
+            wake_clocks        <= 0;
+            model_trim         <= TRIM_RESET;
+            model_trim_waiting <= TRIM_RESET;
+            model_load_waiting <= 1'b0;
+            model_up           <= 1'b0;
+            model_dn           <= 1'b0;
+            model_edge         <= 1'b0;
         end else begin
-            en_first    <= en;
-            en_second   <= en_first;
-            test_first  <= test_mode;
-            test_second <= test_first;
+            en_first      <= en;
+            en_second     <= en_first;
+            pins_first    <= pins;
+            pins_second   <= pins_first;
+            pins_previous <= pins_second;
+            agreed        <= taken;
 
             // Sequence wake and sleep
             if (request) begin
@@ -100,12 +127,24 @@ module ctrl_tb;
                     model_active <= 1'b0;
             end
 
-            // Steer only from standby
-            model_up <= test_second[0] && standby;
-            model_dn <= test_second[1] && standby;
+            // Steer and set the edge mode only from standby
+            model_up <= taken[0] && standby;
+            model_dn <= taken[1] && standby;
+            if (standby)
+                model_edge <= taken[2];
 
+            // Load trim only while hold is high, later loads waiting for it
             if (trim_load)
-                model_trim <= trim_in;
+                model_trim_waiting <= trim_in;
+            if (model_hold) begin
+                model_load_waiting <= 1'b0;
+                if (trim_load)
+                    model_trim <= trim_in;
+                else if (model_load_waiting)
+                    model_trim <= model_trim_waiting;
+            end else if (trim_load) begin
+                model_load_waiting <= 1'b1;
+            end
         end
     end
 
@@ -118,15 +157,21 @@ module ctrl_tb;
                 sleeps++;
             if (!request && model_active && model_hold)
                 aborted_wakes++;
-            if (test_second != 2'b00 && model_active && !model_hold)
+            if (taken[1:0] != 2'b00 && model_active && !model_hold)
                 tests_in_active++;
+            if (taken[2] != model_edge && model_active && !model_hold)
+                edge_requests_in_active++;
             if (trim_load)
                 trim_loads++;
+            if (trim_load && !model_hold)
+                deferred_loads++;
         end
     end
 
     // Count modes
     task automatic count_mode();
+        if (model_edge)
+            rising_cycles++;
         if (model_active && !model_hold)
             active_cycles++;
         else if (standby && model_up && model_dn)
@@ -159,6 +204,51 @@ module ctrl_tb;
         compare("trim", trim, model_trim, cycle);
         compare("test_up", {4'd0, test_up}, {4'd0, model_up}, cycle);
         compare("test_dn", {4'd0, test_dn}, {4'd0, model_dn}, cycle);
+        compare("edge_rising", {4'd0, edge_rising}, {4'd0, model_edge}, cycle);
+    endtask
+
+    // Invariants of the mode table, independent of the model
+    // Whenever the steering moves, it is off or one of the two last requested test modes, and
+    // whenever the edge mode moves, it takes one of the two last requested edge modes from
+    // standby. Trim never moves while hold is low. Requests come at least MODE_SPACING clocks
+    // apart, so the older one has passed the synchronisers.
+    logic [2:0] request_old;
+    logic [2:0] request_new;
+    logic       last_hold;
+    logic       last_active;
+    logic [4:0] last_trim;
+    logic [1:0] last_steering;
+    logic       last_edge;
+    logic       invariants_armed;
+
+    task automatic violation(string text, int cycle);
+        violations++;
+        failures++;
+        if (violations <= SHOWN_MISMATCHES)
+            $display("ctrl_tb: cycle %0d at %0t: %s", cycle, $time, text);
+        else if (violations == SHOWN_MISMATCHES + 1)
+            $display("ctrl_tb: further invariant violations are counted but not shown");
+    endtask
+
+    task automatic check_invariants(int cycle);
+        logic [1:0] steering = {test_dn, test_up};
+        if (invariants_armed) begin
+            checks++;
+            if (steering != last_steering && steering != 2'b00 && steering != request_old[1:0] && steering != request_new[1:0])
+                violation($sformatf("steering moved to %b, neither requested mode %b nor %b", steering, request_old[1:0], request_new[1:0]), cycle);
+            if (edge_rising != last_edge && edge_rising != request_old[2] && edge_rising != request_new[2])
+                violation($sformatf("edge mode moved to %b, which was not requested", edge_rising), cycle);
+            if (edge_rising != last_edge && !(last_hold && !last_active))
+                violation($sformatf("edge mode moved to %b outside standby", edge_rising), cycle);
+            if (trim != last_trim && !last_hold)
+                violation($sformatf("trim moved from %0d to %0d while hold was low", last_trim, trim), cycle);
+        end
+        last_hold = hold;
+        last_active = active;
+        last_trim = trim;
+        last_steering = steering;
+        last_edge = edge_rising;
+        invariants_armed = 1'b1;
     endtask
 
     // Random source
@@ -187,16 +277,37 @@ module ctrl_tb;
             return pick_between(41, 200);
     endfunction
 
+    // Choose the next mode request
+    // Most requests move one or two bits, so that pairs of bits often change together.
+    function automatic logic [2:0] next_request(logic [2:0] now);
+        logic [2:0] next;
+        if (now[1:0] == 2'b00 && draw(2) == 0)
+            next = {now[2], 2'(pick_between(1, 3))};
+        else if (now[1:0] != 2'b00 && draw(2) == 0)
+            next = {now[2], 2'b00};
+        else
+            next = now ^ 3'(pick_between(1, 7));
+        return next;
+    endfunction
+
+    // Index of a pair of mode bits that both change
+    function automatic int pair_index(int first, int second);
+        return first + second - 1;
+    endfunction
+
     function automatic logic in_sequence();
-        return model_active || !model_hold || model_up || model_dn || test_second != 2'b00 || en_second;
+        return model_active || !model_hold || model_up || model_dn || pins_second != 3'b000 || en_second;
     endfunction
 
     // Print coverage
     task automatic report_coverage(int cycle);
-        $display("ctrl_tb: cycle %0d: standby %0d, active %0d, up-only %0d, dn-only %0d, both %0d cycles",
-                 cycle, standby_cycles, active_cycles, up_cycles, dn_cycles, both_cycles);
-        $display("ctrl_tb: cycle %0d: %0d wakes, %0d sleeps, %0d aborted wakes, %0d test requests in active, %0d trim loads, %0d resets (%0d in a sequence), %0d mismatches",
-                 cycle, wakes, sleeps, aborted_wakes, tests_in_active, trim_loads, resets, resets_in_sequence, mismatches);
+        $display("ctrl_tb: cycle %0d: standby %0d, active %0d, up-only %0d, dn-only %0d, both %0d, rising-edge mode %0d cycles",
+                 cycle, standby_cycles, active_cycles, up_cycles, dn_cycles, both_cycles, rising_cycles);
+        $display("ctrl_tb: cycle %0d: %0d wakes, %0d sleeps, %0d aborted wakes, %0d test and %0d edge requests in active, %0d trim loads (%0d while hold was low), %0d resets (%0d in a sequence)",
+                 cycle, wakes, sleeps, aborted_wakes, tests_in_active, edge_requests_in_active, trim_loads, deferred_loads, resets, resets_in_sequence);
+        $display("ctrl_tb: cycle %0d: bits changed 1 ns apart across an edge: test 0 and 1 %0d and %0d, test 0 and edge %0d and %0d, test 1 and edge %0d and %0d; %0d mismatches, %0d invariant violations",
+                 cycle, split_changes[0][0], split_changes[0][1], split_changes[1][0], split_changes[1][1],
+                 split_changes[2][0], split_changes[2][1], mismatches, violations);
     endtask
 
     // Fail a class of events that never happened
@@ -207,31 +318,62 @@ module ctrl_tb;
         end
     endtask
 
+    // Change the mode pins with each pair of changing bits 1 ns apart across the rising edge
+    // The first bit moves 0.5 ns before the edge and the rest 0.5 ns after it.
+    task automatic split_change(logic [2:0] next);
+        logic [2:0] changing = pins ^ next;
+        int bits [3];
+        int count = 0;
+        int first;
+        for (int bit_index = 0; bit_index < 3; bit_index++)
+            if (changing[bit_index])
+                bits[count++] = bit_index;
+        first = bits[draw(count)];
+        for (int other = 0; other < count; other++)
+            if (bits[other] != first)
+                split_changes[pair_index(first < bits[other] ? first : bits[other], first < bits[other] ? bits[other] : first)][first > bits[other]]++;
+        fork
+            begin
+                #0.5;
+                if (first == 2)
+                    edge_mode = next[2];
+                else
+                    test_mode[first] = next[first];
+                #1;
+                {edge_mode, test_mode} = next;
+            end
+        join_none
+    endtask
+
     int unsigned seed;
     int cycles;
     int en_left;
-    int test_left;
+    int mode_left;
     int reset_left;
     int en_at;
-    int test_at;
+    int mode_at;
     int reset_fall_at;
     int reset_rise_at;
-    logic [1:0] next_test;
+    logic [2:0] planned;
+    logic split_planned;
 
     initial begin
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
         if (!$value$plusargs("cycles=%d", cycles))
             cycles = 100000;
-        $timeformat(-9, 0, " ns", 0);
+        $timeformat(-9, 1, " ns", 0);
         random_state = (seed * 32'h9E3779B9) ^ 32'h6D2B79F5;
         if (random_state == 0)
             random_state = 32'h1;
         $display("ctrl_tb: seed %0d, %0d cycles of %0d ns", seed, cycles, PERIOD);
+        request_old = 3'b000;
+        request_new = 3'b000;
+        invariants_armed = 1'b0;
 
         // Reset with the clock stopped low
         en_left = en_dwell();
-        test_left = pick_between(20, 400);
+        mode_left = pick_between(20, 400);
         reset_left = -1;
         #5;
         rst_n = 1'b0;
@@ -241,9 +383,9 @@ module ctrl_tb;
 
         for (int cycle = 0; cycle < cycles; cycle++) begin
             // Plan the asynchronous changes of this cycle
-            // Keep every change two nanoseconds clear of the rising edge, so the model samples the same values as the synchronisers.
+            // Whole changes keep two nanoseconds clear of the rising edge. Split ones straddle it.
             en_at = -1;
-            test_at = -1;
+            mode_at = -1;
             reset_fall_at = -1;
             reset_rise_at = -1;
             if (--en_left <= 0) begin
@@ -251,19 +393,15 @@ module ctrl_tb;
                 en_left = en_dwell();
             end
 
-            // Request a test mode, change it or drop it
-            if (--test_left <= 0) begin
-                test_at = pick_between(2, PERIOD - 3);
-                if (test_mode == 2'b00) begin
-                    next_test = 2'(pick_between(1, 3));
-                    test_left = pick_between(1, 60);
-                end else if (draw(4) == 0) begin
-                    next_test = 2'(pick_between(1, 3));
-                    test_left = pick_between(1, 30);
-                end else begin
-                    next_test = 2'b00;
-                    test_left = pick_between(20, 400);
-                end
+            // Request another mode
+            if (--mode_left <= 0) begin
+                planned = next_request(pins);
+                split_planned = $countones(planned ^ pins) > 1 && draw(2) == 0;
+                mode_at = split_planned ? PERIOD - 1 : pick_between(2, PERIOD - 3);
+                if (planned[1:0] != 2'b00)
+                    mode_left = pick_between(MODE_SPACING, 60);
+                else
+                    mode_left = pick_between(MODE_SPACING, 400);
             end
 
             // Pulse the reset now and then across zero to three rising edges
@@ -291,13 +429,12 @@ module ctrl_tb;
                 end
                 if (at == en_at)
                     en = !en;
-                if (at == test_at)
-                    test_mode = next_test;
                 if (at == reset_fall_at) begin
                     resets++;
                     if (in_sequence())
                         resets_in_sequence++;
                     rst_n = 1'b0;
+                    invariants_armed = 1'b0;
                 end
                 if (at == reset_rise_at)
                     rst_n = 1'b1;
@@ -305,6 +442,18 @@ module ctrl_tb;
                 // Check after a reset falls and before each rising edge
                 if (at == reset_fall_at + 1 || at == PERIOD - 1)
                     compare_all(cycle);
+                if (at == PERIOD - 1)
+                    check_invariants(cycle);
+
+                // Change the mode pins after the checks
+                if (at == mode_at) begin
+                    request_old = request_new;
+                    request_new = planned;
+                    if (split_planned)
+                        split_change(planned);
+                    else
+                        {edge_mode, test_mode} = planned;
+                end
             end
             count_mode();
             #1;
@@ -321,13 +470,19 @@ module ctrl_tb;
         require("UP-only cycle", up_cycles);
         require("DN-only cycle", dn_cycles);
         require("cycle with both sources on", both_cycles);
+        require("cycle in the rising-edge mode", rising_cycles);
         require("wake", wakes);
         require("sleep from active", sleeps);
         require("sleep during the wake wait", aborted_wakes);
         require("test request in active", tests_in_active);
+        require("edge request in active", edge_requests_in_active);
         require("trim load", trim_loads);
+        require("trim load while hold was low", deferred_loads);
         require("reset in a sequence", resets_in_sequence);
-        $display("ctrl_tb: %0d comparisons, %0d mismatches", checks, mismatches);
+        for (int pair = 0; pair < 3; pair++)
+            for (int order = 0; order < 2; order++)
+                require($sformatf("split change of pair %0d in order %0d", pair, order), split_changes[pair][order]);
+        $display("ctrl_tb: %0d comparisons, %0d mismatches, %0d invariant violations", checks, mismatches, violations);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -11,12 +11,14 @@ module reset_tb;
     logic [4:0] trim_in = 5'bx;
     logic       trim_load = 1'bx;
     logic [1:0] test_mode = 2'bx;
+    logic       edge_mode = 1'bx;
 
     logic       active;
     logic       hold;
     logic [4:0] trim;
     logic       test_up;
     logic       test_dn;
+    logic       edge_rising;
 
     int in_reset;
     int after_release;
@@ -28,20 +30,22 @@ module reset_tb;
         .trim_in   (trim_in),
         .trim_load (trim_load),
         .test_mode (test_mode),
+        .edge_mode (edge_mode),
         .active    (active),
         .hold      (hold),
         .trim      (trim),
         .test_up   (test_up),
-        .test_dn   (test_dn)
+        .test_dn   (test_dn),
+        .edge_rising (edge_rising)
     );
 
     always #(PERIOD / 2) clk = !clk;
 
     // Count output bits that are X or Z
     function automatic int unknown_bits();
-        logic [8:0] outputs = {active, hold, trim, test_up, test_dn};
+        logic [9:0] outputs = {active, hold, trim, test_up, test_dn, edge_rising};
         int count = 0;
-        for (int bit_index = 0; bit_index < 9; bit_index++)
+        for (int bit_index = 0; bit_index < 10; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 count++;
         return count;
@@ -75,6 +79,7 @@ module reset_tb;
         trim_in = 5'd0;
         trim_load = 1'b0;
         test_mode = 2'b00;
+        edge_mode = 1'b0;
         #(PERIOD / 5);
         rst_n = 1'b1;
         run_checked(3, after_release);
@@ -94,8 +99,11 @@ module reset_tb;
         test_mode = 2'b00;
         en = 1'b0;
         run_checked(6, after_release);
+        @(negedge clk);
+        edge_mode = 1'b1;
+        run_checked(6, after_release);
         $display("reset_tb: %0d unknown output bits after release with defined inputs", after_release);
-        $display("reset_tb: after release active %b, hold %b, trim %0d, test_up %b, test_dn %b", active, hold, trim, test_up, test_dn);
+        $display("reset_tb: after release active %b, hold %b, trim %0d, test_up %b, test_dn %b, edge_rising %b", active, hold, trim, test_up, test_dn, edge_rising);
 
         $display("reset_unknowns = %0d", in_reset + after_release);
         $finish;
