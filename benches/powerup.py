@@ -162,7 +162,7 @@ def gate_run(session, corner, mode, tighten):
     print(f"powerup: {mode.upper()}-only {current[-1] * 1e6:.4f} uA at {GATE_STOP / US:.0f} us, "
           f"{100 * (at_ramp / current[-1] - 1):+.3f} % at the ramp's end, settled within "
           f"{100 * GATE_BAND:.1f} % {settle / US:.2f} us after it, last {100 * LATE_FRACTION:.0f} % of the run "
-          f"moves {1e6 * drift:.3f} ppm, {times.size} points")
+          f"moves {1e6 * drift:.2g} ppm, {times.size} points")
     if drift > DRIFT_SHARE * GATE_BAND:
         raise MeasureError(f"the {mode.upper()}-only current still moves {100 * drift:.4f} % late in the run")
     return settle, drift
