@@ -11,6 +11,7 @@ XMdecap VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * REF delay line
 * ref_clk trails REF by more than the release path from HOLD to the flip-flops, and
 * ref_late trails ref_clk, so the latch opens only when no edge is on its way to a clock.
+* The late taps branch off before the clock select, so they follow REF in both modes.
 Xref_1 REF ref_1 VDD VSS VDD pfd_inv $ minimum
 Xref_2 ref_1 ref_early VDD VSS VDD pfd_inv $ minimum
 Xref_3 ref_early ref_3 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
@@ -18,8 +19,8 @@ Xref_4 ref_3 ref_4 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_5 ref_4 ref_5 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_6 ref_5 ref_6 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_7 ref_6 ref_7 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
-Xref_8 ref_7 ref_clk VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
-Xref_9 ref_clk ref_9 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
+Xref_8 ref_7 ref_8 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
+Xref_9 ref_8 ref_9 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_10 ref_9 ref_10 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_11 ref_10 ref_late_b VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_12 ref_late_b ref_late VDD VSS VDD pfd_inv $ minimum
@@ -32,11 +33,31 @@ Xfb_4 fb_3 fb_4 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_5 fb_4 fb_5 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_6 fb_5 fb_6 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_7 fb_6 fb_7 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
-Xfb_8 fb_7 fb_clk VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
-Xfb_9 fb_clk fb_9 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
+Xfb_8 fb_7 fb_8 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
+Xfb_9 fb_8 fb_9 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_10 fb_9 fb_10 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_11 fb_10 fb_late_b VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_12 fb_late_b fb_late VDD VSS VDD pfd_inv $ minimum
+
+* rising-edge mode
+Xedge_inv EDGE edge_b VDD VSS VDD pfd_inv $ minimum, static
+Xdivide_run held edge_b divide_run VDD VSS VDD pfd_nor2 $ default, static
+
+* REF and FB halved
+* Each divider counts rising edges from ref_5 and fb_5, where its own delay roughly replaces
+* that of stages 6 and 7, so both modes clock the flip-flops at about the same time. The
+* dividers are cleared by the latched release, so they start together, and they stand still
+* with EDGE low.
+Xref_gate ref_5 edge_b ref_count VDD VSS VDD pfd_nor2 $ default
+Xref_half ref_count divide_run ref_half ref_half_b VDD VSS pfd_divider
+Xfb_gate fb_5 edge_b fb_count VDD VSS VDD pfd_nor2 $ default
+Xfb_half fb_count divide_run fb_half fb_half_b VDD VSS pfd_divider
+
+* clock select
+* Each pull-down and pull-up stack is twice the width of a minimum inverter's device,
+* so in the specification's mode the select drives the flip-flop clock as Xref_8 did.
+Xref_select ref_7 edge_b ref_half_b EDGE ref_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.68 $ stacks as a minimum inverter
+Xfb_select fb_7 edge_b fb_half_b EDGE fb_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.68 $ stacks as a minimum inverter
 
 * no edge in flight
 * The quiet terms use REF and FB themselves, one gate ahead of the relation terms,
@@ -116,6 +137,33 @@ Xdnb_1 dn_0 dnb_1 VDD VSS VDD pfd_inv $ minimum
 Xdnb_out dnb_1 DNB VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ drives 20 fF of switch gate
 
 .ends pfd
+
+* toggle flip-flop, rising edge, cleared low
+* A static master-slave pair with pass-gate inputs and kept nodes. Each latch is either driven
+* or closed on its own keeper, so no node is left on charge through a 1 us clock phase.
+.subckt pfd_divider CK CLEAR_B Q QB VP VN
+Xclock_inv CK clock_b VP VN VP pfd_inv $ minimum
+Xclear_inv CLEAR_B clear VP VN VP pfd_inv $ minimum, static
+
+* master, open while CK is low
+XMmaster_in_n Q clock_b master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMmaster_in_p Q CK master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xmaster_gate master clear master_b VP VN VP pfd_nor2 $ default, the clear sets master_b low
+Xmaster_keep master_b master_keep VP VN VP pfd_inv $ minimum
+XMmaster_keep_n master_keep CK master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMmaster_keep_p master_keep clock_b master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+
+* slave, open while CK is high
+XMslave_in_n master_b CK slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMslave_in_p master_b clock_b slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xslave_gate slave CLEAR_B QB VP VN VP pfd_nand2 $ default, the clear sets QB high
+Xslave_keep QB slave_keep VP VN VP pfd_inv $ minimum
+XMslave_keep_n slave_keep clock_b slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMslave_keep_p slave_keep CK slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+
+* output, fed back as the next state
+Xq QB Q VP VN VP pfd_inv $ minimum
+.ends pfd_divider
 
 * inverter, sized by its instance
 .subckt pfd_inv A Y VP VN NW wn=0.42 wp=0.84 nlen=0.15 plen=0.15
