@@ -1,0 +1,6 @@
+* pfd charge hold, rising-edge mode: 1 MHz at zero skew for 5 us after a short wake
+.include ../cells/pfd.spice
+.include ../cells/detff.spice
+.param edge_mode=1
+.include pfd_hold_common.sp
+.end
