@@ -33,6 +33,7 @@ build/ctrl_cosim.vvp: rtl/syncpump_ctrl.sv benches/ctrl_cosim.sv
 stimulus:
 	$(PYTHON) benches/stimulus.py function benches/function_stim.sp
 	$(PYTHON) benches/stimulus.py skew benches/skew_stim.sp
+	$(PYTHON) benches/stimulus.py skew_rising benches/skew_rising_stim.sp
 
 # Draw the charge pump with Magic's device generators
 layout: build/layout/cp.gds

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Offset bench: trim as the tester does, then the charge of a rising and a falling comparison at zero skew."""
+"""Offset bench: trim as the tester does, then the charge of zero-skew comparisons."""
 
 import argparse
+import dataclasses
+import math
 import sys
 
 import numpy as np
@@ -9,21 +11,50 @@ import numpy as np
 import tester
 from session import SimulationError
 from sissyncpump import ICP
-from sissyncpump.measure import MeasureError, charge
+from sissyncpump.measure import MeasureError, charge, edges
 from sissyncpump.trim import TrimError
-from stimulus import NS, ticks
+from stimulus import NS, PS, RISING_TICK_AFTER, ticks
 
 PERIOD = 500 * NS
 FIRST_EDGE = 600 * NS
 MEASURED = 4
 """The rising edge whose comparison is measured, counted from the first, after settling ones."""
+RISING_MEASURED = 2
+"""Comparisons measured in the rising-edge mode, one on each phase of a divide-by-two PFD."""
+STEP = 5 * PS
 
 
-def deck(corner, duty):
-    rise = FIRST_EDGE + MEASURED * PERIOD
-    fall_ref = rise + duty * PERIOD
-    fall_fb = rise + PERIOD / 2
-    stop = rise + PERIOD - 20 * NS
+@dataclasses.dataclass
+class Result:
+    """Figures of one run; pair is None in the rising-edge mode, which has no falling comparison."""
+
+    charges: list
+    offset: float
+    pair: float | None
+    overlap: float
+    step: float
+    delays: list
+    stray: float
+
+
+def rising_edges(edge):
+    """REF rises of the measured comparisons."""
+    count = RISING_MEASURED if edge else 1
+    return [FIRST_EDGE + (MEASURED + index) * PERIOD for index in range(count)]
+
+
+def run_stop(edge):
+    return rising_edges(edge)[-1] + PERIOD - 20 * NS
+
+
+def deck(corner, duty, edge):
+    rises = rising_edges(edge)
+    stop = run_stop(edge)
+    if edge:
+        # Only the rises start a comparison in this mode, so only they get the fine step.
+        fine = ticks("vtick", "tick", rises, after=RISING_TICK_AFTER)
+    else:
+        fine = ticks("vtick", "tick", sorted({rises[0], rises[0] + duty * PERIOD, rises[0] + PERIOD / 2}))
     lines = [
         ".options reltol=1e-4 chgtol=1e-16",
         f'.include "{corner.root}/cells/sissyncpump.spice"',
@@ -39,7 +70,7 @@ def deck(corner, duty):
         "vhold_src hold_src 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)",
         "xbactive active_src 0 0 vio vio active sky130_fd_sc_hd__buf_2",
         "xbhold hold_src 0 0 vio vio hold sky130_fd_sc_hd__buf_2",
-        ticks("vtick", "tick", sorted({rise, fall_ref, fall_fb})),
+        fine,
     ]
     for pin in ["edge", "test_up", "test_dn", *tester.TRIM_PINS]:
         lines += tester.static_pin(pin)
@@ -53,7 +84,7 @@ def deck(corner, duty):
         ".ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}",
         ".save i(vsense) i(vforce) v(xdut.up) v(xdut.dn)",
     ]
-    return lines, rise, stop
+    return lines, stop
 
 
 def overlap(times, up, dn, level, start, stop):
@@ -62,16 +93,82 @@ def overlap(times, up, dn, level, start, stop):
     return charge(times, both, start, stop)
 
 
+def high_time(times, up, dn, level, start, stop):
+    """Time that UP or DN is high inside a window."""
+    either = ((up > level) | (dn > level)).astype(float)
+    return charge(times, either, start, stop)
+
+
+def gate_edges(times, up, dn, level, start, stop):
+    """First and last UP or DN edge inside a window."""
+    found = [time for trace in (up, dn) for time in edges(times, trace, level) if start <= time <= stop]
+    if not found:
+        raise MeasureError(f"no UP or DN edge from {start / NS:.1f} to {stop / NS:.1f} ns")
+    return min(found), max(found)
+
+
+def coarsest_step(times, first, last, settle=1 * NS):
+    """Longest time step from the first gate edge to settle after the last.
+
+    The steering switches carry current for about 0.6 ns after their gates' last edge at ss_cold.
+    """
+    begin = max(np.searchsorted(times, first) - 1, 0)
+    end = np.searchsorted(times, last + settle) + 1
+    return float(np.max(np.diff(times[begin:end])))
+
+
+def comparison_windows(edge):
+    """Charge windows and the spans in which each comparison's overlap is read."""
+    rises = rising_edges(edge)
+    if edge:
+        # Each window runs a whole period, so that a falling comparison that the mode should skip counts in it.
+        charges = [(rise - 50 * NS, rise + PERIOD - 50 * NS) for rise in rises]
+        spans = [(rise - 1 * NS, rise + 10 * NS) for rise in rises]
+    else:
+        rise, fall, stop = rises[0], rises[0] + PERIOD / 2, run_stop(edge)
+        charges = [(rise - 50 * NS, fall - 30 * NS), (fall - 30 * NS, stop - 5 * NS)]
+        spans = [(rise - 1 * NS, rise + 10 * NS), (fall - 1 * NS, fall + 10 * NS)]
+    return charges, spans
+
+
+def measure(times, current, up, dn, level, edge):
+    """Charges, offset, overlap and the time UP or DN stays high away from the comparisons."""
+    charges, spans = comparison_windows(edge)
+    found = [charge(times, current, start, stop) for start, stop in charges]
+    if not all(map(math.isfinite, found)):
+        raise MeasureError("a charge is not a number")
+
+    # Check the overlap and the time step of every comparison
+    widths = [overlap(times, up, dn, level, start, stop) for start, stop in spans]
+    if min(widths) <= 0:
+        raise MeasureError("UP and DN never overlapped, so a comparison is missing")
+    gates = [gate_edges(times, up, dn, level, start, stop) for start, stop in spans]
+    steps = [coarsest_step(times, first, last) for first, last in gates]
+    if edge and max(steps) > STEP * 1.001:
+        raise MeasureError(f"a {max(steps) / PS:.1f} ps step crosses a comparison, so the fine span misses an edge")
+
+    stray = sum(high_time(times, up, dn, level, span[1], window[1]) for span, window in zip(spans, charges))
+    delays = [(first - span[0] - 1 * NS, last - span[0] - 1 * NS) for (first, last), span in zip(gates, spans)]
+    if edge:
+        return Result(found, max(map(abs, found)) / ICP, None, max(widths), max(steps), delays, stray)
+    pair = -sum(found) / (2 * ICP)
+    return Result(found, abs(pair), pair, max(widths), max(steps), delays, stray)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--duty", type=float, default=0.5, help="REF duty cycle (FB keeps 50 %%)")
+    parser.add_argument("--edge", type=int, choices=[0, 1], default=0, help="EDGE pin: 1 compares rising edges only")
     arguments = parser.parse_args()
     corner = tester.Corner()
-    lines, rise, stop = deck(corner, arguments.duty)
+    lines, stop = deck(corner, arguments.duty, arguments.edge)
     session = tester.open_session(corner, "offset.sp", lines)
     try:
+        # Set EDGE in standby at each supply that the tester applies
+        tester.set_pin(session, "edge", arguments.edge, tester.TRIM_VDD)
         found = tester.find_code(session)
         tester.set_supply(session, corner.vdd, corner.temp)
+        tester.set_pin(session, "edge", arguments.edge, corner.vdd)
         tester.set_code(session, found.code, corner.vdd)
         session.command(f"alter vforce dc={corner.centre}")
         up = tester.reading(session, "up", corner.vdd)
@@ -80,30 +177,28 @@ def main():
 
         session.command("alter rforce 1e12")
         session.command(f"tran 0.1n {stop / NS}n 0 1n")
-        times = session.vector("time")
-        current = session.vector("vsense#branch")
-        up_node = session.vector("xdut.up")
-        dn_node = session.vector("xdut.dn")
-        fall = rise + PERIOD / 2
-        q_rise = charge(times, current, rise - 50 * NS, fall - 30 * NS)
-        q_fall = charge(times, current, fall - 30 * NS, stop - 5 * NS)
-        widths = [overlap(times, up_node, dn_node, corner.vdd / 2, rise - 1 * NS, rise + 10 * NS),
-                  overlap(times, up_node, dn_node, corner.vdd / 2, fall - 1 * NS, fall + 10 * NS)]
+        result = measure(session.vector("time"), session.vector("vsense#branch"), session.vector("xdut.up"),
+                         session.vector("xdut.dn"), corner.vdd / 2, arguments.edge)
     except (SimulationError, TrimError, MeasureError) as error:
         print(f"offset: failed: {error}", file=sys.stderr)
         return 1
-    if min(widths) <= 0:
-        print("offset: failed: UP and DN never overlapped, so a comparison is missing", file=sys.stderr)
-        return 1
 
-    pair = -(q_rise + q_fall) / (2 * ICP)
-    print(f"offset: code {found.code}, Q_rise {q_rise * 1e15:+.3f} fC, Q_fall {q_fall * 1e15:+.3f} fC, duty {arguments.duty:.2f}")
+    charges = ", ".join(f"{value * 1e15:+.3f}" for value in result.charges)
+    mode = "rising edges" if arguments.edge else "both edges"
+    delays = ", ".join(f"{first / NS:.2f} to {last / NS:.2f}" for first, last in result.delays)
+    print(f"offset: code {found.code}, {mode}, charges {charges} fC, duty {arguments.duty:.2f}")
+    print(f"offset: UP and DN edges {delays} ns after the input edges of each comparison, longest step across them {result.step / PS:.1f} ps, "
+          f"UP or DN high {result.stray / NS:.3f} ns away from the comparisons")
     print(f"code = {found.code}")
-    print(f"q_rise_fc = {q_rise * 1e15:.4f}")
-    print(f"q_fall_fc = {q_fall * 1e15:.4f}")
-    print(f"pair_offset_ps = {pair * 1e12:.3f}")
-    print(f"offset_ps = {abs(pair) * 1e12:.3f}")
-    print(f"overlap_ns = {max(widths) / NS:.4f}")
+    if arguments.edge:
+        for value in result.charges:
+            print(f"q_rise_fc = {value * 1e15:.4f}")
+    else:
+        print(f"q_rise_fc = {result.charges[0] * 1e15:.4f}")
+        print(f"q_fall_fc = {result.charges[1] * 1e15:.4f}")
+        print(f"pair_offset_ps = {result.pair * 1e12:.3f}")
+    print(f"offset_ps = {result.offset * 1e12:.3f}")
+    print(f"overlap_ns = {result.overlap / NS:.4f}")
     print(f"mismatch_at_out_pct = {abs(tester.mismatch_percent(up, dn)):.4f}")
     tester.report_cpu()
     return 0
