@@ -140,8 +140,9 @@ SKEWS = [0, 0, 0, 0, 50 * PS, 50 * PS, -50 * PS, -50 * PS]
 SKEW_MEASURED = 2
 """Index of the first measured comparison; the ones before it settle the loop filter and the PFD."""
 RISING_TICK_AFTER = 8 * NS
-"""End of the fine step after a rising edge in the mode. OUT's current runs to about 6 ns after the
-input edge at ss_cold, and offset.py fails a run in the mode whose comparison leaves the span."""
+"""End of the fine step after a rising edge in the mode. At ss_cold UP and DN switch until about 4.9 ns
+after the input edge and the pump carries current for about 0.6 ns more. offset.py fails a run in the
+mode whose comparison leaves the span."""
 
 
 def skew_lines(title, ref, fb, measured, before, after, tick_after=3.3 * NS):
