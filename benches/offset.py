@@ -13,7 +13,7 @@ from session import SimulationError
 from sissyncpump import ICP
 from sissyncpump.measure import MeasureError, charge, edges
 from sissyncpump.trim import TrimError
-from stimulus import NS, PS, RISING_TICK_AFTER, ticks
+from stimulus import NS, PS, ticks
 
 PERIOD = 500 * NS
 FIRST_EDGE = 600 * NS
@@ -52,7 +52,7 @@ def deck(corner, duty, edge):
     stop = run_stop(edge)
     if edge:
         # Only the rises start a comparison in this mode, so only they get the fine step.
-        fine = ticks("vtick", "tick", rises, after=RISING_TICK_AFTER)
+        fine = ticks("vtick", "tick", rises)
     else:
         fine = ticks("vtick", "tick", sorted({rises[0], rises[0] + duty * PERIOD, rises[0] + PERIOD / 2}))
     lines = [
@@ -144,7 +144,7 @@ def measure(times, current, up, dn, level, edge):
         raise MeasureError("UP and DN never overlapped, so a comparison is missing")
     gates = [gate_edges(times, up, dn, level, start, stop) for start, stop in spans]
     steps = [coarsest_step(times, first, last) for first, last in gates]
-    if edge and max(steps) > STEP * 1.001:
+    if max(steps) > STEP * 1.001:
         raise MeasureError(f"a {max(steps) / PS:.1f} ps step crosses a comparison, so the fine span misses an edge")
 
     stray = sum(high_time(times, up, dn, level, span[1], window[1]) for span, window in zip(spans, charges))

@@ -128,8 +128,9 @@ def test_rising_deck_sets_edge_and_ticks_the_rises_alone():
     assert stop == pytest.approx(rises[-1] + offset.PERIOD - 20 * NS)
 
 
-def test_both_edges_report_a_coarse_step_and_go_on():
-    result = offset.measure(*traces(0, (1 * FC, 0.5 * FC), step=20 * PS), VDD / 2, 0)
-    print(f"both edges at a 20 ps step: reported {result.step / PS:.1f} ps")
-    assert result.step == pytest.approx(20 * PS, rel=0.01)
+def test_both_edges_refuse_a_coarse_step():
+    with pytest.raises(MeasureError):
+        offset.measure(*traces(0, (1 * FC, 0.5 * FC), step=20 * PS), VDD / 2, 0)
+    result = offset.measure(*traces(0, (1 * FC, 0.5 * FC), step=5 * PS), VDD / 2, 0)
+    print(f"both edges at a 5 ps step: pair {result.pair / PS:.2f} ps")
     assert result.pair == pytest.approx(-15 * PS, rel=0.02)

@@ -94,7 +94,7 @@ def test_both_edge_windows_pair_rise_and_fall():
     assert skews == pytest.approx(SKEW_ORDER, abs=0.01 * PS)
 
 
-@pytest.mark.parametrize("bench, span", [(stimulus.skew_bench, 3.3 * NS), (stimulus.skew_rising_bench, 8 * NS)])
+@pytest.mark.parametrize("bench, span", [(stimulus.skew_bench, 8 * NS), (stimulus.skew_rising_bench, 8 * NS)])
 def test_ticks_hold_the_step_across_each_comparison(bench, span):
     _, _, corners, parameters = parse(bench())
     for index in range(2, 8):
