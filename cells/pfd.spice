@@ -44,13 +44,13 @@ Xedge_inv EDGE edge_b VDD VSS VDD pfd_inv $ minimum, static
 Xdivide_run held edge_b divide_run VDD VSS VDD pfd_nor2 $ default, static
 
 * REF and FB halved
-* Each divider counts rising edges from ref_5 and fb_5, where its own delay roughly replaces
-* that of stages 6 and 7, so both modes clock the flip-flops at about the same time. The
-* dividers are cleared by the latched release, so they start together, and they stand still
-* with EDGE low.
-Xref_gate ref_5 edge_b ref_count VDD VSS VDD pfd_nor2 $ default
+* Each divider counts the rising edges at ref_7 and fb_7, beside the clock select, so that the
+* delay line ahead of the select keeps its load and its timing in the specification's mode.
+* The dividers are cleared by the latched release, so they start together, and they stand
+* still with EDGE low.
+Xref_gate ref_7 edge_b ref_count VDD VSS VDD pfd_nor2 $ default
 Xref_half ref_count divide_run ref_half ref_half_b VDD VSS pfd_divider
-Xfb_gate fb_5 edge_b fb_count VDD VSS VDD pfd_nor2 $ default
+Xfb_gate fb_7 edge_b fb_count VDD VSS VDD pfd_nor2 $ default
 Xfb_half fb_count divide_run fb_half fb_half_b VDD VSS pfd_divider
 
 * clock select
