@@ -19,7 +19,7 @@ Xref_4 ref_3 ref_4 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_5 ref_4 ref_5 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_6 ref_5 ref_6 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_7 ref_6 ref_7 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
-Xref_8 ref_7 ref_8 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
+Xref_8 ref_7 ref_8 VDD VSS VDD pfd_inv $ minimum, light load on ref_7
 Xref_9 ref_8 ref_9 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_10 ref_9 ref_10 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xref_11 ref_10 ref_late_b VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
@@ -33,7 +33,7 @@ Xfb_4 fb_3 fb_4 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_5 fb_4 fb_5 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_6 fb_5 fb_6 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_7 fb_6 fb_7 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
-Xfb_8 fb_7 fb_8 VDD VSS VDD pfd_inv $ minimum, sharpens the clock edge
+Xfb_8 fb_7 fb_8 VDD VSS VDD pfd_inv $ minimum, light load on fb_7
 Xfb_9 fb_8 fb_9 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_10 fb_9 fb_10 VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
 Xfb_11 fb_10 fb_late_b VDD VSS VDD pfd_inv nlen=1 plen=1 $ L 1, about 0.4 ns a stage
@@ -44,8 +44,8 @@ Xedge_inv EDGE edge_b VDD VSS VDD pfd_inv $ minimum, static
 Xdivide_run held edge_b divide_run VDD VSS VDD pfd_nor2 $ default, static
 
 * REF and FB halved
-* Each divider counts the rising edges at ref_7 and fb_7, beside the clock select, so that the
-* delay line ahead of the select keeps its load and its timing in the specification's mode.
+* Each divider counts the rising edges of its input, taken at ref_7 and fb_7 beside the clock
+* select, so the delay line ahead of the select keeps its load and its timing.
 * The dividers are cleared by the latched release, so they start together, and they stand
 * still with EDGE low.
 Xref_gate ref_7 edge_b ref_count VDD VSS VDD pfd_nor2 $ default
@@ -54,8 +54,8 @@ Xfb_gate fb_7 edge_b fb_count VDD VSS VDD pfd_nor2 $ default
 Xfb_half fb_count divide_run fb_half fb_half_b VDD VSS pfd_divider
 
 * clock select
-* Each pull-down and pull-up stack is twice the width of a minimum inverter's device,
-* so in the specification's mode the select drives the flip-flop clock as Xref_8 did.
+* In the rising-edge mode the divider adds 0.12 to 0.34 ns to the clock over the corners,
+* and ref_late still trails ref_clk by more than 0.9 ns.
 Xref_select ref_7 edge_b ref_half_b EDGE ref_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.68 $ stacks as a minimum inverter
 Xfb_select fb_7 edge_b fb_half_b EDGE fb_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.68 $ stacks as a minimum inverter
 
