@@ -41,7 +41,6 @@ run
 meas tran up_widest max v(up_age) from=300n to=5.3u
 meas tran dn_widest max v(dn_age) from=300n to=5.3u
 let widest = (up_widest + dn_widest + abs(up_widest - dn_widest)) / 2 / 0.01
-echo "widest_pulse_ns = $&widest"
 
 * overlap at a comparison of each clock edge late in the window
 * With rising edges only, the halved clocks change at the REF rises alone.
@@ -51,6 +50,7 @@ else
   set starts = ( 3.3u 4.3u )
 end
 let half = v(vdd)[0] / 2
+let missing = 0
 foreach start $starts
   let up_rise = 0
   let up_fall = 0
@@ -65,7 +65,16 @@ foreach start $starts
     let last_rise = (up_rise + dn_rise + abs(up_rise - dn_rise)) / 2
     let first_fall = (up_fall + dn_fall - abs(up_fall - dn_fall)) / 2
     let overlap = (first_fall - last_rise) * 1e9
+  else
+    let missing = missing + 1
   end
   echo "overlap_ns = $&overlap"
 end
+
+* A detector that stops comparing shows no wide pulse, so a missing comparison fails the figure.
+if missing > 0
+  echo "no comparison found after one of $starts"
+  let widest = 1000
+end
+echo "widest_pulse_ns = $&widest"
 .endc
