@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,sf_27,fs_27,sf_cold_lowvdd,sf_cold_highvdd,sf_hot_lowvdd,sf_hot_highvdd,fs_cold_lowvdd,fs_cold_highvdd,fs_hot_lowvdd,fs_hot_highvdd,ss_cold_lowrc,ff_hot_highrc
-CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold release offset function
+CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold pfd_hold_rising release release_rising offset offset_rising function
 CROSSING_JOBS ?= 3
 
 .PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings modcheck clean

@@ -26,21 +26,7 @@ module ctrl_tb;
     logic       test_dn;
     logic       edge_rising;
 
-    syncpump_ctrl dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .en          (en),
-        .trim_in     (trim_in),
-        .trim_load   (trim_load),
-        .test_mode   (test_mode),
-        .edge_mode   (edge_mode),
-        .active      (active),
-        .hold        (hold),
-        .trim        (trim),
-        .test_up     (test_up),
-        .test_dn     (test_dn),
-        .edge_rising (edge_rising)
-    );
+    syncpump_ctrl dut (.*);
 
     // Mode pins as one request: {edge_mode, test_mode[1], test_mode[0]}
     wire [2:0] pins = {edge_mode, test_mode};

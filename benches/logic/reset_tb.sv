@@ -23,21 +23,7 @@ module reset_tb;
     int in_reset;
     int after_release;
 
-    syncpump_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .en        (en),
-        .trim_in   (trim_in),
-        .trim_load (trim_load),
-        .test_mode (test_mode),
-        .edge_mode (edge_mode),
-        .active    (active),
-        .hold      (hold),
-        .trim      (trim),
-        .test_up   (test_up),
-        .test_dn   (test_dn),
-        .edge_rising (edge_rising)
-    );
+    syncpump_ctrl dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
 
