@@ -4,7 +4,8 @@ sissyncpump datasheet
 sissyncpump is a trimmed phase-frequency detector and charge pump for the frequency-sync loop of a
 power-management chip on SKY130 (sky130A). You feed it the chip's external SYNC clock on REF and the
 divided switching clock on FB. On every rising and every falling edge it compares the two and pumps a
-charge of 50 uA times their skew into your loop filter, positive into OUT when REF leads. The phase
+charge of 50 uA times their skew into your loop filter, positive into OUT when REF leads. With EDGE
+high it compares rising edges only, for a SYNC clock or an FB off 50% duty. The phase
 detector is built from two double-edge-triggered TSPC flip-flops with LECTOR transistors in their output
 stages, on a rail that drops by a diode in standby. The pump is a cascoded current-steering pair with
 a follower that holds the idle branch at the output voltage. A 5-bit DAC trims the DN source to the UP
@@ -30,7 +31,8 @@ Operating conditions
    * - Temperature
      - -40 to 125 C
    * - REF (SYNC) and FB frequency
-     - 1 to 4 MHz, 50% duty (45% is characterised below)
+     - 1 to 4 MHz; 50% duty with both edges compared, 30 to 70% in the rising-edge mode (45% is
+       characterised below)
    * - IREF
      - 10 uA, sunk by the macro
    * - Pump current Icp
@@ -66,6 +68,10 @@ Pins
    * - HOLD
      - input
      - 1 holds both flip-flops reset. Its fall is passed on only between complete edge pairs
+   * - EDGE
+     - input
+     - static mode: 0 compares rising and falling edges, 1 rising edges only. Change it only in
+       standby
    * - TRIM0 to TRIM4
      - input
      - static DN trim code, binary, TRIM0 is the LSB, 16 is nominal
@@ -82,7 +88,7 @@ Pins
 Drive every digital input from a standard cell of the chip's core (the benches use
 sky130_fd_sc_hd__buf_2 with 100 ps edges).
 
-The pins ACTIVE, HOLD, TRIM0 to TRIM4, TEST_UP and TEST_DN come from the control logic
+The pins ACTIVE, HOLD, EDGE, TRIM0 to TRIM4, TEST_UP and TEST_DN come from the control logic
 ``syncpump_ctrl`` (``rtl/syncpump_ctrl.sv``), which you place in the chip's digital core.
 
 .. list-table::
@@ -102,13 +108,18 @@ The pins ACTIVE, HOLD, TRIM0 to TRIM4, TEST_UP and TEST_DN come from the control
      - 1 wakes the macro, 0 puts it in standby; asynchronous, passes a two-flop synchroniser
    * - test_mode[1:0]
      - input
-     - bit 0 steers UP into OUT, bit 1 steers DN; asynchronous, each bit synchronised
+     - bit 0 steers UP into OUT, bit 1 steers DN; asynchronous, passes the synchronisers and the
+       agreement stage
+   * - edge_mode
+     - input
+     - 1 selects the rising-edge mode; asynchronous, passes the synchronisers and the agreement stage
    * - trim_in[4:0], trim_load
      - input
-     - the trim register loads trim_in on a clock edge with trim_load high
-   * - active, hold, trim[4:0], test_up, test_dn
+     - the trim register takes trim_in on a clock edge with trim_load high, and loads it while hold
+       is high
+   * - active, hold, trim[4:0], test_up, test_dn, edge_rising
      - output
-     - to ACTIVE, HOLD, TRIM0 to TRIM4, TEST_UP and TEST_DN
+     - to ACTIVE, HOLD, TRIM0 to TRIM4, TEST_UP, TEST_DN and EDGE
 
 Modes and sequencing
 --------------------
@@ -146,28 +157,41 @@ Modes and sequencing
      - 1
      - 1, 1
      - both sources into OUT
+   * - Rising-edge mode
+     - EDGE = 1 in any of the above
+     -
+     -
+     - one comparison a period, on the rising edges of REF and FB
 
-After reset the logic is in standby with trim code 16 and no test steering. When the synchronised
+After reset the logic is in standby with trim code 16, no test steering and both edges compared.
+When the synchronised
 ``en`` rises, ``active`` rises one clock later and ``hold`` falls four clocks (200 ns) after that, once
 VDDF has recovered. When ``en`` falls, ``hold`` rises on the next clock and ``active`` falls one clock
 later. A sleep during the four-clock wait ends the wake, and the count starts again at the next wake.
 A test request takes the macro to standby first, and the steering follows one clock after ``active``
-has fallen. The two ``test_mode`` bits are synchronised one by one, so a change from 01 to 10 can show
-as 11 for one clock, which steers both sources into OUT for 50 ns. Change the test mode through 00
-where that matters.
+has fallen. The ``test_mode`` and ``edge_mode`` bits pass two-flop synchronisers and then an agreement
+stage, which takes a new mode only once two successive synchronised samples are equal. Bits that
+change together but pass their synchronisers a clock apart therefore never show a third mode, and a
+change from 01 to 10 goes straight from one steering to the other. The stage adds one clock, so a wake
+that follows the end of a test mode comes one clock later than a wake from plain standby. The edge
+mode is taken only in standby (``hold`` high and ``active`` low), so a request while active waits
+for the next standby, and EDGE never moves while the detector runs. A trim load while ``hold`` is low
+also waits, and the code is loaded on the first clock with ``hold`` high, so the DAC never switches
+during a comparison.
 
 A double-edge detector pairs any REF edge with any FB edge, so the macro must leave standby between two
 complete edge pairs. The release latch in ``pfd`` passes HOLD's fall only while no edge is in flight
 and REF and FB stand in the relation (equal or opposite levels) that has prevailed over the last
 microsecond, filtered from REF XNOR FB while the clocks run. The flip-flops are clocked from copies of
 REF and FB delayed by about 2 ns, so a fall just before an edge still frees them in time. After
-power-up the filter needs 1 to 2.5 us of running clocks, a figure from schematic transients run while the
-phase detector was designed. Until then there is no lock to keep.
+power-up the filter needs up to 2.5 us of running clocks before the latch can open (row
+``relation_settle``, ``powerup`` bench: 0.91 to 1.80 us at 1 MHz in both modes, the worst start being
+antiphase clocks after the filter rested on the other rail). Until then there is no lock to keep.
 
 .. image:: plot_wake.png
    :width: 80%
 
-Standby, wake and the first comparisons of the ``function`` bench at tt (CI run of commit 7e1c91a,
+Standby, wake and the first comparisons of the ``function`` bench at tt (CI run of commit cfff8dc,
 extracted ``cp``), with the logic co-simulated:
 HOLD at the macro pin, REF and FB at 2 MHz with REF leading by 50 ns, the current into the loop filter,
 and OUT.
@@ -177,9 +201,12 @@ Trim procedure
 
 Trim once per part at test, at 27 C and 1.8 V, and hold the code at every supply and temperature.
 
-1. Power the macro with IREF running and wait 0.4 ms. Both source gates are filtered (2 MOhm, 20 pF),
-   so the sources need that long to settle within 0.2% after power-up. The figure comes from schematic
-   start-up transients at the three corners, run while the pump was designed.
+1. Power the macro with IREF running and wait 0.6 ms. Both source gates are filtered (2 MOhm, 20 pF),
+   so after a 10 us VDD ramp the sources need 0.35 ms (ff_hot) to 0.51 ms (ss_cold) to settle within
+   0.2% (row ``gate_settle``, ``powerup`` bench, in the results below). IREF must come from a source
+   that cannot rise above VDD, such as a mirror on the same supply: while VDD ramps the DN cascode is
+   still off, and an ideal current source would drive the IREF pin far above VDD and overcharge the DN
+   gate filter.
 2. Force OUT to 0.9 V (mid-rail) and keep the code at 16.
 3. Select the UP-only test and read the current out of OUT (positive), then the DN-only test (negative).
 4. Pass both readings to ``sissyncpump.trim.trim_code(up, dn)``. It returns the code, the exact
@@ -200,12 +227,12 @@ Results
 -------
 
 Every figure below comes from one ``signoff run`` of each configuration in ``signoff/`` inside the CI
-run of commit 7e1c91a on 2026-12-23 (``.ci/run`` in a clean clone, 24 min 34 s of wall time and 89 min
-20 s of CPU on 8 cores), at the tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low)
-corners. Both configurations ended in SIGNOFF PASS. Extracted means that ``cp`` is the netlist that
-Magic extracted from its layout, with capacitance only, while the phase detector, ``bias`` and ``ota``
-are schematics. Each value is the worst over the corners and samples that the row covers.
+run of commit cfff8dc on 2026-12-24 (``.ci/run`` in a clean clone, 30 min 9 s of wall time and 133 min
+of CPU on 8 cores), at the tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
+1.98 V, 125 C, passives low) corners. Both configurations ended in SIGNOFF PASS. Extracted means that
+``cp`` is the netlist that Magic extracted from its layout, with capacitance only, while the phase
+detector, ``bias`` and ``ota`` are schematics. Each value is the worst over the corners and samples
+that the row covers.
 
 .. list-table::
    :header-rows: 1
@@ -218,12 +245,12 @@ are schematics. Each value is the worst over the corners and samples that the ro
      - Source
    * - Charge of every comparison over an ideal detector's, typical
      - 0.9 to 1.1
-     - 0.986 to 1.009
+     - 0.987 to 1.008
      - tt
      - extracted
    * - The same at every corner
      - 0.5 to 1.5
-     - 0.980 to 1.019
+     - 0.981 to 1.018
      - all
      - extracted
    * - UP/DN mismatch after trim, 0.7 V to VDD - 0.45 V
@@ -243,27 +270,27 @@ are schematics. Each value is the worst over the corners and samples that the ro
      - extracted
    * - Charge change at +-50 ps over Icp x 50 ps
      - 0.5 to 1.5
-     - 1.03 to 1.17
+     - 1.04 to 1.17
      - ss_cold
      - extracted
    * - INL over +-200 ns at 2 MHz, of Icp x 200 ns
      - at most 1%
-     - 0.17%
+     - 0.16%
      - tt
      - extracted
    * - Static phase offset after trim, 2 MHz
      - at most 150 ps
-     - 33.6 ps
+     - 33.5 ps
      - ss_cold
      - extracted
    * - Output leakage in standby
      - at most 10 nA
-     - 0.018 nA
+     - 0.019 nA
      - ff_hot
      - extracted
    * - Power at 4 MHz, IREF included
      - at most 0.55 mW
-     - 0.310 mW
+     - 0.311 mW
      - tt
      - extracted
    * - Follower phase margin, idle and steering
@@ -278,7 +305,7 @@ are schematics. Each value is the worst over the corners and samples that the ro
      - extracted
    * - Model phase-to-charge gain against the transistors
      - at most 3%
-     - 0.72 to 1.22%
+     - 0.95 to 1.07%
      - ff_hot
      - model and extracted
    * - Control logic bench, failed checks
@@ -298,7 +325,7 @@ are schematics. Each value is the worst over the corners and samples that the ro
      - routed netlist
    * - Worst hold slack of the routed logic
      - at least 0 ns
-     - 0.150 ns
+     - 0.157 ns
      - fast Liberty
      - routed netlist
    * - Routing and antenna violations of the routed logic
@@ -319,11 +346,15 @@ The project's own rows, all on the extracted ``cp``:
      - Corner
    * - Widest UP or DN pulse at zero skew, 1 MHz, 5 us
      - at most 5 ns
-     - 1.58 ns
+     - 1.49 ns
+     - ss_cold
+   * - The same in the rising-edge mode
+     - at most 5 ns
+     - 1.41 ns
      - ss_cold
    * - UP and DN overlap at a zero-skew comparison
      - 0.7 to 1.5 ns
-     - 0.80 to 1.05 ns
+     - 0.80 to 1.06 ns
      - all
    * - The model's overlap t_ov, from its own transient
      - 0.7 to 1.5 ns
@@ -331,7 +362,19 @@ The project's own rows, all on the extracted ``cp``:
      - all
    * - First comparison after wake against the ideal
      - at most 2 ns
-     - 0.52 ns
+     - 0.37 ns
+     - ss_cold
+   * - The same in the rising-edge mode, HOLD's fall swept across rising pairs
+     - at most 2 ns
+     - 0.39 ns
+     - ss_cold
+   * - Static phase offset after trim in the rising-edge mode, SYNC at 45% duty
+     - at most 150 ps
+     - 36.0 ps
+     - ss_cold
+   * - Skew gain of a rising comparison at +-50 ps in the rising-edge mode
+     - 0.5 to 1.5
+     - 1.03 to 1.18
      - ss_cold
    * - Idle branch against OUT, both sources on it
      - at most 20 mV
@@ -347,12 +390,20 @@ The project's own rows, all on the extracted ``cp``:
      - ff_hot
    * - DN-leading against UP-leading mean charge ratio
      - at most 1%
-     - 0.026%
+     - 0.016%
      - tt
    * - DN current within 0.1% after trim steps 15 to 16, 0 to 31 and 31 to 0 (the worst)
      - at most 1 us
      - 18.4 ns
      - ff_hot
+   * - Source current within 0.2% after a 10 us VDD ramp, clocks stopped
+     - at most 600 us
+     - 511 us
+     - ss_cold
+   * - 1 MHz clocks until the release window first opens, both modes
+     - at most 2.5 us
+     - 1.80 us
+     - ss_cold
 
 ``make skew-chgtol`` ran ``skew`` at tt once more with chgtol at 1e-17 in place of 1e-16, at commit
 41dedef on 2026-12-23, and each comparison's charge moved by 0.007 fC at most, so the 2.5 fC of a 50 ps
@@ -366,59 +417,117 @@ figure above includes.
 
 The planted faults are caught in the same run: a standard-Vt mirror in the follower moves the idle
 error to 207 mV, a reset-delay gate drawn ten times too long widens the model's overlap to 4.3 to 4.9
-ns, ``hold`` released three clocks after ``active`` gives 6,075 failed checks in the logic bench, and
-one DN base unit wired as a dummy fails LVS of ``cp``.
+ns, the FB divider of the rising-edge mode clocked from a tap of the other sense widens the mode's
+zero-skew pulse to 501 ns, ``hold`` released three clocks after ``active`` gives 26,970 failed checks in
+the logic bench, and one DN base unit wired as a dummy fails LVS of ``cp``.
 
 .. image:: plot_currents.png
    :width: 100%
 
 UP-only and DN-only current against OUT at code 16 (dotted) and at the trimmed code (solid), at the
-three corners (``trim`` bench, CI run of commit 7e1c91a, extracted ``cp``). The trimmed codes are 15
+three corners (``trim`` bench, CI run of commit cfff8dc, extracted ``cp``). The trimmed codes are 15
 at tt, 16 at ss_cold and 14 at ff_hot.
 
 .. image:: plot_samples.png
    :width: 90%
 
 Worst mismatch over the output range of the 30 mismatch samples at tt, at code 16 and after trim
-(``trim`` bench, CI run of commit 7e1c91a, extracted ``cp``).
+(``trim`` bench, CI run of commit cfff8dc, extracted ``cp``).
 
 .. image:: plot_charge_skew.png
    :width: 100%
 
 Charge of one rising comparison against skew at 2 MHz, each point from the range centre (``inl``
-bench at tt, code 16, CI run of commit 7e1c91a, extracted ``cp``), with the model's line over half a
+bench at tt, code 16, CI run of commit cfff8dc, extracted ``cp``), with the model's line over half a
 period either way. The right-hand plot gives each point's distance from the best-fit line.
 
-Offset with SYNC at 45% duty
-----------------------------
+Duty and the rising-edge mode
+-----------------------------
 
-With REF at 45% duty and FB at 50%, REF falls 25 ns ahead of FB at 2 MHz, so a single comparison reads
-either nothing or 25 ns. A locked loop cancels the rising and falling comparisons of each period, so
-the offset that you see is the pair figure, -(Q_rise + Q_fall)/(2 Icp).
+With both edges compared (EDGE low), a locked loop cancels the rising and falling comparisons of each
+period. If REF has duty D and FB 50%, the two comparisons differ by (0.5 - D) T, so the loop settles
+where the pair figure, -(Q_rise + Q_fall)/(2 Icp), is zero and each comparison is left at -(0.5 - D) T/2
+and +(0.5 - D) T/2. The loop filter then gets -Icp abs(0.5 - D) T/2 and +Icp abs(0.5 - D) T/2 every
+period, a ripple at the reference frequency of up to Icp abs(0.5 - D) T/(2 C2) on OUT. With the filter
+above (C2 50 pF) that is 12.5 mV at 45% duty and 2 MHz, and 25 mV at 1 MHz. The double-edge mode
+therefore needs REF and FB at 50% duty, so that each comparison's shift, abs(0.5 - D) T/2, stays under
+the 150 ps offset limit: duty within 50 +- 0.03% at 1 MHz and 50 +- 0.12% at 4 MHz, as a
+divide-by-two flip-flop gives.
 
-``make offset-duty`` ran the ``offset`` bench at tt with REF at 45% duty, on the extracted ``cp`` of
-commit 41dedef, on 2026-12-23, before the pump was redrawn and its DAC given a cascode a slice; it was
-not run again on the present circuit:
+``make offset-duty`` ran the ``offset`` bench at tt with REF at 45% duty and EDGE low, on the extracted
+``cp`` at commit cfff8dc on 2026-12-24: Q_rise +1.68 fC and Q_fall +1246.8 fC, a pair figure of
+-12.49 ns against -(0.5 - 0.45) x 250 ns = -12.5 ns. The model gives -12.47 ns (``make model-duty``,
+below). The 150 ps offset limit applies at 50% duty.
+
+Select the rising-edge mode (EDGE high, ``edge_mode`` 1 at the logic) for a SYNC clock whose duty is
+not held at 50%, or for an FB from an odd divider. Each input is then halved in ``pfd`` behind the
+release latch's taps, so the flip-flops see one comparison a period, on the rising edges, and the duty
+of either input no longer enters the charge. The phase-to-charge gain per period halves, from
+2 Icp t_skew to Icp t_skew. To keep the loop's bandwidth and phase margin, double R1 and halve C1 and
+C2 (10 kOhm, 250 pF and 25 pF in place of 5 kOhm, 500 pF and 50 pF). The crossover scales with the
+detector's gain per period times R1, so it stays where it was, and the zero and the high-frequency
+pole stay at 1/(R1 C1) and 1/(R1 C2). The OUT step of one comparison, Icp t_skew / C2, then doubles.
+The dividers are cleared while the release latch holds the flip-flops and start together when it
+opens, so the first rising pair after a wake is compared whole.
+
+The mode's limit on duty comes from the relation filter, which must still see REF and FB at the same
+level for most of each period (REF XNOR FB, filtered). In a DC sweep of the Schmitt trigger at tt and
+1.8 V (a run outside the benches) the filter calls the relation equal above 48% of the period and opposite below 36%. With the
+rising edges locked together, REF and FB are equal for 1 - abs(D_REF - D_FB) of each period, so the
+mode's duties must differ by less than about 50 percentage points. The mode is characterised at 45%
+duty (below); keep both duties within 30 to 70%, which leaves the filter's thresholds a margin that the
+benches have not been run at the ends of.
+
+These are the mode's figures in the CI run of commit cfff8dc on 2026-12-24, with ``cp`` extracted. The
+offset is abs(Q_rise)/Icp of the worse of two successive rising comparisons, one on each phase of the
+dividers, with REF at 45% duty; the skew gain is the lowest and highest of four points, each pairing
+windows on the same divider phase.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Transistors
-     - Model
-   * - Q_rise
-     - +1.51 fC
-     - -0.64 fC
-   * - Q_fall
-     - +1247.5 fC
-     - +1247.4 fC
-   * - Pair figure
-     - -12.49 ns
-     - -12.47 ns
+   * - Corner
+     - Offset (Q_rise of the two comparisons)
+     - Overlap
+     - Skew gain at +-50 ps
+     - First comparison after wake
+     - Widest pulse at zero skew, 1 MHz
+   * - tt
+     - 12.2 ps (+0.611, +0.606 fC)
+     - 0.86 ns
+     - 1.033 to 1.137
+     - 0.38 ns
+     - 1.04 ns
+   * - ss_cold
+     - 36.0 ps (+1.801, +1.774 fC)
+     - 1.06 ns
+     - 1.080 to 1.176
+     - 0.39 ns
+     - 1.41 ns
+   * - ff_hot
+     - 20.7 ps (+1.037, +1.037 fC)
+     - 0.80 ns
+     - 1.036 to 1.097
+     - 0.17 ns
+     - 0.76 ns
 
-The model column comes from ``make model-duty``, below. The model's zero-skew charge lies about 2 fC
-(40 ps of Icp) from the transistors' rising comparison, which follows a falling comparison of 25 ns.
-The 150 ps offset limit applies at 50% duty.
+The mode's comparison carries the same charge as a rising comparison with both edges compared (+0.611
+fC at tt in ``offset``), so its offset is that comparison's alone where the double-edge pair figure
+averages it with the falling one. A wake with a skew beyond a quarter period is not covered: the
+opposite relation then prevails, and the first comparison can pair the wrong edges (-300 ns in place
+of +200 ns at 2 MHz in one run at tt). Wake the macro near lock in this mode.
+
+Loop filter
+-----------
+
+Every figure was measured with the pump driving R1 = 5 kOhm in series with C1 = 500 pF, and C2 =
+50 pF across them, from OUT at the range centre (the ``function`` bench lets OUT move over 0.88 to
+1.28 V). The pump's own figures (mismatch over the output range, offset, skew gain, linearity) do not
+depend on the filter as long as OUT stays inside the output range and a comparison moves OUT by no more
+than the benches did: up to Icp t / C2 = 0.2 V for the 200 ns comparisons of ``inl``, and about 1 mV
+over the 1 ns overlap of a zero-skew comparison. A filter with C2 of 50 pF or more and R1 of 5 kOhm or
+less keeps both. The rising-edge mode's scaled filter (10 kOhm, 250 pF, 25 pF) doubles the step of a
+comparison and has not been run.
 
 Model
 -----
@@ -447,7 +556,7 @@ to. It then compares the model with the whole macro's charge into the loop filte
 centre; none of these is a sharing point. Each point's gain is (Q(s) - Q(0)) / s, and the gain error
 is the worst point. The lock offset is the skew at which the model's rising and falling charges
 cancel; it divides by the local gain near zero (1.1 to 1.2 Icp), where the ``offset`` bench's pair
-figure divides by Icp. These are the model's parameters in the CI run of commit 7e1c91a on 2026-12-23, beside the
+figure divides by Icp. These are the model's parameters in the CI run of commit cfff8dc on 2026-12-24, beside the
 ``offset`` bench's figure at the same corner:
 
 .. list-table::
@@ -470,46 +579,46 @@ figure divides by Icp. These are the model's parameters in the CI run of commit 
      - 1.062 ns
      - 0.799 ns
    * - d_UP, d_DN
-     - 26.7, 12.4 ps
-     - 31.7, 5.0 ps
-     - 25.2, 15.7 ps
+     - 26.6, 12.4 ps
+     - 31.4, 5.1 ps
+     - 25.1, 15.7 ps
    * - Q_inj at the centre, rising and falling
      - -0.18, -0.31 fC
-     - +0.39, +0.24 fC
-     - +0.40, +0.31 fC
+     - +0.38, +0.26 fC
+     - +0.40, +0.32 fC
    * - Q_sh at +50 ps, rising and falling
-     - +0.31, +0.23 fC
-     - +0.35, +0.35 fC
-     - +0.22, +0.15 fC
+     - +0.30, +0.23 fC
+     - +0.33, +0.37 fC
+     - +0.22, +0.16 fC
    * - Q_sh at -50 ps, rising and falling
-     - -0.08, -0.16 fC
-     - -0.17, -0.28 fC
-     - -0.08, -0.16 fC
+     - -0.06, -0.15 fC
+     - -0.14, -0.29 fC
+     - -0.08, -0.17 fC
    * - I_leak at the corner's temperature (largest over the range)
      - 0.018 nA
      - 0.018 nA
-     - 0.019 nA
+     - 0.018 nA
    * - Noise at 100 kHz, both sources on
      - 7.61 pA/rtHz
      - 7.31 pA/rtHz
      - 8.11 pA/rtHz
    * - ``gain_error_pct``, worst point
-     - 0.72%
-     - 1.04%
-     - 1.22% (rising, +50 ps)
+     - 0.95%
+     - 1.02%
+     - 1.07%
    * - Model's lock offset, ``lock_offset_ps``
      - -10.5 ps
      - -29.4 ps
      - -19.0 ps
    * - ``offset`` bench's pair figure, -(Q_rise + Q_fall)/(2 Icp)
      - -10.9 ps
-     - -33.6 ps
-     - -19.7 ps
+     - -33.5 ps
+     - -19.8 ps
 
 The model's figures come from its block runs on the extracted ``cp`` with the schematic phase detector,
 ``bias`` and ``ota``; the transistor charges that check it and the ``offset`` figures come from the
 whole macro in the same run. The lock offset and the pair figure agree in sign and within 0.4 to 4.2
-ps. The model's leakage at ff_hot, 0.019 nA, lies within 2% of the ``leak`` bench's 0.018 nA.
+ps. The model's leakage at ff_hot, 0.0180 nA, lies within 4% of the ``leak`` bench's 0.0187 nA.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -547,7 +656,7 @@ from the range centre, over skews that fill half a period either way (short of t
      - 0.93 to 1.12 V
 
 The model's INL holds only the output-voltage dependence of the sources. The ``inl`` bench on the
-transistors reads 0.17% over +-200 ns (CI run of commit 7e1c91a), and the difference comes from the comparisons' own transients.
+transistors reads 0.16% over +-200 ns (CI run of commit cfff8dc), and the difference comes from the comparisons' own transients.
 
 ``make model-duty`` gives the pair figure against REF duty at 2 MHz. It is -(0.5 - duty) x 250 ns to
 within 0.06 ns over 40 to 60%: -24.95 ns at 40%, -12.47 ns at 45%, +0.013 ns at 50%, +12.51 ns at 55%
@@ -758,5 +867,5 @@ Plots
 -----
 
 ``doc/plots.py`` draws the plots above from a sign-off run's folder, and ``make layout-png`` renders
-the layout. The plots in this folder were drawn from the CI run of commit 7e1c91a with
+the layout. The plots in this folder were drawn from the CI run of commit cfff8dc with
 ``python3 doc/plots.py build/signoff/sissyncpump "..."`` (it needs matplotlib, ``pip install -e ".[plot]"``).

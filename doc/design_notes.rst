@@ -567,25 +567,76 @@ Control logic
 -------------
 
 ``syncpump_ctrl`` passes its own bench (five seeds of 100,000 clocks under Verilator against a
-reference model of the sequencing) and the Icarus reset test, and the stock OpenROAD flow routes it
-with 4.33 ns of setup slack and 0.150 ns of hold slack at the slow and fast Liberty corners with a 5%
-derate. Points found while the bench and the flow were built:
+reference model of the sequencing and the mode table's invariants) and the Icarus reset test, and the
+stock OpenROAD flow routes it with 4.33 ns of setup slack and 0.157 ns of hold slack at
+the slow and fast Liberty corners with a 5% derate (CI run of commit cfff8dc). Points found while the
+bench and the flow were built:
 
 Both test steerings for one clock
-   The two ``test_mode`` bits are synchronised one by one, so a change from 01 to 10 can arrive as 11
-   for one clock and steer both sources into OUT for 50 ns in standby. OUT then takes only the
-   difference of the two sources. The logic is left as it is, and the datasheet asks you to change the
-   test mode through 00.
+   The two ``test_mode`` bits were synchronised one by one, so a change from 01 to 10 could arrive as
+   11 for one clock and steer both sources into OUT for 50 ns in standby, and a change from 00 to 11
+   with the bits 1 ns apart across a clock edge showed 01 or 10 for a clock. The bench changed both
+   bits 2 ns clear of an edge and its model decoded them bit by bit, so it never saw it. The mode bits
+   (``test_mode`` and ``edge_mode``) now pass an agreement stage that takes a mode only from two equal
+   successive synchronised samples, and the bench splits each pair of mode bits 1 ns across an edge,
+   both ways, and checks the mode table's invariants as well as its model. The stage adds one clock
+   to a wake that follows a test mode.
+
+Trim loads while active
+   ``trim`` took ``trim_in`` on any clock with ``trim_load`` high, so a load while active switched the
+   DAC inside a comparison. A load now waits for ``hold`` high and is applied on its first clock.
 
 Reset release
    ``rst_n`` resets the registers asynchronously and is not synchronised inside the block. The chip
    releases it on a clock edge, so the flow times its recovery and removal like ``trim_in``.
 
 Setup slack set by the asynchronous inputs
-   The worst setup path is the 5 ns bound on ``en`` and ``test_mode`` to the first synchroniser stage,
-   not a register path (register paths have about 28 ns of slack). With a minimum input delay of 0 on
-   the synchronous inputs, the flow repairs hold on 15 input endpoints with delay cells. The flow's
-   final report uses one nominal RC set at both Liberty corners.
+   The worst setup path is the 5 ns bound on ``en``, ``test_mode`` and ``edge_mode`` to the first
+   synchroniser stage, not a register path (register paths have about 28 ns of slack). With a minimum
+   input delay of 0 on the synchronous inputs, the flow repairs hold on 15 input endpoints with delay
+   cells. The flow's final report uses one nominal RC set at both Liberty corners.
+
+Rising-edge mode
+----------------
+
+EDGE high halves REF and FB in ``pfd`` with two identical static toggle flip-flops behind the release
+latch's taps, and a clock select hands the halved clocks to the double-edge flip-flops, which then
+compare rising input edges alone. The dividers are cleared by the latched release and also while EDGE
+is low, so they stand still in the specification's mode. Points found while the mode was built:
+
+Specification's mode moved by the divider's tap
+   The dividers were first clocked from ref_5 and fb_5, so their own delay would stand in for stages
+   6 and 7. That loaded a slow L 1 stage, delayed the EDGE 0 flip-flop clock by 0.12 to 0.24 ns and
+   widened its rise and fall difference (the antiphase release case at ss_cold moved by 0.1 ns). They
+   are now clocked from ref_7 and fb_7, beside the clock select, and the EDGE 0 clock moves by 0.05 to
+   0.10 ns (tt, ss_cold, ff_hot, ``release`` and ``offset`` before and after within their noise).
+
+Divider latch flipped by the step control
+   A divider of six static NAND gates (an edge-triggered flip-flop) flipped a latch under ngspice's
+   default step control in one ``release_rising`` case (HOLD falling 0.1 ns before the REF rise at
+   tt), so FB/2 glitched and the first comparison read 240 ns. The divider is now a master-slave pair
+   of pass-gate latches with keepers and the clear inside both latches; it passes that case and a
+   41-case sweep around the REF rise.
+
+Fine step ending before the comparison
+   The 5 ps fine step of ``offset`` and ``skew`` ran 3.3 ns past each input edge, but at ss_cold UP
+   and DN switch 3.9 to 5.4 ns after it, so the comparison was integrated with steps of up to 41 ps.
+   The span is now 8 ns in both modes, and ``offset`` refuses a run with a longer step across a
+   comparison. At ss_cold the offset moved from 33.58 to 33.47 ps.
+
+IREF driven above VDD at power-up
+   With an ideal 10 uA source on IREF, the pin climbed to about 11.5 V early in the VDD ramp, because
+   the DN cascode gate is still low, and DN came out of the ramp at 2.3 times its final current. The
+   ``powerup`` bench drives IREF from a source that stops 0.1 V below VDD, as a mirror on the same
+   supply does, and the datasheet asks for one.
+
+Wide-skew wake, open
+   Beyond a quarter period of skew the opposite relation prevails, so in the rising-edge mode the
+   latch can open inside a rising pair. At 2 MHz with REF leading by 200 ns, HOLD falling at 3.07 or
+   3.12 us gave a first comparison of -300.3 ns in place of +199.8 ns (tt, a run outside the rows);
+   falling at 3.27 to 3.47 us gave +199.8 ns. Near lock the first comparison is whole
+   (``release_rising``). Opening the window only while REF and FB are both low would remove it; it is
+   not built and stands in ``signoff/pending``.
 
 Crossing corners
 ----------------

@@ -4,12 +4,11 @@ Design review
 The findings below come from a review of the plan before design work, and each was fixed in the plan.
 Rows 12 to 17 come from a second review, of the plan's sections on drawing, the model, the logic and the
 datasheet, held against the first transistor-level circuit. Rows 18 and 19 were added by a reading of the
-plan and the specification while the first circuit was built. Rows 20, 21 and 24 to 30 come from a
-third review, of the built macro: its layout and extraction, the model, the logic and the datasheet, and
-probes of its transistor netlists. That review's rows 22, 23 and 31 to 35 concern the logic's test-mode
-path, the rising-edge mode and the CI budget, which later work builds; they are listed in
-``signoff/pending`` until then and are not in this table. Each row gives the failing case, its
-severity, the fix, and the test or run that covers it. The last column says whether that test runs now.
+plan and the specification while the first circuit was built. Rows 20 to 35 come from a third review,
+of the built macro: its layout and extraction, the model, the logic and the datasheet, probes of its
+transistor netlists, and the plan's new parts (the rising-edge mode and the CI budget). Each row gives
+the failing case, its severity, the fix, and the test or run that covers it. The last column says
+whether that test runs now, and a part still open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +200,39 @@ severity, the fix, and the test or run that covers it. The last column says whet
        from ``leak``). In the CI run of commit 7e1c91a the model's law gives 0.0187 nA at ff_hot
        against 0.0185 nA from ``leak``.
      - now
+   * - 22
+     - The two ``test_mode`` bits passed separate synchronisers, so a change 00 to 11 with the bits 1 ns
+       apart across a clock edge showed 01 or 10 for a clock (50 ns of one source into OUT, 2.5 pC),
+       and ``trim`` loaded while active, where a code change mid-comparison puts the DAC's spike into
+       OUT. The bench changed both bits 2 ns clear of an edge and decoded them bit by bit.
+     - serious
+     - The mode bits (``test_mode`` and ``edge_mode``) pass an agreement stage: the logic takes a mode
+       only from two equal successive synchronised samples. ``trim`` loads only while ``hold`` is high;
+       a load while active waits for the next standby.
+     - The ``logic`` bench moves each pair of the three mode bits 1 ns apart across a clock edge, in
+       both orders, against a reference model with the stage's extra clock, and checks the mode
+       table's invariants: the steering only ever moves to off or to the old or new requested test
+       mode, the edge mode only to a requested one and only from standby, and ``trim`` never while
+       ``hold`` is low. At commit 1aea8c2: 0 failures over five seeds of 100,000 clocks; scratch copies
+       of the RTL without the stage, with the edge mode loaded while active, and with ``trim`` loaded
+       while active gave invariant violations on seed 1. ``fault_logic`` gave 26,970 failures.
+     - now
+   * - 23
+     - With SYNC at 45% duty the double-edge detector locks with its rising and falling comparisons 25
+       ns apart at 2 MHz (pair -12.49 ns), a ripple of about 12 mV at the reference frequency on the
+       50 pF C2; the same holds for an FB from an odd divider, and the datasheet gave no duty limit.
+     - serious (use)
+     - A rising-edge mode, selected by the static pin EDGE, which ``pfd`` builds by halving REF and FB
+       behind the release latch's taps; the datasheet gives the double-edge offset against duty, its
+       ripple, each mode's duty limit and the loop-filter scaling of the mode.
+     - Rows at every corner on the extracted ``cp``: ``offset_rising`` (SYNC at 45% duty, rising
+       windows only, at most 150 ps), ``skew_gain_rising`` (0.5 to 1.5), ``release_rising`` (at most
+       2 ns), ``pfd_quiet_rising`` (at most 5 ns), and a rising-edge wake in ``function``:
+       in the CI run of commit cfff8dc, offset 12.2 to 36.0 ps, skew gain 1.03 to 1.18, first comparison
+       after wake within 0.17 to 0.39 ns of the ideal, widest pulse 0.76 to 1.41 ns, and the rising-edge
+       wake's six comparisons within 0.992 to 0.998 of the ideal at tt. ``make offset-duty`` gives the
+       double-edge pair figure at 45% duty, -12.49 ns.
+     - now
    * - 24
      - The UP switch gate lines ran about 77 um (21.8 and 20.7 fF against 14.7 and 16.0 fF for DN, and
        5.45 fF between the UP pair), which set the offset at ss_cold (63 ps extracted) and a skew gain
@@ -259,9 +291,12 @@ severity, the fix, and the test or run that covers it. The last column says whet
      - moderate
      - A power-up bench; the loop-filter range; one settling figure with its run; the headline as the
        measured worst with its run.
-     - The datasheet now gives one settling figure (``trim_settle`` of the CI run) and the headline as
-       the CI run's worst. The power-up bench and the loop-filter range are not built: they stand in
-       ``signoff/pending``.
+     - The ``powerup`` bench at every corner (rows ``gate_settle``, at most 600 us, and
+       ``relation_settle``, at most 2.5 us, the waits that the datasheet gives): 346 to 511 us and 0.91 to 1.80 us in the CI run of commit cfff8dc (worst at
+       ss_cold). The
+       datasheet gives one settling figure (``trim_settle``) and the headline mismatch as the CI run's
+       worst, and states the loop-filter range from the benches' filter; the rising-edge mode's scaled
+       filter has not been run, which ``signoff/pending`` lists.
      - partly
    * - 30
      - At the cold, low-supply extreme of a skewed process a zero-skew comparison put +6.6 fC into OUT
@@ -274,3 +309,55 @@ severity, the fix, and the test or run that covers it. The last column says whet
        every corner within 30 ps, and the pump keeps its drivers: ``offset`` reads 69.7 ps at that
        corner (design notes, zero-skew charge).
      - now
+   * - 31
+     - Dividers held at 0 by HOLD in the rising mode come up in antiphase on about 10% of wakes at 2 MHz
+       (REF leading 50 ns, HOLD falling 25 ns after a REF rise), and DN then runs 450 ns a period.
+     - serious
+     - The relation filter and the quiet terms watch the undivided REF and FB; the dividers sit after
+       those taps and are cleared by the latched release, so both start together between complete
+       rising pairs.
+     - ``release_rising`` at every corner, HOLD's fall swept across rising pairs with REF and FB
+       leading: 0.17 to 0.39 ns in the CI run of commit cfff8dc. The planted fault
+       ``fault_circuit_rising`` (the FB divider clocked from a tap of the other sense, so FB/2 toggles
+       on FB's falls) is caught by ``pfd_quiet_rising``: 500.9 to 501.9 ns at the three corners in the CI run of commit cfff8dc.
+     - now
+   * - 32
+     - EDGE could move while active: 1 to 0 inside a REF-leading pair pairs each FB edge with the next
+       REF edge (ratio -4), and OUT leaves its range in four comparisons.
+     - serious
+     - ``edge_mode`` passes the agreement stage and is loaded only while ``hold`` is high and ``active``
+       low.
+     - The ``logic`` bench's invariant that the edge mode moves only from standby, with each pair of
+       mode bits split across a clock edge (row 22): no violation on the RTL; a scratch copy that loads
+       the edge mode while active violates it on seed 1.
+     - now
+   * - 33
+     - ``skew`` and ``offset`` could not run in the rising mode: the falling windows hold no
+       comparison, ``offset`` stopped on a missing overlap, and a pair figure halves the mode's offset.
+     - serious
+     - A mode flag: rising windows only, each a whole period long so that a stray falling comparison
+       counts, offset = abs(Q_rise) / Icp, overlap from the rising windows.
+     - ``offset_rising`` and ``skew_gain_rising`` at every corner (row 23); unit tests of the
+       measurement in ``tests/test_offset_bench.py`` and of the stimulus in
+       ``tests/test_skew_stimulus.py``. Their fine 5 ps step now spans 8 ns after each compared edge
+       in both modes, since at ss_cold UP and DN switch until 5.4 ns after the input edge.
+     - now
+   * - 34
+     - A clocked 0.4 ms power-up takes about 100 minutes a corner, and 0.2% of the current lies under
+       the default reltol's resolution on the source gate.
+     - serious
+     - Two runs: the gates' settling with the clocks stopped, OUT forced and reltol 1e-5, against the
+       run's final value; the relation filter over 5 us of 1 MHz clocks in both modes.
+     - The ``powerup`` bench (row 29): 86 to 113 s of CPU a corner; a rerun at tt with reltol ten times
+       finer moved the gate figures by 0.01 us.
+     - now
+   * - 35
+     - CI already used about 157 CPU-minutes, and the new rows, the model fault and the drawn leaves add
+       about 130.
+     - serious (budget)
+     - The budget restated from the CI log; faults aimed at short benches; CI within 60 minutes on 8
+       cores.
+     - The CI run of commit cfff8dc took 30 min 9 s of wall time and 133 min of CPU on 8 cores
+       (the README). The new faults aim at short rows (``pfd_quiet_rising``, 20 s for three corners;
+       ``logic_bench``); the earlier model fault still reruns the ``model`` bench, 842 s of the run. The other leaves and the top level are not drawn yet.
+     - partly

@@ -118,9 +118,9 @@ def wake(folder, out, run):
     """Standby, wake and the first comparisons of the function bench at tt."""
     path = os.path.join(folder, "spec", "function", "tt", "function.txt")
     data = np.loadtxt(path, skiprows=1) if os.path.isfile(path) else None
-    if data is None or data.ndim != 2 or data.shape[1] != 6:
-        raise PlotError(f"{path} is missing or not the function bench's time and five traces")
-    time, ref, fb, hold, current, out_v = data.T
+    if data is None or data.ndim != 2 or data.shape[1] != 7:
+        raise PlotError(f"{path} is missing or not the function bench's time and six traces")
+    time, ref, fb, hold, _, current, out_v = data.T
     shown = time < 4e-6
     figure, axes = plt.subplots(4, 1, figsize=(8, 5.5), sharex=True)
     axes[0].plot(time[shown] / 1e-6, hold[shown], "C2")

@@ -6,16 +6,18 @@ of its divided switching clock (FB) and pumps a charge proportional to their ske
 frequency-sync loop filter. The PFD is dead-zone free and built from two double-edge-triggered TSPC
 flip-flops with LECTOR transistors in their output stages, on a rail that AVLS drops by a diode in
 standby. The pump sources 50 uA each way, and a 5-bit DAC trims the DN source against the UP source,
-so the main figure, UP/DN current match after trim, holds across the output range.
+so the main figure, UP/DN current match after trim, holds across the output range. A static pin,
+EDGE, selects a mode that compares rising edges only, for a SYNC clock or an FB off 50% duty.
 
-Supply 1.62 to 1.98 V, reference 1 to 4 MHz at 50% duty, -40 to 125 C.
+Supply 1.62 to 1.98 V, reference 1 to 4 MHz (50% duty with both edges compared), -40 to 125 C.
 
 ## Block diagram
 
 ```
-            ACTIVE HOLD        TRIM[4:0] TEST_UP TEST_DN
-               |    |               |       |
- REF --buf-->+-v----v--+ UP,UPB  +--v-------v---------+
+              ACTIVE           TRIM[4:0] TEST_UP TEST_DN
+         EDGE   |   HOLD            |       |
+              | |    |              |       |
+ REF --buf-->+v-v----v-+ UP,UPB  +--v-------v---------+
              |   pfd   |-------->|  cp  (+ trimdac)   |--- OUT ---> loop filter
  FB  --buf-->| DET-DFF |-------->|  UP src -> OUT|DUM |      R1 5k res_high_po
              | LECTOR  | DN,DNB  |  DN src -> OUT|DUM |      C1 500p, C2 50p cap_mim_m3_1
@@ -26,8 +28,8 @@ Supply 1.62 to 1.98 V, reference 1 to 4 MHz at 50% duty, -40 to 125 C.
              bias -> vbnc vbpc ---->+  |     ota     |  5T follower, lvt pair, lvt mirror
                      vtail ----------->+-------------+
 
- syncpump_ctrl (SystemVerilog): clk rst_n en trim_in trim_load test_mode
-               -> active hold trim[4:0] test_up test_dn
+ syncpump_ctrl (SystemVerilog): clk rst_n en trim_in trim_load test_mode edge_mode
+               -> active hold trim[4:0] test_up test_dn edge_rising
 ```
 
 ## Results
@@ -36,32 +38,33 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 the trim procedure, the model and its records, the crossing corners and the plots.
 
 Every figure below comes from one `signoff run` on each configuration in `signoff/`, inside the CI run
-of commit 7e1c91a on 2026-12-23 (`.ci/run` in a clean clone, 24 min 34 s of wall time and 89 min 20 s
-of CPU on 8 cores), at the tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners. Both configurations ended in
-SIGNOFF PASS. In the rows marked extracted, `cp` is the netlist that Magic extracted from its drawn
-layout (capacitance only) and the PFD, `bias` and `ota` are schematics. The bench named in each row
-made the figure, and the worst value over the corners and samples that the row covers is given.
+of commit cfff8dc on 2026-12-24 (`.ci/run` in a clean clone, 30 min 9 s of wall time and 133 min of CPU
+on 8 cores), at the tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C)
+corners. Both configurations ended in SIGNOFF PASS. The run's spec rows took 933 s and its faults 844 s
+of wall time, most of the latter in the model fault's rerun of the `model` bench. In the rows marked
+extracted, `cp` is the netlist that Magic extracted from its drawn layout (capacitance only) and the
+PFD, `bias` and `ota` are schematics. The bench named in each row made the figure, and the worst value
+over the corners and samples that the row covers is given.
 
 | Row | Limit | Value | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt, charge of every comparison over an ideal PFD's | 0.9 to 1.1 | 0.986 to 1.009 | tt | extracted `cp` | `function` |
-| function, the same at every corner | 0.5 to 1.5 | 0.980 to 1.019 | all | extracted `cp` | `function` |
+| function_tt, charge of every comparison over an ideal PFD's, rising-edge wake included | 0.9 to 1.1 | 0.987 to 1.008 | tt | extracted `cp` | `function` |
+| function, the same at every corner | 0.5 to 1.5 | 0.981 to 1.018 | all | extracted `cp` | `function` |
 | mismatch_trimmed, UP/DN mismatch after trim, 0.7 V to VDD-0.45 V | at most 3% | 0.51% | ff_hot | extracted `cp` | `trim` |
 | mismatch_pretrim, the same at code 16 (reported) | none | 0.73% | ff_hot | extracted `cp` | `trim` |
 | mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.40% | tt, sample 12 | extracted `cp` | `trim` |
-| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.03 to 1.17 | ss_cold | extracted `cp` | `skew` |
-| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.17% | tt | extracted `cp` | `inl` |
-| phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 33.6 ps | ss_cold | extracted `cp` | `offset` |
-| leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.018 nA | ff_hot | extracted `cp` | `leak` |
-| power, 4 MHz, IREF included | at most 0.55 mW | 0.310 mW | tt | extracted `cp` | `power` |
+| skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.04 to 1.17 | ss_cold | extracted `cp` | `skew` |
+| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.16% | tt | extracted `cp` | `inl` |
+| phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 33.5 ps | ss_cold | extracted `cp` | `offset` |
+| leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.019 nA | ff_hot | extracted `cp` | `leak` |
+| power, 4 MHz, IREF included | at most 0.55 mW | 0.311 mW | tt | extracted `cp` | `power` |
 | follower_stability, phase margin, idle and steering | at least 60 deg | 83.6 deg | ff_hot | extracted `cp` | `ota_loop` |
-| model_gain, model gain against the transistors | at most 3% | 1.22% (0.72 to 1.22%) | ff_hot | model and extracted `cp` | `model` |
+| model_gain, model gain against the transistors | at most 3% | 1.07% (0.95 to 1.07%) | ff_hot | model and extracted `cp` | `model` |
 | noise at 100 kHz while steering, .noise estimate (stretch) | at most 8 pA/rtHz | 7.68 pA/rtHz | tt | extracted `cp` | `noise` |
-| logic_bench, failed checks against the reference model | 0 | 0 | one | RTL, Verilator | `logic` |
+| logic_bench, failed checks against the reference model and the mode table's invariants | 0 | 0 | one | RTL, Verilator | `logic` |
 | logic_reset, outputs unknown after reset | 0 | 0 | one | RTL, Icarus | `logic` |
 | flow_setup, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.33 ns | slow | routed netlist | `flow` |
-| flow_hold, worst hold slack, the same | at least 0 ns | 0.150 ns | fast | routed netlist | `flow` |
+| flow_hold, worst hold slack, the same | at least 0 ns | 0.157 ns | fast | routed netlist | `flow` |
 | flow_violations, routing DRC and antenna | 0 | 0 | one | routed layout | `flow` |
 
 `signoff/cp.toml` judges the drawn pump alone: zero DRC errors in the kit's KLayout deck and in
@@ -73,15 +76,21 @@ The project adds rows for the design review's cases, all with the extracted `cp`
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
-| pfd_quiet, widest UP or DN pulse at zero skew, 1 MHz, 5 us | at most 5 ns | 1.58 ns | ss_cold | `pfd_hold` |
-| overlap, UP and DN both high at a zero-skew comparison | 0.7 to 1.5 ns | 0.80 to 1.05 ns | all | `offset` |
+| pfd_quiet, widest UP or DN pulse at zero skew, 1 MHz, 5 us | at most 5 ns | 1.49 ns | ss_cold | `pfd_hold` |
+| overlap, UP and DN both high at a zero-skew comparison | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `offset` |
 | model_overlap, the model's own t_ov | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `model` |
-| release, first comparison after wake against the ideal | at most 2 ns | 0.52 ns | ss_cold | `release` |
+| release, first comparison after wake against the ideal | at most 2 ns | 0.37 ns | ss_cold | `release` |
 | follower_idle_error, DUM against OUT, both sources on DUM | at most 20 mV | 14.6 mV | ff_hot | `ota_loop` |
 | follower_error, the same while steering (stretch, unmet) | at most 20 mV | 112 mV | ff_hot | `ota_loop` |
 | offset_mismatch, mismatch at the offset bench's OUT (stretch) | at most 1% | 0.40% | ff_hot | `offset` |
-| lead_balance, DN-leading against UP-leading mean charge ratio | at most 1% | 0.026% | tt | `function` |
+| lead_balance, DN-leading against UP-leading mean charge ratio | at most 1% | 0.016% | tt | `function` |
 | trim_settle, DN current within 0.1% after trim steps 15 to 16, 0 to 31 and 31 to 0 (the worst) | at most 1 us | 18.4 ns | ff_hot | `trim_step` |
+| pfd_quiet_rising, pfd_quiet in the rising-edge mode | at most 5 ns | 1.41 ns | ss_cold | `pfd_hold_rising` |
+| release_rising, release in the rising-edge mode, HOLD's fall swept across rising pairs | at most 2 ns | 0.39 ns | ss_cold | `release_rising` |
+| offset_rising, static phase offset after trim in the rising-edge mode, SYNC at 45% duty, abs(Q_rise)/Icp | at most 150 ps | 36.0 ps | ss_cold | `offset_rising` |
+| skew_gain_rising, skew gain of a rising comparison in the rising-edge mode at +-50 ps | 0.5 to 1.5 | 1.03 to 1.18 | ss_cold | `skew_rising` |
+| gate_settle, source current within 0.2% after a 10 us VDD ramp, clocks stopped | at most 600 us | 511 us | ss_cold | `powerup` |
+| relation_settle, 1 MHz clocks until the release window first opens, both modes | at most 2.5 us | 1.80 us | ss_cold | `powerup` |
 
 Offset and skew gain at every corner of `benches/crossings.toml` and the three main corners, outside
 CI, on the extracted `cp` of commit 7940da1 (its layout is that of commit 4c93741), schematic PFD,
@@ -116,25 +125,28 @@ corners, all at 1.62 V and -40 C, and the skew gain misses its 0.85 to 1.15 aim 
 `signoff/pending`, and the design notes give the cause (the steering switches' edges) and three
 attempts to remove it.
 
-The four planted faults are caught in the same run: `fault_circuit_one` (standard-Vt follower mirror)
-by follower_idle_error at 207 mV (ss_cold), `fault_circuit_model` (reset-delay gate ten times too long) by model_overlap at
-4.33 to 4.86 ns, `fault_logic` (`hold` released three clocks after `active`) by logic_bench with 6,075
-failed checks, and `fault_layout` (one DN base unit wired as a dummy) by LVS of `cp`.
+The five planted faults are caught in the same run: `fault_circuit_one` (standard-Vt follower mirror)
+by follower_idle_error at 207 mV (ss_cold), `fault_circuit_model` (reset-delay gate ten times too long)
+by model_overlap at 4.33 to 4.86 ns, `fault_circuit_rising` (the FB divider of the rising-edge mode
+clocked from a tap of the other sense) by pfd_quiet_rising at 500.9 to 501.9 ns, `fault_logic` (`hold`
+released three clocks after `active`) by logic_bench with 26,970 failed checks, and `fault_layout` (one
+DN base unit wired as a dummy) by LVS of `cp`.
 
 Runs outside CI, each recorded in the datasheet with its figures, were made on 2026-12-23 from commit
 41dedef, before the pump was redrawn and its DAC given a cascode a slice, so their circuits are older
-than those of the table; they were not run again:
+than those of the table, and were not run again; `make offset-duty` was run again at commit cfff8dc
+on 2026-12-24:
 
 | Run | What it gives | Figures |
 |---|---|---|
 | `make skew-chgtol` | `skew` at tt with chgtol 1e-17 in place of 1e-16 | each comparison's charge moved by 0.007 fC at most, so the 2.5 fC of a 50 ps step is resolved |
-| `make offset-duty` | `offset` at tt with SYNC at 45% duty | Q_rise +1.51 fC, Q_fall +1247.5 fC, pair -12.49 ns |
+| `make offset-duty` | `offset` at tt with SYNC at 45% duty, both edges compared | Q_rise +1.68 fC, Q_fall +1246.8 fC, pair -12.49 ns |
 | `make model-inl` | model INL over half a period either way at 1, 2 and 4 MHz | 0.055%, 0.059%, 0.041% |
 | `make model-duty` | model pair figure against SYNC duty, 40 to 60% at 2 MHz | -24.95 to +25.01 ns |
 | `make model-yield` | 300-sample trim yield at tt from the 30 samples of the CI run of 24dbeb4 | 300 of 300 within 3%, worst 0.41% |
 | `make crossings` (commit dac6bfc, the earlier layout) | eight crossing corners | every binding and project row met |
 
-The INL figure of the `inl` bench is less settled than its 0.17% suggests: on the schematic,
+The INL figure of the `inl` bench is less settled than its 0.16% suggests: on the schematic,
 reordering the same netlist moved it from 0.23% to 0.26%, because the order changes ngspice's time
 steps.
 
@@ -179,10 +191,11 @@ The pins, modes, sequencing and trim procedure are in the datasheet.
 
 Every part of the specification is built: the macro at transistor level with `cp` drawn and
 extracted, the Python model with its gain row and records, the trim procedure, the control logic with
-its bench, reset test and routed flow, and four planted faults. Both configurations end in SIGNOFF
-PASS. `signoff/pending`, which CI prints, holds the unmet stretch row follower_error, which gates
-nothing (the idle branch sits up to 112 mV from OUT while it carries a whole source); the design's
-30 ps offset aim and 0.85 to 1.15 skew-gain aim, each missed at four crossing corners after three
-recorded attempts; and the design review's third-round fixes not built yet: the control logic's
-agreement stage, the rising-edge mode with its dividers, pin and benches, the power-up bench, and the
-drawing of the other leaves.
+its bench, reset test and routed flow, and the planted faults. Beyond it, the rising-edge mode, the
+logic's agreement stage and the power-up bench are built, with their rows at every corner. Both
+configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, holds the unmet stretch row
+follower_error, which gates nothing (the idle branch sits up to 112 mV from OUT while it carries a
+whole source); the design's 30 ps offset aim and 0.85 to 1.15 skew-gain aim, each missed at four
+crossing corners after three recorded attempts; the loop-filter range, which rests on the benches' one
+filter; the rising-edge mode's wake with a skew beyond a quarter period; and the drawing of the other
+leaves and the top level.
