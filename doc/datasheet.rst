@@ -10,7 +10,7 @@ detector is built from two double-edge-triggered TSPC flip-flops with LECTOR tra
 stages, on a rail that drops by a diode in standby. The pump is a cascoded current-steering pair with
 a follower that holds the idle branch at the output voltage. A 5-bit DAC trims the DN source to the UP
 source; after one trim at test the two match over the output range to 0.51% at worst (ff_hot, in the
-results below, from the CI run of commit 7e1c91a).
+results below, from the CI run of commit cfff8dc).
 
 .. image:: cp_layout.png
    :width: 60%
