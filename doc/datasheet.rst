@@ -472,7 +472,7 @@ opens, so the first rising pair after a wake is compared whole.
 
 The mode's limit on duty comes from the relation filter, which must still see REF and FB at the same
 level for most of each period (REF XNOR FB, filtered). In a DC sweep of the Schmitt trigger at tt and
-1.8 V (a run outside the benches) the filter calls the relation equal above 48% of the period and opposite below 36%. With the
+1.8 V (a run of the schematic outside the benches) the filter calls the relation equal above 48% of the period and opposite below 36%. With the
 rising edges locked together, REF and FB are equal for 1 - abs(D_REF - D_FB) of each period, so the
 mode's duties must differ by less than about 50 percentage points. The mode is characterised at 45%
 duty (below); keep both duties within 30 to 70%, which leaves the filter's thresholds a margin that the
@@ -515,19 +515,27 @@ The mode's comparison carries the same charge as a rising comparison with both e
 fC at tt in ``offset``), so its offset is that comparison's alone where the double-edge pair figure
 averages it with the falling one. A wake with a skew beyond a quarter period is not covered: the
 opposite relation then prevails, and the first comparison can pair the wrong edges (-300 ns in place
-of +200 ns at 2 MHz in one run at tt). Wake the macro near lock in this mode.
+of +200 ns at 2 MHz in one run of the ``release`` deck at tt on the schematic detector). Wake the
+macro near lock in this mode.
+
+The mode is not yet sound at 125 C. Outside the three corners above, ``make crossings`` (commit
+64c9c8e) found a divider missing a toggle at four of sixteen crossing corners, all at 125 C, so the
+detector paired the wrong edges (ss, 1.98 V: DN stuck high; sf, 1.62 V: a first comparison of 240 ns
+in place of 50 ns; sf, 1.98 V and ff, 1.98 V: no comparison after the wake). Until it is repaired, the
+mode holds its figures only at the three corners above and at the crossing corners below 125 C. The
+offset in the mode was met at all sixteen corners.
 
 Loop filter
 -----------
 
-Every figure was measured with the pump driving R1 = 5 kOhm in series with C1 = 500 pF, and C2 =
-50 pF across them, from OUT at the range centre (the ``function`` bench lets OUT move over 0.88 to
-1.28 V). The pump's own figures (mismatch over the output range, offset, skew gain, linearity) do not
-depend on the filter as long as OUT stays inside the output range and a comparison moves OUT by no more
-than the benches did: up to Icp t / C2 = 0.2 V for the 200 ns comparisons of ``inl``, and about 1 mV
-over the 1 ns overlap of a zero-skew comparison. A filter with C2 of 50 pF or more and R1 of 5 kOhm or
-less keeps both. The rising-edge mode's scaled filter (10 kOhm, 250 pF, 25 pF) doubles the step of a
-comparison and has not been run.
+Every figure was measured with the pump driving R1 = 5 kOhm in series with C1 = 500 pF, and C2 = 50 pF
+across them, from OUT at the range centre (the ``function`` bench lets OUT move over 0.88 to 1.28 V
+over the three corners, CI run of commit cfff8dc). The pump's own figures (mismatch over the output
+range, offset, skew gain, linearity) do not depend on the filter as long as OUT stays inside the output
+range and a comparison moves OUT by no more than the benches did: up to Icp t / C2 = 0.2 V for the 200
+ns comparisons of ``inl``, and about 1 mV over the 1 ns overlap of a zero-skew comparison. A filter
+with C2 of 50 pF or more and R1 of 5 kOhm or less keeps both. The rising-edge mode's scaled filter (10
+kOhm, 250 pF, 25 pF) doubles the step of a comparison and has not been run.
 
 Model
 -----

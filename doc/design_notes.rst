@@ -630,6 +630,20 @@ IREF driven above VDD at power-up
    ``powerup`` bench drives IREF from a source that stops 0.1 V below VDD, as a mirror on the same
    supply does, and the datasheet asks for one.
 
+Divider toggles missed at 125 C, open
+   ``make crossings`` with ``pfd_hold_rising``, ``release_rising`` and ``offset_rising`` at commit
+   64c9c8e (schematic detector, extracted ``cp`` for ``offset_rising``) found the mode failing at four
+   of the sixteen crossing corners, all at 125 C. At ss, 1.98 V, 125 C the REF divider kept its
+   output at the REF rise of 3.32 us while the FB divider toggled, so the flip-flops paired the wrong
+   edges and DN stayed high to the end of ``pfd_hold_rising`` (a probe run of its deck with the
+   dividers' nodes saved). ``release_rising`` read a first comparison of 240 ns in place of 50 ns at
+   sf, 1.62 V, 125 C, and found no comparison at sf, 1.98 V, 125 C and at ff, 1.98 V, 125 C with high
+   passives. At the lock's three corners every row is met. The cause is not found yet. A likely one,
+   not shown, is the master-slave divider's own clock inverter: its pass gates open on CK and on the
+   inverter's delayed output, so for a moment both latches can be transparent and the inverting loop
+   toggles twice. ``offset_rising`` is met at all sixteen corners (worst 70.5 ps at fs, 1.62 V, -40
+   C). The item stands in ``signoff/pending``.
+
 Wide-skew wake, open
    Beyond a quarter period of skew the opposite relation prevails, so in the rising-edge mode the
    latch can open inside a rising pair. At 2 MHz with REF leading by 200 ns, HOLD falling at 3.07 or

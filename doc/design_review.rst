@@ -231,8 +231,10 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
        in the CI run of commit cfff8dc, offset 12.2 to 36.0 ps, skew gain 1.03 to 1.18, first comparison
        after wake within 0.17 to 0.39 ns of the ideal, widest pulse 0.76 to 1.41 ns, and the rising-edge
        wake's six comparisons within 0.992 to 0.998 of the ideal at tt. ``make offset-duty`` gives the
-       double-edge pair figure at 45% duty, -12.49 ns.
-     - now
+       double-edge pair figure at 45% duty, -12.49 ns. ``make crossings`` at commit 64c9c8e
+       found the mode failing at four of sixteen crossing corners, all at 125 C (a divider missing a
+       toggle; design notes), which ``signoff/pending`` lists.
+     - partly
    * - 24
      - The UP switch gate lines ran about 77 um (21.8 and 20.7 fF against 14.7 and 16.0 fF for DN, and
        5.45 fF between the UP pair), which set the offset at ss_cold (63 ps extracted) and a skew gain

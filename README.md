@@ -189,13 +189,14 @@ The pins, modes, sequencing and trim procedure are in the datasheet.
 
 ## Status
 
-Every part of the specification is built: the macro at transistor level with `cp` drawn and
-extracted, the Python model with its gain row and records, the trim procedure, the control logic with
-its bench, reset test and routed flow, and the planted faults. Beyond it, the rising-edge mode, the
-logic's agreement stage and the power-up bench are built, with their rows at every corner. Both
-configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, holds the unmet stretch row
-follower_error, which gates nothing (the idle branch sits up to 112 mV from OUT while it carries a
+Every part of the specification is built: the macro at transistor level with `cp` drawn and extracted,
+the Python model with its gain row and records, the trim procedure, the control logic with its bench,
+reset test and routed flow, and the planted faults. Beyond it, the rising-edge mode, the logic's
+agreement stage and the power-up bench are built, with their rows met at the three sign-off corners.
+Both configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, holds the unmet stretch
+row follower_error, which gates nothing (the idle branch sits up to 112 mV from OUT while it carries a
 whole source); the design's 30 ps offset aim and 0.85 to 1.15 skew-gain aim, each missed at four
 crossing corners after three recorded attempts; the loop-filter range, which rests on the benches' one
-filter; the rising-edge mode's wake with a skew beyond a quarter period; and the drawing of the other
+filter; the rising-edge mode's divider, which misses a toggle at four crossing corners, all at 125 C
+(`make crossings`); the mode's wake with a skew beyond a quarter period; and the drawing of the other
 leaves and the top level.
