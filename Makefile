@@ -7,10 +7,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,sf_27,fs_27,sf_cold_lowvdd,sf_cold_highvdd,sf_hot_lowvdd,sf_hot_highvdd,fs_cold_lowvdd,fs_cold_highvdd,fs_hot_lowvdd,fs_hot_highvdd,ss_cold_lowrc,ff_hot_highrc
-CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold pfd_hold_rising release release_rising offset offset_rising function
+CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold pfd_hold_rising release release_rising offset offset_rising skew_rising function
+FINE_BENCHES := pfd_hold_rising release_rising offset_rising skew_rising
+FINE_CORNERS := tt,ss_cold,ff_hot,$(CROSSING_CORNERS)
 CROSSING_JOBS ?= 3
 
-.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings modcheck clean
+.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings crossings-fine mismatch-hot modcheck clean
 
 all: setup layout function
 
@@ -112,6 +114,28 @@ crossings: build layout
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# The rising-edge mode's benches at every corner with a 50 ps maximum step, outside CI
+# A latch or divider that toggles only at a fine step races in silicon too. Run a copy of the tree
+# whose decks cap the step at 50 ps, and stop if a substitution found nothing to change.
+crossings-fine: build layout
+	rm -rf build/fine && mkdir -p build/fine/build
+	rsync -a --exclude build --exclude .git ./ build/fine/
+	cp -r build/layout build/ctrl_cosim.vvp build/fine/build/
+	sed -i 's/^\(\.tran 20p [^ ]* 0\) 2n$$/\1 50p/; s/^\(  tran 20p $$stop 0\) 2n$$/\1 50p/' build/fine/benches/pfd_hold_common.sp build/fine/benches/release_common.sp
+	sed -i 's/^\(\.tran 0\.1n {tstop} 0\) 0\.5n$$/\1 50p/' build/fine/benches/skew_charge.sp
+	sed -i 's/ 0 1n")$$/ 0 0.05n")/' build/fine/benches/offset.py
+	test $$(grep -c ' 0 50p$$' build/fine/benches/pfd_hold_common.sp) = 1
+	test $$(grep -c ' 0 50p$$' build/fine/benches/release_common.sp) = 2
+	test $$(grep -c ' 0 50p$$' build/fine/benches/skew_charge.sp) = 1
+	test $$(grep -c ' 0 0.05n")$$' build/fine/benches/offset.py) = 1
+	cd build/fine && status=0; for bench in $(FINE_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(FINE_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out ../crossings_fine/$$bench || status=1; \
+	done; exit $$status
+
+# The rising-edge mode's charge hold under 30 mismatch samples at ss, 1.98 V, 125 C, outside CI
+mismatch-hot: build layout
+	signoff sim benches/mismatch_hot.toml pfd_hold_rising --corner ss_hot_highvdd -j $(CROSSING_JOBS) --out build/mismatch_hot
 
 # The release bench at ss_cold once more under plain ngspice, whose BSIM4 parameter check the kit's
 # start-up file turns off: run the deck that signoff wrote in a copy of its folder, with no .spiceinit

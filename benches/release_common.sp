@@ -3,13 +3,15 @@
 
 * timing of one run, changed by alterparam
 .param period=500n tref=20n fbshift=50n
+* REF's duty, swept at the rising-edge mode's range ends with --at ref_duty=...
+.param ref_duty=0.5
 .param hold_fall=520n sleep_at=100u wake_at=102.2u
 
 Vdd vdd 0 {vdd}
 Vedge edge_in 0 {edge_mode*vdd}
 
 * stimulus
-Vref ref_in 0 PULSE(0 {vdd} {tref} 0.1n 0.1n {period/2-0.1n} {period})
+Vref ref_in 0 PULSE(0 {vdd} {tref} 0.1n 0.1n {ref_duty*period-0.1n} {period})
 Vfb fb_in 0 PULSE(0 {vdd} {tref+fbshift} 0.1n 0.1n {period/2-0.1n} {period})
 Vhold hold_in 0 PWL(0 {vdd} {hold_fall} {vdd} {hold_fall+0.1n} 0 {sleep_at} 0 {sleep_at+0.1n} {vdd}
 + {wake_at} {vdd} {wake_at+0.1n} 0)

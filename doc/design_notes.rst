@@ -630,19 +630,26 @@ IREF driven above VDD at power-up
    ``powerup`` bench drives IREF from a source that stops 0.1 V below VDD, as a mirror on the same
    supply does, and the datasheet asks for one.
 
-Divider toggles missed at 125 C, open
-   ``make crossings`` with ``pfd_hold_rising``, ``release_rising`` and ``offset_rising`` at commit
-   64c9c8e (schematic detector, extracted ``cp`` for ``offset_rising``) found the mode failing at four
-   of the sixteen crossing corners, all at 125 C. At ss, 1.98 V, 125 C the REF divider kept its
-   output at the REF rise of 3.32 us while the FB divider toggled, so the flip-flops paired the wrong
-   edges and DN stayed high to the end of ``pfd_hold_rising`` (a probe run of its deck with the
-   dividers' nodes saved). ``release_rising`` read a first comparison of 240 ns in place of 50 ns at
-   sf, 1.62 V, 125 C, and found no comparison at sf, 1.98 V, 125 C and at ff, 1.98 V, 125 C with high
-   passives. At the lock's three corners every row is met. The cause is not found yet. A likely one,
-   not shown, is the master-slave divider's own clock inverter: its pass gates open on CK and on the
-   inverter's delayed output, so for a moment both latches can be transparent and the inverting loop
-   toggles twice. ``offset_rising`` is met at all sixteen corners (worst 70.5 ps at fs, 1.62 V, -40
-   C). The item stands in ``signoff/pending``.
+Divider toggles missed at 125 C
+   ``make crossings`` at commit 64c9c8e found the mode failing at four of the sixteen crossing
+   corners, all at 125 C: at ss, 1.98 V, 125 C the REF divider kept its output at the REF rise of
+   3.32 us while the FB divider toggled, so DN stayed high to the end of ``pfd_hold_rising``, and
+   ``release_rising`` read 240 ns or no comparison at sf, 1.62 and 1.98 V, 125 C and at ff, 1.98 V,
+   125 C with high passives. The master and slave pass gates switched on CK and on one minimum
+   inverter's copy of it, and CK came from the clock gate's NOR, whose two series pMOS give it a
+   0.6 ns rise. A run of the ``pfd_hold_rising`` deck at ss, 1.98 V, 125 C with the divider's nodes
+   saved (bench step, schematic detector) showed the failing toggle: as CK rose, the slave's input
+   and keeper gates were both on, the slave's keeper drove master_b through the opening pass gate to
+   0.89 and then 1.65 V against the NOR that holds it low, and the master's keeper, opening at the
+   same time, wrote the wrong level into the master. The master fell from 1.98 to 0 V while Q stayed
+   at 1.98 V, so the toggle was lost. The fourth round of the design review ran the same deck with a
+   50 ps step and saw the toggle pass with Q racing back through the still-open master gate
+   (master_b up to 0.24 V at each toggle), so the result depended on the step.
+   The divider now runs its pass gates on two local phases from a cross-coupled NOR pair, each
+   buffered by two inverters and fed back from the last one, so the master has shut before the
+   slave opens and the reverse. Its keepers are L 1 inverters, weaker than any pass gate's driver,
+   so a keeper that is still on while its latch opens cannot win. ``pfd_hold_rising`` is met at the
+   three corners and all sixteen crossing corners (0.80 to 1.40 ns, schematic detector).
 
 Wide-skew wake, open
    Beyond a quarter period of skew the opposite relation prevails, so in the rising-edge mode the
