@@ -70,8 +70,8 @@ Pins
      - 1 holds both flip-flops reset. Its fall is passed on only between complete edge pairs
    * - EDGE
      - input
-     - static mode: 0 compares rising and falling edges, 1 rising edges only. Change it only in
-       standby
+     - static mode: 0 compares rising and falling edges, 1 rising edges only. Change it only while
+       HOLD is high, not on HOLD's fall
    * - TRIM0 to TRIM4
      - input
      - static DN trim code, binary, TRIM0 is the LSB, 16 is nominal
@@ -174,8 +174,11 @@ stage, which takes a new mode only once two successive synchronised samples are 
 change together but pass their synchronisers a clock apart therefore never show a third mode, and a
 change from 01 to 10 goes straight from one steering to the other. The stage adds one clock, so a wake
 that follows the end of a test mode comes one clock later than a wake from plain standby. The edge
-mode is taken only in standby (``hold`` high and ``active`` low), so a request while active waits
-for the next standby, and EDGE never moves while the detector runs. A trim load while ``hold`` is low
+mode is loaded while ``hold`` is high, in standby and in the four-clock wait, when the detector is
+still held and its dividers cleared, but never on the clock at which ``hold`` falls. So
+``edge_mode`` strapped with ``en``, written with it, or written before the second rising clock edge
+after ``en`` rises (before the third in a wake from plain standby) is the mode of that wake; a later
+request waits for the next standby, and EDGE never moves while the detector runs. A trim load while ``hold`` is low
 also waits, and the code is loaded on the first clock with ``hold`` high, so the DAC never switches
 during a comparison.
 

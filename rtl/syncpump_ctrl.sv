@@ -28,6 +28,7 @@ module syncpump_ctrl (
     logic [2:0] mode;
     logic [1:0] wait_count;
     logic       awake;
+    logic       hold_release;
     logic       in_test;
     logic [4:0] trim_waiting;
     logic       load_waiting;
@@ -64,6 +65,9 @@ module syncpump_ctrl (
     assign in_test = |mode[1:0];
     assign awake = en_sync[1] && !in_test;
 
+    // the clock edge at which hold falls: the last clock of the wake wait
+    assign hold_release = awake && active && hold && wait_count == WAKE_WAIT;
+
     // wake: active first, hold released four clocks later; sleep: hold first
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -72,11 +76,10 @@ module syncpump_ctrl (
             wait_count <= 2'd0;
         end else if (awake) begin
             active <= 1'b1;
-            if (active && hold) begin
+            if (active && hold)
                 wait_count <= wait_count + 2'd1;
-                if (wait_count == WAKE_WAIT)
-                    hold <= 1'b0;
-            end
+            if (hold_release)
+                hold <= 1'b0;
         end else begin
             hold       <= 1'b1;
             wait_count <= 2'd0;
@@ -85,7 +88,11 @@ module syncpump_ctrl (
         end
     end
 
-    // test steering and edge mode, only from standby
+    // test steering only from standby
+    // The edge mode loads while hold is high, also in the wake wait, when the detector is still held
+    // and its dividers cleared, so that edge_mode written with en or strapped with it is taken. It
+    // never loads on the edge at which hold falls (hold_release), since the release latch may pass that
+    // fall at once, nor while hold is low.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             test_up     <= 1'b0;
@@ -94,7 +101,7 @@ module syncpump_ctrl (
         end else begin
             test_up <= mode[0] && hold && !active;
             test_dn <= mode[1] && hold && !active;
-            if (hold && !active)
+            if (hold && !hold_release)
                 edge_rising <= mode[2];
         end
     end

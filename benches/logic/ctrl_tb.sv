@@ -10,6 +10,10 @@ module ctrl_tb;
     localparam logic [4:0] TRIM_RESET = 5'd16;
     localparam int WAKE_CLOCKS = 4;
     localparam int MODE_SPACING = 8;
+    // The datasheet's window for edge_mode at a wake: a change made in the clock after en's rise
+    // (before the second rising edge after it), or earlier, is the mode of that wake's active period
+    localparam int EDGE_WINDOW = 1;
+    localparam int DIRECTED_ACTIVE_CLOCKS = 12;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -53,6 +57,8 @@ module ctrl_tb;
     wire model_hold = wake_clocks < WAKE_CLOCKS;
     wire request = en_second && taken[1:0] == 2'b00;
     wire standby = !model_active && model_hold;
+    // the clock edge at which hold falls
+    wire model_release = request && model_active && wake_clocks == WAKE_CLOCKS - 1;
 
     // Coverage counters
     int standby_cycles;
@@ -71,6 +77,10 @@ module ctrl_tb;
     int resets;
     int resets_in_sequence;
     int split_changes [3][2];
+    int edge_loads_in_wait;
+    int edge_requests_at_release;
+    int releases_checked;
+    int releases_after_late_edge;
 
     int failures;
     int mismatches;
@@ -113,10 +123,11 @@ module ctrl_tb;
                     model_active <= 1'b0;
             end
 
-            // Steer and set the edge mode only from standby
+            // Steer only from standby. The edge mode follows the request while hold is high, in
+            // standby and in the wake wait, but not on the clock at which hold falls.
             model_up <= taken[0] && standby;
             model_dn <= taken[1] && standby;
-            if (standby)
+            if (model_hold && !model_release)
                 model_edge <= taken[2];
 
             // Load trim only while hold is high, later loads waiting for it
@@ -147,6 +158,10 @@ module ctrl_tb;
                 tests_in_active++;
             if (taken[2] != model_edge && model_active && !model_hold)
                 edge_requests_in_active++;
+            if (taken[2] != model_edge && model_active && model_hold && !model_release)
+                edge_loads_in_wait++;
+            if (taken[2] != model_edge && model_release)
+                edge_requests_at_release++;
             if (trim_load)
                 trim_loads++;
             if (trim_load && !model_hold)
@@ -195,9 +210,13 @@ module ctrl_tb;
 
     // Invariants of the mode table, independent of the model
     // Whenever the steering moves, it is off or one of the two last requested test modes, and
-    // whenever the edge mode moves, it takes one of the two last requested edge modes from
-    // standby. Trim never moves while hold is low. Requests come at least MODE_SPACING clocks
-    // apart, so the older one has passed the synchronisers.
+    // whenever the edge mode moves, it takes one of the two last requested edge modes, only while
+    // hold is high and never on the clock edge at which hold falls. Trim never moves while hold is
+    // low. Requests come at least MODE_SPACING clocks apart, so the older one has passed the
+    // synchronisers.
+    // The active period runs in the edge mode requested at the wake: when edge_mode has not moved
+    // since the clock after the one in which en last rose (EDGE_WINDOW), EDGE equals the pin from
+    // the fall of hold to its rise. Clocks are counted by clock_index on the pins' side.
     logic [2:0] request_old;
     logic [2:0] request_new;
     logic       last_hold;
@@ -206,6 +225,11 @@ module ctrl_tb;
     logic [1:0] last_steering;
     logic       last_edge;
     logic       invariants_armed;
+    int         clock_index;
+    int         en_rise_clock;
+    int         edge_change_clock;
+    logic       period_known;
+    logic       period_edge;
 
     task automatic violation(string text, int cycle);
         violations++;
@@ -224,10 +248,28 @@ module ctrl_tb;
                 violation($sformatf("steering moved to %b, neither requested mode %b nor %b", steering, request_old[1:0], request_new[1:0]), cycle);
             if (edge_rising != last_edge && edge_rising != request_old[2] && edge_rising != request_new[2])
                 violation($sformatf("edge mode moved to %b, which was not requested", edge_rising), cycle);
-            if (edge_rising != last_edge && !(last_hold && !last_active))
-                violation($sformatf("edge mode moved to %b outside standby", edge_rising), cycle);
+            if (edge_rising != last_edge && !last_hold)
+                violation($sformatf("edge mode moved to %b while hold was low", edge_rising), cycle);
+            if (edge_rising != last_edge && last_hold && !hold)
+                violation($sformatf("edge mode moved to %b on the clock edge at which hold fell", edge_rising), cycle);
             if (trim != last_trim && !last_hold)
                 violation($sformatf("trim moved from %0d to %0d while hold was low", last_trim, trim), cycle);
+
+            // The edge mode of the active period
+            if (last_hold && !hold) begin
+                period_known = edge_change_clock <= en_rise_clock + EDGE_WINDOW;
+                period_edge = edge_mode;
+                if (period_known)
+                    releases_checked++;
+                else
+                    releases_after_late_edge++;
+            end
+            if (hold)
+                period_known = 1'b0;
+            if (period_known && edge_rising != period_edge)
+                violation($sformatf("edge mode %b in the active period, the wake requested %b", edge_rising, period_edge), cycle);
+        end else begin
+            period_known = 1'b0;
         end
         last_hold = hold;
         last_active = active;
@@ -235,6 +277,26 @@ module ctrl_tb;
         last_steering = steering;
         last_edge = edge_rising;
         invariants_armed = 1'b1;
+    endtask
+
+    // Note the pins' changes for the request invariant
+    task automatic note_en(logic level);
+        if (level && !en)
+            en_rise_clock = clock_index;
+        en = level;
+    endtask
+
+    // A split change reaches the agreement stage as a whole change one clock later
+    task automatic note_edge(logic level, logic split);
+        if (level != edge_mode)
+            edge_change_clock = split ? clock_index + 1 : clock_index;
+    endtask
+
+    // Released from reset, the synchronisers start from 0, as if en and edge_mode changed now
+    task automatic note_reset_release();
+        edge_change_clock = clock_index;
+        if (en)
+            en_rise_clock = clock_index;
     endtask
 
     // Random source
@@ -281,6 +343,169 @@ module ctrl_tb;
         return first + second - 1;
     endfunction
 
+    // Directed cases of en and edge_mode
+    // Each case resets into standby with EDGE at the old mode, then raises en and writes the new mode
+    // at the given clocks and nanoseconds after the clock's rising edge, runs until hold falls and
+    // through DIRECTED_ACTIVE_CLOCKS active clocks, and sleeps. The expected edge mode of the active
+    // period comes from the request alone: the new mode when edge_mode moves no later than the clock
+    // after en's, or before the third rising edge after en's rise in a wake from standby; the old
+    // mode when it moves later in the wake wait, and the new mode from the next standby.
+    int directed_cases;
+    int directed_failures;
+    int directed_releases_checked;
+
+    task automatic directed_fail(string name, string text);
+        directed_failures++;
+        failures++;
+        $display("ctrl_tb: directed %s: %s", name, text);
+    endtask
+
+    // One clock: rising edge, en and edge_mode changes at the given nanoseconds, checks before the next edge
+    task automatic directed_clock(int en_at, logic en_level, int edge_at, logic edge_level);
+        clk = 1'b1;
+        for (int at = 1; at < PERIOD; at++) begin
+            #1;
+            if (at == FALL) begin
+                clk = 1'b0;
+                trim_load = 1'b0;
+            end
+            if (at == en_at)
+                note_en(en_level);
+            if (at == edge_at && edge_level != edge_mode) begin
+                note_edge(edge_level, 1'b0);
+                request_old = request_new;
+                request_new = {edge_level, test_mode};
+                edge_mode = edge_level;
+            end
+            if (at == PERIOD - 1) begin
+                compare_all(clock_index);
+                check_invariants(clock_index);
+            end
+        end
+        #1;
+        clock_index++;
+    endtask
+
+    task automatic directed_idle(int clocks);
+        repeat (clocks)
+            directed_clock(-1, 1'b0, -1, 1'b0);
+    endtask
+
+    // Reset in a clock, with en and edge_mode set while rst_n is low and held as it rises
+    task automatic directed_reset(logic en_level, logic edge_level);
+        clk = 1'b1;
+        for (int at = 1; at < PERIOD; at++) begin
+            #1;
+            if (at == FALL)
+                clk = 1'b0;
+            if (at == 10) begin
+                rst_n = 1'b0;
+                invariants_armed = 1'b0;
+            end
+            if (at == 15) begin
+                en = en_level;
+                edge_mode = edge_level;
+                test_mode = 2'b00;
+                request_old = {edge_level, 2'b00};
+                request_new = {edge_level, 2'b00};
+            end
+            if (at == 20) begin
+                rst_n = 1'b1;
+                note_reset_release();
+            end
+            if (at == PERIOD - 1) begin
+                compare_all(clock_index);
+                check_invariants(clock_index);
+            end
+        end
+        #1;
+        clock_index++;
+    endtask
+
+    // Run until hold falls, then check the active period's edge mode clock by clock
+    task automatic directed_active(string name, logic expected);
+        int waited = 0;
+        while (hold && waited < 20) begin
+            directed_idle(1);
+            waited++;
+        end
+        if (hold) begin
+            directed_fail(name, "hold never fell");
+            return;
+        end
+        directed_releases_checked++;
+        for (int clock = 0; clock < DIRECTED_ACTIVE_CLOCKS; clock++) begin
+            if (hold || !active)
+                directed_fail(name, "the active period ended early");
+            if (edge_rising !== expected) begin
+                directed_fail(name, $sformatf("EDGE %b in active clock %0d, the request was %b", edge_rising, clock, expected));
+                break;
+            end
+            directed_idle(1);
+        end
+    endtask
+
+    // Sleep, and check the edge mode in the standby that follows
+    task automatic directed_sleep(string name, logic expected);
+        directed_clock(10, 1'b0, -1, 1'b0);
+        directed_idle(10);
+        if (!hold || active)
+            directed_fail(name, "not in standby after the sleep");
+        if (edge_rising !== expected)
+            directed_fail(name, $sformatf("EDGE %b in the standby after the sleep, the request was %b", edge_rising, expected));
+    endtask
+
+    // One case: en rises at (en_clock, en_at) and edge_mode moves to new_mode at (edge_clock, edge_at)
+    task automatic directed_case(string relation, logic new_mode, int en_clock, int en_at, int edge_clock, int edge_at,
+                                 logic taken_in_wake);
+        string name = $sformatf("%s, edge_mode %0b to %0b", relation, !new_mode, new_mode);
+        int last_clock = en_clock > edge_clock ? en_clock : edge_clock;
+        directed_cases++;
+        directed_reset(1'b0, !new_mode);
+        directed_idle(8);
+        if (edge_rising !== !new_mode || !hold || active)
+            directed_fail(name, $sformatf("standby before the case has EDGE %b, hold %b, active %b", edge_rising, hold, active));
+        for (int clock = 0; clock <= last_clock; clock++)
+            directed_clock(clock == en_clock ? en_at : -1, 1'b1, clock == edge_clock ? edge_at : -1, new_mode);
+        directed_active(name, taken_in_wake ? new_mode : !new_mode);
+        directed_sleep(name, new_mode);
+    endtask
+
+    // Strapped: en and edge_mode held while rst_n rises, after an active period in the other mode
+    task automatic directed_strap(logic new_mode);
+        string name = $sformatf("strapped at reset, edge_mode %0b after an active period in %0b", new_mode, !new_mode);
+        directed_cases++;
+        directed_reset(1'b0, !new_mode);
+        directed_idle(8);
+        directed_clock(10, 1'b1, -1, 1'b0);
+        directed_active(name, !new_mode);
+        directed_reset(1'b1, new_mode);
+        directed_active(name, new_mode);
+        directed_sleep(name, new_mode);
+    endtask
+
+    task automatic directed_all();
+        logic new_mode;
+        for (int way = 0; way < 2; way++) begin
+            new_mode = way == 0;
+            directed_case("same clock, same instant", new_mode, 0, 10, 0, 10, 1'b1);
+            directed_case("same clock, en early", new_mode, 0, 3, 0, 47, 1'b1);
+            directed_case("same clock, edge_mode early", new_mode, 0, 47, 0, 3, 1'b1);
+            directed_case("en a clock ahead", new_mode, 0, 25, 1, 25, 1'b1);
+            directed_case("en a clock ahead, 5 ns apart", new_mode, 0, 47, 1, 2, 1'b1);
+            directed_case("en a clock ahead, 95 ns apart", new_mode, 0, 3, 1, 47, 1'b1);
+            directed_case("edge_mode a clock ahead", new_mode, 1, 25, 0, 25, 1'b1);
+            directed_case("edge_mode a clock ahead, 5 ns apart", new_mode, 1, 2, 0, 47, 1'b1);
+            directed_case("edge_mode a clock ahead, 95 ns apart", new_mode, 1, 47, 0, 3, 1'b1);
+            directed_case("edge_mode two clocks after en", new_mode, 0, 3, 2, 47, 1'b1);
+            directed_case("edge_mode three clocks after en, reaching the logic as hold falls", new_mode, 0, 47, 3, 3, 1'b0);
+            directed_case("edge_mode four clocks after en", new_mode, 0, 25, 4, 25, 1'b0);
+            directed_strap(new_mode);
+        end
+        $display("ctrl_tb: directed en and edge_mode cases: %0d cases, %0d releases checked, %0d failures",
+                 directed_cases, directed_releases_checked, directed_failures);
+    endtask
+
     function automatic logic in_sequence();
         return model_active || !model_hold || model_up || model_dn || pins_second != 3'b000 || en_second;
     endfunction
@@ -291,6 +516,8 @@ module ctrl_tb;
                  cycle, standby_cycles, active_cycles, up_cycles, dn_cycles, both_cycles, rising_cycles);
         $display("ctrl_tb: cycle %0d: %0d wakes, %0d sleeps, %0d aborted wakes, %0d test and %0d edge requests in active, %0d trim loads (%0d while hold was low), %0d resets (%0d in a sequence)",
                  cycle, wakes, sleeps, aborted_wakes, tests_in_active, edge_requests_in_active, trim_loads, deferred_loads, resets, resets_in_sequence);
+        $display("ctrl_tb: cycle %0d: %0d edge loads in the wake wait, %0d edge requests reaching the logic as hold fell, %0d active periods checked against the request at wake, %0d after a late edge_mode change",
+                 cycle, edge_loads_in_wait, edge_requests_at_release, releases_checked, releases_after_late_edge);
         $display("ctrl_tb: cycle %0d: bits changed 1 ns apart across an edge: test 0 and 1 %0d and %0d, test 0 and edge %0d and %0d, test 1 and edge %0d and %0d; %0d mismatches, %0d invariant violations",
                  cycle, split_changes[0][0], split_changes[0][1], split_changes[1][0], split_changes[1][1],
                  split_changes[2][0], split_changes[2][1], mismatches, violations);
@@ -356,6 +583,32 @@ module ctrl_tb;
         request_old = 3'b000;
         request_new = 3'b000;
         invariants_armed = 1'b0;
+        period_known = 1'b0;
+        clock_index = 0;
+        en_rise_clock = 0;
+        edge_change_clock = 0;
+
+        // Directed cases first; they draw no random numbers
+        directed_all();
+        en = 1'b0;
+        edge_mode = 1'b0;
+        test_mode = 2'b00;
+        request_old = 3'b000;
+        request_new = 3'b000;
+        invariants_armed = 1'b0;
+        period_known = 1'b0;
+        // The coverage below counts the random part alone
+        releases_checked = 0;
+        releases_after_late_edge = 0;
+        edge_loads_in_wait = 0;
+        edge_requests_at_release = 0;
+        wakes = 0;
+        sleeps = 0;
+        aborted_wakes = 0;
+        tests_in_active = 0;
+        edge_requests_in_active = 0;
+        trim_loads = 0;
+        deferred_loads = 0;
 
         // Reset with the clock stopped low
         en_left = en_dwell();
@@ -365,6 +618,7 @@ module ctrl_tb;
         rst_n = 1'b0;
         #(FALL - 5);
         rst_n = 1'b1;
+        note_reset_release();
         #(PERIOD - FALL);
 
         for (int cycle = 0; cycle < cycles; cycle++) begin
@@ -414,7 +668,7 @@ module ctrl_tb;
                     trim_in = 5'(draw(32));
                 end
                 if (at == en_at)
-                    en = !en;
+                    note_en(!en);
                 if (at == reset_fall_at) begin
                     resets++;
                     if (in_sequence())
@@ -422,8 +676,10 @@ module ctrl_tb;
                     rst_n = 1'b0;
                     invariants_armed = 1'b0;
                 end
-                if (at == reset_rise_at)
+                if (at == reset_rise_at) begin
                     rst_n = 1'b1;
+                    note_reset_release();
+                end
 
                 // Check after a reset falls and before each rising edge
                 if (at == reset_fall_at + 1 || at == PERIOD - 1)
@@ -433,6 +689,7 @@ module ctrl_tb;
 
                 // Change the mode pins after the checks
                 if (at == mode_at) begin
+                    note_edge(planned[2], split_planned);
                     request_old = request_new;
                     request_new = planned;
                     if (split_planned)
@@ -443,6 +700,7 @@ module ctrl_tb;
             end
             count_mode();
             #1;
+            clock_index++;
 
             if ((cycle + 1) % REPORT_EVERY == 0)
                 report_coverage(cycle + 1);
@@ -465,6 +723,9 @@ module ctrl_tb;
         require("trim load", trim_loads);
         require("trim load while hold was low", deferred_loads);
         require("reset in a sequence", resets_in_sequence);
+        require("edge load in the wake wait", edge_loads_in_wait);
+        require("active period checked against the request at wake", releases_checked);
+        require("active period after an edge_mode change late in the wake", releases_after_late_edge);
         for (int pair = 0; pair < 3; pair++)
             for (int order = 0; order < 2; order++)
                 require($sformatf("split change of pair %0d in order %0d", pair, order), split_changes[pair][order]);
