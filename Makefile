@@ -9,8 +9,10 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,sf_27,fs_27,sf_cold_lowvdd,sf_cold_highvdd,sf_hot_lowvdd,sf_hot_highvdd,fs_cold_lowvdd,fs_cold_highvdd,fs_hot_lowvdd,fs_hot_highvdd,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold pfd_hold_rising release release_rising offset offset_rising function
 CROSSING_JOBS ?= 3
+RISING_FILTER := benches/rising_filter.toml
+RISING_FILTER_JOBS ?= 2
 
-.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings modcheck clean
+.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings rising-filter modcheck clean
 
 all: setup layout function
 
@@ -104,6 +106,11 @@ skew-chgtol: build layout
 # The 45% duty offset is about 12.5 ns by design, so the 150 ps row misses here and make goes on.
 offset-duty: build layout
 	-OFFSET_DUTY=0.45 signoff sim $(CONFIG) offset --corner tt --out build/offset_duty
+
+# The rising-edge mode's filter-loaded rows on its scaled loop filter, outside CI
+rising-filter: build layout
+	signoff sim $(RISING_FILTER) offset_rising_filter skew_rising_filter --corner tt,ss_cold,ff_hot \
+		-j $(RISING_FILTER_JOBS) --out build/rising_filter
 
 # Crossing corners, outside CI
 # Run every bench even after a missed row or a failed run, and fail at the end if either happened.

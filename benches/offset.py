@@ -47,7 +47,7 @@ def run_stop(edge):
     return rising_edges(edge)[-1] + PERIOD - 20 * NS
 
 
-def deck(corner, duty, edge):
+def deck(corner, duty, edge, loop_filter="loop_filter"):
     rises = rising_edges(edge)
     stop = run_stop(edge)
     if edge:
@@ -77,7 +77,7 @@ def deck(corner, duty, edge):
     lines += [
         "xdut ref fb active hold edge trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump",
         "vsense out filt 0",
-        "xfilter filt 0 loop_filter",
+        f"xfilter filt 0 {loop_filter}",
         # The tester's forcing source sits behind a resistor that the transient sets to 1 Tohm.
         "rforce filt force 1",
         "vforce force 0 {vdd/2}",
@@ -159,9 +159,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--duty", type=float, default=0.5, help="REF duty cycle (FB keeps 50 %%)")
     parser.add_argument("--edge", type=int, choices=[0, 1], default=0, help="EDGE pin: 1 compares rising edges only")
+    parser.add_argument("--filter", choices=["loop_filter", "loop_filter_rising"], default="loop_filter",
+                        help="loop filter subcircuit; loop_filter_rising is the rising-edge mode's scaled filter")
     arguments = parser.parse_args()
     corner = tester.Corner()
-    lines, stop = deck(corner, arguments.duty, arguments.edge)
+    lines, stop = deck(corner, arguments.duty, arguments.edge, arguments.filter)
     session = tester.open_session(corner, "offset.sp", lines)
     try:
         # Set EDGE in standby at each supply that the tester applies
@@ -186,7 +188,7 @@ def main():
     charges = ", ".join(f"{value * 1e15:+.3f}" for value in result.charges)
     mode = "rising edges" if arguments.edge else "both edges"
     delays = ", ".join(f"{first / NS:.2f} to {last / NS:.2f}" for first, last in result.delays)
-    print(f"offset: code {found.code}, {mode}, charges {charges} fC, duty {arguments.duty:.2f}")
+    print(f"offset: code {found.code}, {mode}, charges {charges} fC, duty {arguments.duty:.2f}, {arguments.filter}")
     print(f"offset: UP and DN edges {delays} ns after the input edges of each comparison, longest step across them {result.step / PS:.1f} ps, "
           f"UP or DN high {result.stray / NS:.3f} ns away from the comparisons")
     print(f"code = {found.code}")

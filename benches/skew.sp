@@ -10,5 +10,11 @@ xbfb fb_src 0 0 vio vio fb sky130_fd_sc_hd__buf_2
 
 * macro comparing both edges, into the loop filter
 xdut ref fb active hold low low low low low trim4 low low iref out vdd 0 sissyncpump
+
+* macro output into the loop filter at the range centre
+vsense out filt 0
+xfilter filt 0 loop_filter
+.ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}
+
 .include skew_charge.sp
 .end

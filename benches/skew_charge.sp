@@ -1,10 +1,7 @@
 * Charge windows of the skew benches
 .options reltol=1e-4 chgtol=1e-16
 
-* macro output into the loop filter at the range centre
-vsense out filt 0
-xfilter filt 0 loop_filter
-.ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}
+* The including deck loads OUT through vsense into its filter, xfilter.
 
 .tran 0.1n {tstop} 0 0.5n
 .control

@@ -11,5 +11,11 @@ xbedge vio 0 0 vio vio edge sky130_fd_sc_hd__buf_2
 
 * macro comparing rising edges only, into the loop filter
 xdut ref fb active hold edge low low low low trim4 low low iref out vdd 0 sissyncpump
+
+* macro output into the loop filter at the range centre
+vsense out filt 0
+xfilter filt 0 loop_filter
+.ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}
+
 .include skew_charge.sp
 .end

@@ -118,6 +118,7 @@ def test_rising_deck_sets_edge_and_ticks_the_rises_alone():
     print(f"rising deck: comparisons at {[round(rise / NS) for rise in rises]} ns, run to {stop / NS:.0f} ns")
     assert "xdut ref fb active hold edge " in text
     assert "vedge_src edge_src 0 0" in text
+    assert "xfilter filt 0 loop_filter\n" in text + "\n"
     assert f"{offset.PERIOD * 0.45 / NS - 0.1}n" in text
     corners = [float(word[:-1]) * NS for word in text.split() if word.endswith("n") and word[:-1].replace(".", "").isdigit()]
     for rise in rises:
@@ -126,6 +127,14 @@ def test_rising_deck_sets_edge_and_ticks_the_rises_alone():
         assert max(np.diff(near)) <= 5 * PS * 1.001
     assert not any(rise + 200 * NS < time < rise + 300 * NS for rise in rises for time in corners)
     assert stop == pytest.approx(rises[-1] + offset.PERIOD - 20 * NS)
+
+
+def test_rising_deck_takes_the_scaled_filter():
+    corner = types.SimpleNamespace(root="/project")
+    lines, _ = offset.deck(corner, 0.45, 1, "loop_filter_rising")
+    print("scaled filter deck: " + next(line for line in lines if line.startswith("xfilter")))
+    assert "xfilter filt 0 loop_filter_rising" in lines
+    assert "xfilter filt 0 loop_filter" not in lines
 
 
 def test_both_edges_refuse_a_coarse_step():
