@@ -65,7 +65,7 @@ module syncpump_ctrl (
     assign in_test = |mode[1:0];
     assign awake = en_sync[1] && !in_test;
 
-    // the clock edge at which hold falls: the last clock of the wake wait
+    // end of the wake wait
     assign hold_release = awake && active && hold && wait_count == WAKE_WAIT;
 
     // wake: active first, hold released four clocks later; sleep: hold first
@@ -88,11 +88,10 @@ module syncpump_ctrl (
         end
     end
 
-    // test steering only from standby
-    // The edge mode loads while hold is high, also in the wake wait, when the detector is still held
-    // and its dividers cleared, so that edge_mode written with en or strapped with it is taken. It
-    // never loads on the edge at which hold falls (hold_release), since the release latch may pass that
-    // fall at once, nor while hold is low.
+    // test steering only from standby, edge mode while hold is high
+    // The edge mode also loads during the wake wait, so that edge_mode written or strapped with en is
+    // taken. It never loads on the edge at which hold falls, because the release latch may pass that
+    // fall at once and a clock-select change then could clock a flip-flop.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             test_up     <= 1'b0;

@@ -214,9 +214,8 @@ module ctrl_tb;
     // hold is high and never on the clock edge at which hold falls. Trim never moves while hold is
     // low. Requests come at least MODE_SPACING clocks apart, so the older one has passed the
     // synchronisers.
-    // The active period runs in the edge mode requested at the wake: when edge_mode has not moved
-    // since the clock after the one in which en last rose (EDGE_WINDOW), EDGE equals the pin from
-    // the fall of hold to its rise. Clocks are counted by clock_index on the pins' side.
+    // The active period runs in the edge mode requested at the wake. When edge_mode has not moved
+    // since the clock after en's rise (EDGE_WINDOW), EDGE equals the pin until hold rises again.
     logic [2:0] request_old;
     logic [2:0] request_new;
     logic       last_hold;
@@ -344,12 +343,8 @@ module ctrl_tb;
     endfunction
 
     // Directed cases of en and edge_mode
-    // Each case resets into standby with EDGE at the old mode, then raises en and writes the new mode
-    // at the given clocks and nanoseconds after the clock's rising edge, runs until hold falls and
-    // through DIRECTED_ACTIVE_CLOCKS active clocks, and sleeps. The expected edge mode of the active
-    // period comes from the request alone: the new mode when edge_mode moves no later than the clock
-    // after en's, or before the third rising edge after en's rise in a wake from standby; the old
-    // mode when it moves later in the wake wait, and the new mode from the next standby.
+    // The expected mode comes from the request alone. A write up to two clocks after en's is the
+    // mode of a wake from standby, and a later one waits for the next standby.
     int directed_cases;
     int directed_failures;
     int directed_releases_checked;
@@ -588,7 +583,7 @@ module ctrl_tb;
         en_rise_clock = 0;
         edge_change_clock = 0;
 
-        // Directed cases first; they draw no random numbers
+        // Run the directed cases, which draw no random numbers
         directed_all();
         en = 1'b0;
         edge_mode = 1'b0;
@@ -597,7 +592,7 @@ module ctrl_tb;
         request_new = 3'b000;
         invariants_armed = 1'b0;
         period_known = 1'b0;
-        // The coverage below counts the random part alone
+        // Clear the coverage for the random part
         releases_checked = 0;
         releases_after_late_edge = 0;
         edge_loads_in_wait = 0;
