@@ -537,8 +537,34 @@ over the three corners, CI run of commit cfff8dc). The pump's own figures (misma
 range, offset, skew gain, linearity) do not depend on the filter as long as OUT stays inside the output
 range and a comparison moves OUT by no more than the benches did: up to Icp t / C2 = 0.2 V for the 200
 ns comparisons of ``inl``, and about 1 mV over the 1 ns overlap of a zero-skew comparison. A filter
-with C2 of 50 pF or more and R1 of 5 kOhm or less keeps both. The rising-edge mode's scaled filter (10
-kOhm, 250 pF, 25 pF) doubles the step of a comparison and has not been run.
+with C2 of 50 pF or more and R1 of 5 kOhm or less keeps both.
+
+The rising-edge mode's scaled filter (10 kOhm, 250 pF, 25 pF) doubles the step of a comparison. The
+mode's rows that load the filter (``offset_rising`` and ``skew_rising``) were run on it with ``make
+rising-filter`` at commit 8f4ced1 on 2026-12-24, with ``cp`` extracted and the schematic ``pfd``.
+They agree with the mode's figures on the bench filter, because a comparison near zero skew moves OUT
+by well under a millivolt on either filter. Comparisons as long as those of ``inl`` move OUT by 0.4 V
+on C2 = 25 pF and have not been run on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (Q_rise of the two comparisons)
+     - Overlap
+     - Skew gain at +-50 ps
+   * - tt
+     - 12.2 ps (+0.608, +0.603 fC)
+     - 0.86 ns
+     - 1.032 to 1.135
+   * - ss_cold
+     - 36.0 ps (+1.801, +1.774 fC)
+     - 1.06 ns
+     - 1.079 to 1.174
+   * - ff_hot
+     - 20.7 ps (+1.033, +1.033 fC)
+     - 0.80 ns
+     - 1.034 to 1.095
 
 Model
 -----
