@@ -11,8 +11,10 @@ CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold pfd_hold_rising releas
 FINE_BENCHES := pfd_hold_rising release_rising offset_rising skew_rising
 FINE_CORNERS := tt,ss_cold,ff_hot,$(CROSSING_CORNERS)
 CROSSING_JOBS ?= 3
+RISING_FILTER := benches/rising_filter.toml
+RISING_FILTER_JOBS ?= 2
 
-.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings crossings-fine mismatch-hot modcheck clean
+.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings rising-filter crossings-fine mismatch-hot modcheck clean
 
 all: setup layout function
 
@@ -106,6 +108,11 @@ skew-chgtol: build layout
 # The 45% duty offset is about 12.5 ns by design, so the 150 ps row misses here and make goes on.
 offset-duty: build layout
 	-OFFSET_DUTY=0.45 signoff sim $(CONFIG) offset --corner tt --out build/offset_duty
+
+# The rising-edge mode's filter-loaded rows on its scaled loop filter, outside CI
+rising-filter: build layout
+	signoff sim $(RISING_FILTER) offset_rising_filter skew_rising_filter --corner tt,ss_cold,ff_hot \
+		-j $(RISING_FILTER_JOBS) --out build/rising_filter
 
 # Crossing corners, outside CI
 # Run every bench even after a missed row or a failed run, and fail at the end if either happened.

@@ -70,8 +70,8 @@ Pins
      - 1 holds both flip-flops reset. Its fall is passed on only between complete edge pairs
    * - EDGE
      - input
-     - static mode: 0 compares rising and falling edges, 1 rising edges only. Change it only in
-       standby
+     - static mode: 0 compares rising and falling edges, 1 rising edges only. Change it only while
+       HOLD is high, not on HOLD's fall
    * - TRIM0 to TRIM4
      - input
      - static DN trim code, binary, TRIM0 is the LSB, 16 is nominal
@@ -174,8 +174,11 @@ stage, which takes a new mode only once two successive synchronised samples are 
 change together but pass their synchronisers a clock apart therefore never show a third mode, and a
 change from 01 to 10 goes straight from one steering to the other. The stage adds one clock, so a wake
 that follows the end of a test mode comes one clock later than a wake from plain standby. The edge
-mode is taken only in standby (``hold`` high and ``active`` low), so a request while active waits
-for the next standby, and EDGE never moves while the detector runs. A trim load while ``hold`` is low
+mode is loaded while ``hold`` is high, in standby and in the four-clock wait, when the detector is
+still held and its dividers cleared, but never on the clock at which ``hold`` falls. So
+``edge_mode`` strapped with ``en``, written with it, or written before the second rising clock edge
+after ``en`` rises (before the third in a wake from plain standby) is the mode of that wake; a later
+request waits for the next standby, and EDGE never moves while the detector runs. A trim load while ``hold`` is low
 also waits, and the code is loaded on the first clock with ``hold`` high, so the DAC never switches
 during a comparison.
 
@@ -534,8 +537,34 @@ over the three corners, CI run of commit cfff8dc). The pump's own figures (misma
 range, offset, skew gain, linearity) do not depend on the filter as long as OUT stays inside the output
 range and a comparison moves OUT by no more than the benches did: up to Icp t / C2 = 0.2 V for the 200
 ns comparisons of ``inl``, and about 1 mV over the 1 ns overlap of a zero-skew comparison. A filter
-with C2 of 50 pF or more and R1 of 5 kOhm or less keeps both. The rising-edge mode's scaled filter (10
-kOhm, 250 pF, 25 pF) doubles the step of a comparison and has not been run.
+with C2 of 50 pF or more and R1 of 5 kOhm or less keeps both.
+
+The rising-edge mode's scaled filter (10 kOhm, 250 pF, 25 pF) doubles the step of a comparison. The
+mode's rows that load the filter (``offset_rising`` and ``skew_rising``) were run on it with ``make
+rising-filter`` at commit 8f4ced1 on 2026-12-24, with ``cp`` extracted and the schematic ``pfd``.
+They agree with the mode's figures on the bench filter, because a comparison near zero skew moves OUT
+by well under a millivolt on either filter. Comparisons as long as those of ``inl`` move OUT by 0.4 V
+on C2 = 25 pF and have not been run on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (Q_rise of the two comparisons)
+     - Overlap
+     - Skew gain at +-50 ps
+   * - tt
+     - 12.2 ps (+0.608, +0.603 fC)
+     - 0.86 ns
+     - 1.032 to 1.135
+   * - ss_cold
+     - 36.0 ps (+1.801, +1.774 fC)
+     - 1.06 ns
+     - 1.079 to 1.174
+   * - ff_hot
+     - 20.7 ps (+1.033, +1.033 fC)
+     - 0.80 ns
+     - 1.034 to 1.095
 
 Model
 -----
