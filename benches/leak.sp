@@ -1,6 +1,10 @@
 * sissyncpump standby leakage bench
 .include macro_cells.sp
 
+* Resolve femtoamps. At the default abstol of 1 pA the sign is solver noise, and the default gmin of
+* 1e-12 S across each junction passes about 1 pA at these levels.
+.options abstol=1e-15 gmin=1e-15
+
 * supplies: the macro's, and the bench buffers'
 vdd vdd 0 {vdd}
 vio vio 0 {vdd}
@@ -29,6 +33,10 @@ meas tran i_low avg i(vforce) from=2u to=3u
 meas tran i_mid avg i(vforce) from=5u to=6u
 meas tran i_high avg i(vforce) from=8u to=9u
 let leak_na = 1e9 * max(abs(i_low), max(abs(i_mid), abs(i_high)))
+let leak_low_pa = 1e12 * i_low
+let leak_mid_pa = 1e12 * i_mid
+let leak_high_pa = 1e12 * i_high
+print leak_low_pa leak_mid_pa leak_high_pa
 print leak_na
 .endc
 .end

@@ -13,14 +13,18 @@ from session import SimulationError
 from sissyncpump import ICP
 from sissyncpump.measure import MeasureError, charge, edges
 from sissyncpump.trim import TrimError
-from stimulus import NS, PS, ticks
+from stimulus import NS, PS, pwl, ticks
 
 PERIOD = 500 * NS
 FIRST_EDGE = 600 * NS
 MEASURED = 4
 """The rising edge whose comparison is measured, counted from the first, after settling ones."""
 RISING_MEASURED = 2
-"""Comparisons measured in the rising-edge mode, one on each phase of a divide-by-two PFD."""
+"""Comparisons measured in each divider phase of the rising-edge mode, one on each phase of a divide-by-two PFD."""
+DROPPED = MEASURED + RISING_MEASURED
+"""The REF rise that gets no FB rise in the rising-edge mode, which leaves the dividers in antiphase."""
+ANTIPHASE_MEASURED = DROPPED + 3
+"""The first rise measured in antiphase; the comparison after the dropped edge ends its UP pulse, and one more settles."""
 STEP = 5 * PS
 
 
@@ -35,12 +39,29 @@ class Result:
     step: float
     delays: list
     stray: float
+    phases: list | None = None
+    dropped: float | None = None
+    out_span: tuple | None = None
+
+
+def rise(index):
+    return FIRST_EDGE + index * PERIOD
 
 
 def rising_edges(edge):
-    """REF rises of the measured comparisons."""
-    count = RISING_MEASURED if edge else 1
-    return [FIRST_EDGE + (MEASURED + index) * PERIOD for index in range(count)]
+    """REF rises of the measured comparisons, in phase and then in antiphase in the rising-edge mode."""
+    if not edge:
+        return [rise(MEASURED)]
+    return [rise(first + index) for first in (MEASURED, ANTIPHASE_MEASURED) for index in range(RISING_MEASURED)]
+
+
+def fb_source(stop):
+    """FB at 50% duty with the pulse of the dropped rise left out."""
+    steps = []
+    for index in range(int((stop - FIRST_EDGE) // PERIOD) + 1):
+        if index != DROPPED:
+            steps += [(rise(index), 1), (rise(index) + PERIOD / 2, 0)]
+    return pwl("vfb_src", "fb_src", steps)
 
 
 def run_stop(edge):
@@ -55,6 +76,10 @@ def deck(corner, duty, edge):
         fine = ticks("vtick", "tick", rises)
     else:
         fine = ticks("vtick", "tick", sorted({rises[0], rises[0] + duty * PERIOD, rises[0] + PERIOD / 2}))
+    if edge:
+        fb = fb_source(stop)
+    else:
+        fb = f"vfb_src fb_src 0 pulse(0 {{vdd}} {FIRST_EDGE / NS - 0.05}n 0.1n 0.1n {PERIOD / 2 / NS - 0.1}n {PERIOD / NS}n)"
     lines = [
         ".options reltol=1e-4 chgtol=1e-16",
         f'.include "{corner.root}/cells/sissyncpump.spice"',
@@ -63,7 +88,7 @@ def deck(corner, duty, edge):
         "vio vio 0 {vdd}",
         "iref vdd iref 10u",
         f"vref_src ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE / NS - 0.05}n 0.1n 0.1n {duty * PERIOD / NS - 0.1}n {PERIOD / NS}n)",
-        f"vfb_src fb_src 0 pulse(0 {{vdd}} {FIRST_EDGE / NS - 0.05}n 0.1n 0.1n {PERIOD / 2 / NS - 0.1}n {PERIOD / NS}n)",
+        fb,
         "xbref ref_src 0 0 vio vio ref sky130_fd_sc_hd__buf_2",
         "xbfb fb_src 0 0 vio vio fb sky130_fd_sc_hd__buf_2",
         "vactive_src active_src 0 pwl(0 0 99.95n 0 100.05n {vdd})",
@@ -82,7 +107,7 @@ def deck(corner, duty, edge):
         "rforce filt force 1",
         "vforce force 0 {vdd/2}",
         ".ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}",
-        ".save i(vsense) i(vforce) v(xdut.up) v(xdut.dn)",
+        ".save i(vsense) i(vforce) v(xdut.up) v(xdut.dn)" + (" v(out)" if edge else ""),
     ]
     return lines, stop
 
@@ -131,8 +156,27 @@ def comparison_windows(edge):
     return charges, spans
 
 
-def measure(times, current, up, dn, level, edge):
-    """Charges, offset, overlap and the time UP or DN stays high away from the comparisons."""
+def output_span(times, out, start, low, high):
+    """Lowest and highest OUT from start to the end of the run, which must stay inside the range."""
+    times = np.asarray(times, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if out.shape != times.shape or not np.all(np.isfinite(out)):
+        raise MeasureError("OUT is missing or not a number")
+    late = out[times >= start]
+    if late.size == 0:
+        raise MeasureError(f"no OUT after {start / NS:.0f} ns")
+    span = float(late.min()), float(late.max())
+    if span[0] < low or span[1] > high:
+        raise MeasureError(f"OUT ran from {span[0]:.3f} to {span[1]:.3f} V after the dropped FB edge, "
+                           f"outside {low:.3f} to {high:.3f} V")
+    return span
+
+
+def measure(times, current, up, dn, level, edge, out=None, limits=None):
+    """Charges, offset, overlap and the time UP or DN stays high away from the comparisons.
+
+    In the rising-edge mode out and limits (lowest and highest OUT) are needed as well.
+    """
     charges, spans = comparison_windows(edge)
     found = [charge(times, current, start, stop) for start, stop in charges]
     if not all(map(math.isfinite, found)):
@@ -150,7 +194,18 @@ def measure(times, current, up, dn, level, edge):
     stray = sum(high_time(times, up, dn, level, span[1], window[1]) for span, window in zip(spans, charges))
     delays = [(first - span[0] - 1 * NS, last - span[0] - 1 * NS) for (first, last), span in zip(gates, spans)]
     if edge:
-        return Result(found, max(map(abs, found)) / ICP, None, max(widths), max(steps), delays, stray)
+        # Check that the dropped FB edge left UP high for most of a period
+        if out is None or limits is None:
+            raise MeasureError("the rising-edge mode needs OUT and its range")
+        dropped = high_time(times, up, dn, level, rise(DROPPED), rise(DROPPED + 1))
+        if dropped < 0.8 * PERIOD:
+            raise MeasureError(f"UP or DN high only {dropped / NS:.1f} ns after the dropped FB edge, "
+                               "so the dividers may still run in phase")
+        span = output_span(times, out, rise(DROPPED), *limits)
+
+        phases = [max(abs(value) for value in found[start:start + RISING_MEASURED]) / ICP
+                  for start in (0, RISING_MEASURED)]
+        return Result(found, max(phases), None, max(widths), max(steps), delays, stray, phases, dropped, span)
     pair = -sum(found) / (2 * ICP)
     return Result(found, abs(pair), pair, max(widths), max(steps), delays, stray)
 
@@ -177,8 +232,9 @@ def main():
 
         session.command("alter rforce 1e12")
         session.command(f"tran 0.1n {stop / NS}n 0 1n")
+        out = session.vector("out") if arguments.edge else None
         result = measure(session.vector("time"), session.vector("vsense#branch"), session.vector("xdut.up"),
-                         session.vector("xdut.dn"), corner.vdd / 2, arguments.edge)
+                         session.vector("xdut.dn"), corner.vdd / 2, arguments.edge, out, corner.range)
     except (SimulationError, TrimError, MeasureError) as error:
         print(f"offset: failed: {error}", file=sys.stderr)
         return 1
@@ -191,8 +247,14 @@ def main():
           f"UP or DN high {result.stray / NS:.3f} ns away from the comparisons")
     print(f"code = {found.code}")
     if arguments.edge:
-        for value in result.charges:
-            print(f"q_rise_fc = {value * 1e15:.4f}")
+        print(f"offset: dropped FB edge at {rise(DROPPED) / NS:.0f} ns, UP high {result.dropped / NS:.1f} ns, "
+              f"OUT from {result.out_span[0]:.3f} to {result.out_span[1]:.3f} V after it")
+        for name, start, phase in zip(("in_phase", "antiphase"), (0, RISING_MEASURED), result.phases):
+            for index, value in enumerate(result.charges[start:start + RISING_MEASURED]):
+                print(f"q_{name}_{index + 1}_fc = {value * 1e15:.4f}")
+            print(f"offset_{name}_ps = {phase * 1e12:.3f}")
+        print(f"out_min_v = {result.out_span[0]:.4f}")
+        print(f"out_max_v = {result.out_span[1]:.4f}")
     else:
         print(f"q_rise_fc = {result.charges[0] * 1e15:.4f}")
         print(f"q_fall_fc = {result.charges[1] * 1e15:.4f}")

@@ -386,3 +386,100 @@ def duty_offset(model, duty, period_s, out_v):
     rising = float(charge(model, 0.0, out_v, "rise"))
     falling = float(charge(model, (0.5 - duty) * period_s, out_v, "fall"))
     return rising, falling, -(rising + falling) / (2 * ICP)
+
+
+def duty_pulses(duty, period_s, current_a=ICP):
+    """Pump current pulses of one locked period, both edges compared, REF at this duty and FB at 50%.
+
+    The loop settles where the rising and falling charges cancel, each comparison shifted by
+    w = abs(D - 0.5) T/2. With D under 0.5, FB rises w ahead of REF, so DN runs from 0 to w, and REF
+    falls w ahead of FB, so UP runs from T/2 - w to T/2. Above 0.5 the signs swap and the second
+    pulse follows T/2 + w after the first, which is the same train shifted by half a period.
+    Returns (start, stop, current) of each pulse, times within the period starting at the first.
+    """
+    try:
+        duty = float(duty)
+        period = float(period_s)
+    except (TypeError, ValueError):
+        raise ModelError(f"a duty of {duty!r} or a period of {period_s!r} is not a number") from None
+    if not (math.isfinite(duty) and 0 < duty < 1):
+        raise ModelError(f"a duty of {duty!r} is not between 0 and 1")
+    if not (math.isfinite(period) and period > 0):
+        raise ModelError(f"a period of {period!r} s is not a positive number")
+    width = abs(duty - 0.5) * period / 2
+    sign = 1 if duty > 0.5 else -1
+    second = period / 2 - width if duty < 0.5 else period / 2 + width
+    return [(0.0, width, sign * current_a), (second, second + width, -sign * current_a)]
+
+
+def periodic_response(pulses, period_s, r1=LOOP_R1, c1=LOOP_C1, c2=LOOP_C2):
+    """Highest and lowest OUT over a period in the loop filter's periodic steady state.
+
+    The filter is C2 from OUT to ground beside R1 in series with C1. Its state splits into the total
+    charge q = C2 V_OUT + C1 V_C1, which integrates the pump current, and the voltage across R1,
+    u = V_OUT - V_C1, which obeys du/dt = i/C2 - u/tau with tau = R1 C1 C2 / (C1 + C2). Then
+
+        V_OUT = (q + C1 u) / (C1 + C2)
+
+    With no net charge in a period, q repeats. Over each span of constant current u moves exactly
+    along its exponential, so u(T) = a u(0) + b and the steady state is u(0) = b / (1 - a). Within a
+    span V_OUT is monotonic or has one turning point, which is solved for. OUT is given against the
+    mean of q, so only the difference of the two results has a meaning.
+    """
+    period = float(period_s)
+    if not all(value > 0 and math.isfinite(value) for value in (period, r1, c1, c2)):
+        raise ModelError("the period and the filter's parts must be positive numbers")
+    edges = sorted({0.0, period, *(time for start, stop, _ in pulses for time in (start, stop))})
+    if edges[0] < 0 or edges[-1] > period:
+        raise ModelError("a pulse lies outside the period")
+    net = sum((stop - start) * current for start, stop, current in pulses)
+    if abs(net) > 1e-9 * period * max(abs(current) for _, _, current in pulses):
+        raise ModelError(f"the pulses leave {net:.3e} C a period, so no steady state exists")
+    spans = []
+    for begin, end in zip(edges, edges[1:]):
+        current = sum(amount for start, stop, amount in pulses if start <= begin and end <= stop)
+        spans.append((end - begin, current))
+
+    # Solve u at the start of the period, then walk the spans
+    tau = r1 * c1 * c2 / (c1 + c2)
+    decay, forced = 1.0, 0.0
+    for length, current in spans:
+        factor = math.exp(-length / tau)
+        target = current * tau / c2
+        decay, forced = decay * factor, target + (forced - target) * factor
+    across = forced / (1 - decay)
+    charge_now = 0.0
+    levels = []
+    for length, current in spans:
+        target = current * tau / c2
+
+        def out(time):
+            return (charge_now + current * time + c1 * (target + (across - target) * math.exp(-time / tau))) / (c1 + c2)
+
+        levels.append(out(0.0))
+        # A turning point lies where the current through R1 equals the pump current
+        if current != 0 and across != target:
+            ratio = current * tau / (c1 * (across - target))
+            if ratio > 0:
+                turning = -tau * math.log(ratio)
+                if 0 < turning < length:
+                    levels.append(out(turning))
+        charge_now += current * length
+        across = target + (across - target) * math.exp(-length / tau)
+    return max(levels), min(levels)
+
+
+def duty_ripple(duty, frequency_hz, current_a=ICP, r1=LOOP_R1, c1=LOOP_C1, c2=LOOP_C2):
+    """OUT's peak-to-peak ripple at lock with both edges compared, REF at this duty, in the loop filter."""
+    try:
+        frequency = float(frequency_hz)
+    except (TypeError, ValueError):
+        raise ModelError(f"a frequency of {frequency_hz!r} is not a number") from None
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ModelError(f"a frequency of {frequency!r} Hz is not a positive number")
+    period = 1 / frequency
+    pulses = duty_pulses(duty, period, current_a)
+    if pulses[0][1] == 0:
+        return 0.0
+    high, low = periodic_response(pulses, period, r1, c1, c2)
+    return high - low

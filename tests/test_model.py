@@ -317,3 +317,63 @@ def test_duty_offset_of_an_ideal_pump():
     assert falling == pytest.approx(ICP * 25 * NS, rel=1e-9)
     assert pair == pytest.approx(-12.5 * NS, rel=1e-9)
     assert model.duty_offset(pump(), 0.55, 500 * NS, 1.0)[2] == pytest.approx(12.5 * NS, rel=1e-9)
+
+
+def filter_transient(duty, frequency_hz, periods=12, step_s=0.25 * NS):
+    """OUT over the last period of a trapezoidal transient of the loop filter, pumped from rest.
+
+    The pulses are laid out here from the duty alone: DN for w from FB's rise, UP for w up to FB's
+    fall, w = abs(duty - 0.5) T / 2, REF under 50% duty.
+    """
+    period = 1 / frequency_hz
+    width = abs(duty - 0.5) * period / 2
+    steps_per_period = int(round(period / step_s))
+    assert abs(width / step_s - round(width / step_s)) < 1e-6, "pulse edges must fall on the time grid"
+    conductance = 1 / model.LOOP_R1
+    capacitance = np.diag([model.LOOP_C2, model.LOOP_C1])
+    coupling = np.array([[-conductance, conductance], [conductance, -conductance]])
+    implicit = capacitance / step_s - coupling / 2
+    explicit = capacitance / step_s + coupling / 2
+    state = np.zeros(2)
+    last = []
+    for index in range(periods * steps_per_period):
+        middle = ((index + 0.5) * step_s) % period
+        current = -ICP if middle < width else ICP if period / 2 - width < middle < period / 2 else 0.0
+        state = np.linalg.solve(implicit, explicit @ state + np.array([current, 0.0]))
+        if index >= (periods - 1) * steps_per_period:
+            last.append(state[0])
+    return np.array(last)
+
+
+@pytest.mark.parametrize("frequency, review_mv", [(1e6, 41.0), (2e6, 17.7), (4e6, 7.7)])
+def test_duty_ripple_matches_a_transient_of_the_filter(frequency, review_mv):
+    out = filter_transient(0.45, frequency)
+    transient = float(np.ptp(out))
+    ripple = model.duty_ripple(0.45, frequency)
+    step = ICP * 0.05 / frequency / (2 * model.LOOP_C2)
+    print(f"45% duty at {frequency / 1e6:.0f} MHz: model {ripple * 1e3:.3f} mV, transient {transient * 1e3:.3f} mV, "
+          f"one comparison's step {step * 1e3:.2f} mV")
+    assert ripple == pytest.approx(transient, rel=0.005)
+    assert ripple * 1e3 == pytest.approx(review_mv, abs=0.05)
+    assert ripple > step
+
+
+def test_duty_ripple_is_the_same_either_side_of_half():
+    for frequency in (1e6, 4e6):
+        assert model.duty_ripple(0.55, frequency) == pytest.approx(model.duty_ripple(0.45, frequency), rel=1e-9)
+        assert model.duty_ripple(0.5, frequency) == 0.0
+    assert model.duty_ripple(0.40, 2e6) > model.duty_ripple(0.45, 2e6)
+
+
+@pytest.mark.parametrize("duty, frequency", [(1.2, 2e6), (0.0, 2e6), (math.nan, 2e6), ("half", 2e6),
+                                             (0.45, 0.0), (0.45, -2e6), (0.45, math.inf), (0.45, None)])
+def test_duty_ripple_refuses_garbled_input(duty, frequency):
+    with pytest.raises(model.ModelError):
+        model.duty_ripple(duty, frequency)
+
+
+def test_periodic_response_refuses_a_net_charge():
+    with pytest.raises(model.ModelError, match="steady state"):
+        model.periodic_response([(0.0, 25 * NS, -ICP), (225 * NS, 260 * NS, ICP)], 500 * NS)
+    with pytest.raises(model.ModelError, match="outside"):
+        model.periodic_response([(0.0, 25 * NS, -ICP), (490 * NS, 515 * NS, ICP)], 500 * NS)
