@@ -10,7 +10,7 @@ CROSSING_CORNERS := ss_cold_highvdd,ff_hot_lowvdd,ss_hot_highvdd,ff_cold_lowvdd,
 CROSSING_BENCHES := trim trim_step ota_loop leak pfd_hold pfd_hold_rising release release_rising offset offset_rising function
 CROSSING_JOBS ?= 3
 
-.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield test pytest signoff stimulus skew-chgtol offset-duty crossings modcheck clean
+.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield model-ripple test pytest signoff stimulus skew-chgtol offset-duty crossings modcheck clean
 
 all: setup layout function
 
@@ -77,7 +77,7 @@ MODEL_RUN := build/records/model
 MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/parameters.json
 TRIM_SAMPLES := doc/records/trim_samples_tt.csv
 
-records: model-inl model-duty model-yield
+records: model-inl model-duty model-yield model-ripple
 
 model-run: build layout
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
@@ -91,6 +91,10 @@ model-duty: model-run
 
 model-yield: model-run
 	$(PYTHON) -m sissyncpump.records yield $(MODEL_PARAMETERS) $(TRIM_SAMPLES)
+
+# The ripple needs only the bench filter and Icp, so it skips the model bench
+model-ripple:
+	$(PYTHON) -m sissyncpump.records ripple --duty 0.45
 
 # Runs outside CI, recorded in the datasheet: skew at a tenth of the charge tolerance,
 # and the offset with SYNC at 45% duty

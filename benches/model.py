@@ -319,6 +319,13 @@ def main():
               f"{model_point(parameters, 0.0, centre, edge) * 1e15:+.3f} fC from the model")
     worst = model.worst_point(errors)
     print(f"model: worst point {rows[worst][0]} at {rows[worst][1] / NS:+.3f} ns")
+
+    # Compare the gain near zero, the mean slope of both comparisons over -50 to +50 ps
+    near = CHECK_PAIRS[0]
+    transistor_local = np.mean([(measured[edge, near] - measured[edge, -near]) / (2 * near) for edge in model.EDGES]) / ICP
+    model_local = model.local_gain(parameters, centre, near)
+    print(f"model: gain near zero over +-{near * 1e12:.0f} ps, {transistor_local:.4f} Icp from the transistors, "
+          f"{model_local:.4f} Icp from the model")
     try:
         lock = model.lock_offset(parameters, centre)
     except model.ModelError as error:
@@ -330,6 +337,8 @@ def main():
 
     print(f"gain_error_pct = {abs(errors[worst]):.4f}")
     print(f"lock_offset_ps = {lock * 1e12:.3f}")
+    print(f"local_gain_icp = {model_local:.4f}")
+    print(f"local_gain_transistors_icp = {transistor_local:.4f}")
     print(f"up_ua = {float(model.up_current(parameters, centre)) * 1e6:.4f}")
     print(f"dn_ua = {float(model.dn_current(parameters, centre)) * 1e6:.4f}")
     print(f"overlap_ns = {parameters.overlap_s / NS:.4f}")

@@ -21,10 +21,12 @@ MEASURED = 4
 """The rising edge whose comparison is measured, counted from the first, after settling ones."""
 RISING_MEASURED = 2
 """Comparisons measured in each divider phase of the rising-edge mode, one on each phase of a divide-by-two PFD."""
-DROPPED = MEASURED + RISING_MEASURED
-"""The REF rise that gets no FB rise in the rising-edge mode, which leaves the dividers in antiphase."""
-ANTIPHASE_MEASURED = DROPPED + 3
-"""The first rise measured in antiphase; the comparison after the dropped edge ends its UP pulse, and one more settles."""
+SLIPPED = MEASURED + RISING_MEASURED
+"""The REF rise that an extra FB pulse precedes in the rising-edge mode, which leaves the dividers in antiphase."""
+EXTRA_LEAD = 40 * NS
+EXTRA_WIDTH = 20 * NS
+ANTIPHASE_MEASURED = SLIPPED + 2
+"""The first rise measured in antiphase, after one that settles."""
 STEP = 5 * PS
 
 
@@ -40,7 +42,7 @@ class Result:
     delays: list
     stray: float
     phases: list | None = None
-    dropped: float | None = None
+    extra: float | None = None
     out_span: tuple | None = None
 
 
@@ -56,11 +58,17 @@ def rising_edges(edge):
 
 
 def fb_source(stop):
-    """FB at 50% duty with the pulse of the dropped rise left out."""
+    """FB at 50% duty with one extra short pulse ahead of a REF rise.
+
+    The extra rise moves FB's divider a count ahead of REF's, as a missed REF edge would, but it
+    pumps DN for EXTRA_LEAD alone. A dropped FB edge pumps UP for a whole period (25 pC), which took
+    OUT to within 9 mV of the top of the range at ss_cold.
+    """
     steps = []
     for index in range(int((stop - FIRST_EDGE) // PERIOD) + 1):
-        if index != DROPPED:
-            steps += [(rise(index), 1), (rise(index) + PERIOD / 2, 0)]
+        if index == SLIPPED:
+            steps += [(rise(index) - EXTRA_LEAD, 1), (rise(index) - EXTRA_LEAD + EXTRA_WIDTH, 0)]
+        steps += [(rise(index), 1), (rise(index) + PERIOD / 2, 0)]
     return pwl("vfb_src", "fb_src", steps)
 
 
@@ -167,7 +175,7 @@ def output_span(times, out, start, low, high):
         raise MeasureError(f"no OUT after {start / NS:.0f} ns")
     span = float(late.min()), float(late.max())
     if span[0] < low or span[1] > high:
-        raise MeasureError(f"OUT ran from {span[0]:.3f} to {span[1]:.3f} V after the dropped FB edge, "
+        raise MeasureError(f"OUT ran from {span[0]:.3f} to {span[1]:.3f} V after the extra FB edge, "
                            f"outside {low:.3f} to {high:.3f} V")
     return span
 
@@ -194,18 +202,18 @@ def measure(times, current, up, dn, level, edge, out=None, limits=None):
     stray = sum(high_time(times, up, dn, level, span[1], window[1]) for span, window in zip(spans, charges))
     delays = [(first - span[0] - 1 * NS, last - span[0] - 1 * NS) for (first, last), span in zip(gates, spans)]
     if edge:
-        # Check that the dropped FB edge left UP high for most of a period
+        # Check that the extra FB edge set DN until the REF rise
         if out is None or limits is None:
             raise MeasureError("the rising-edge mode needs OUT and its range")
-        dropped = high_time(times, up, dn, level, rise(DROPPED), rise(DROPPED + 1))
-        if dropped < 0.8 * PERIOD:
-            raise MeasureError(f"UP or DN high only {dropped / NS:.1f} ns after the dropped FB edge, "
+        extra = high_time(times, dn, dn, level, rise(SLIPPED) - PERIOD / 2, rise(SLIPPED) + 10 * NS)
+        if not 0.8 * EXTRA_LEAD < extra < EXTRA_LEAD + 10 * NS:
+            raise MeasureError(f"DN high {extra / NS:.1f} ns at the extra FB edge, not about {EXTRA_LEAD / NS:.0f} ns, "
                                "so the dividers may still run in phase")
-        span = output_span(times, out, rise(DROPPED), *limits)
+        span = output_span(times, out, rise(SLIPPED) - EXTRA_LEAD, *limits)
 
         phases = [max(abs(value) for value in found[start:start + RISING_MEASURED]) / ICP
                   for start in (0, RISING_MEASURED)]
-        return Result(found, max(phases), None, max(widths), max(steps), delays, stray, phases, dropped, span)
+        return Result(found, max(phases), None, max(widths), max(steps), delays, stray, phases, extra, span)
     pair = -sum(found) / (2 * ICP)
     return Result(found, abs(pair), pair, max(widths), max(steps), delays, stray)
 
@@ -247,7 +255,8 @@ def main():
           f"UP or DN high {result.stray / NS:.3f} ns away from the comparisons")
     print(f"code = {found.code}")
     if arguments.edge:
-        print(f"offset: dropped FB edge at {rise(DROPPED) / NS:.0f} ns, UP high {result.dropped / NS:.1f} ns, "
+        print(f"offset: extra FB edge {EXTRA_LEAD / NS:.0f} ns ahead of the REF rise at {rise(SLIPPED) / NS:.0f} ns, "
+              f"DN high {result.extra / NS:.1f} ns, "
               f"OUT from {result.out_span[0]:.3f} to {result.out_span[1]:.3f} V after it")
         for name, start, phase in zip(("in_phase", "antiphase"), (0, RISING_MEASURED), result.phases):
             for index, value in enumerate(result.charges[start:start + RISING_MEASURED]):

@@ -448,9 +448,30 @@ With both edges compared (EDGE low), a locked loop cancels the rising and fallin
 period. If REF has duty D and FB 50%, the two comparisons differ by (0.5 - D) T, so the loop settles
 where the pair figure, -(Q_rise + Q_fall)/(2 Icp), is zero and each comparison is left at -(0.5 - D) T/2
 and +(0.5 - D) T/2. The loop filter then gets -Icp abs(0.5 - D) T/2 and +Icp abs(0.5 - D) T/2 every
-period, a ripple at the reference frequency of up to Icp abs(0.5 - D) T/(2 C2) on OUT. With the filter
-above (C2 50 pF) that is 12.5 mV at 45% duty and 2 MHz, and 25 mV at 1 MHz. The double-edge mode
-therefore needs REF and FB at 50% duty, so that each comparison's shift, abs(0.5 - D) T/2, stays under
+period, a ripple on OUT at the reference frequency. Between the two opposite steps C2 shares its charge
+with C1 through R1 (time constant R1 C1 C2/(C1 + C2), 227 ns), so the ripple exceeds one comparison's
+step, Icp abs(0.5 - D) T/(2 C2). The model's ``duty_ripple`` solves the filter's periodic steady state
+for these two pulses. With the filter above and REF at 45% duty it gives the following ripple (model,
+``make model-ripple``, which needs no simulation; the model's unit tests check it against a transient
+of the filter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - REF
+     - One comparison's step
+     - Ripple, peak to peak
+   * - 1 MHz
+     - 25.0 mV
+     - 41.0 mV
+   * - 2 MHz
+     - 12.5 mV
+     - 17.7 mV
+   * - 4 MHz
+     - 6.25 mV
+     - 7.7 mV
+
+The double-edge mode therefore needs REF and FB at 50% duty, so that each comparison's shift, abs(0.5 - D) T/2, stays under
 the 150 ps offset limit: duty within 50 +- 0.03% at 1 MHz and 50 +- 0.12% at 4 MHz, as a
 divide-by-two flip-flop gives.
 

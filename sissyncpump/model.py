@@ -280,6 +280,14 @@ def lock_offset(model, out_v, reach_s=2e-9):
     return (low + high) / 2
 
 
+def local_gain(model, out_v, reach_s=50e-12):
+    """Phase-to-charge gain near zero skew, over Icp: the mean slope of the rising and falling charges
+    from -reach to +reach, as a locked loop sees it."""
+    slopes = [(float(charge(model, reach_s, out_v, edge)) - float(charge(model, -reach_s, out_v, edge))) / (2 * reach_s)
+              for edge in EDGES]
+    return sum(slopes) / len(slopes) / ICP
+
+
 def leakage(model, out_v, temp_c):
     """I_leak(V, T), the standby current's magnitude, from points at two temperatures.
 

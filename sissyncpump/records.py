@@ -134,6 +134,8 @@ def collect_samples(folder):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
+    ripple = commands.add_parser("ripple")
+    ripple.add_argument("--duty", type=float, default=0.45, help="REF duty, with FB at 50%%")
     for name in ("inl", "duty", "yield"):
         command = commands.add_parser(name)
         command.add_argument("parameters", help="parameters.json that the model bench wrote")
@@ -151,6 +153,16 @@ def main(arguments=None):
             print(",".join(SAMPLE_FIELDS))
             for row in rows:
                 print(",".join(f"{value:.6e}" if isinstance(value, float) else str(value) for value in row))
+            return 0
+
+        if options.command == "ripple":
+            print(f"records: OUT ripple at lock with both edges compared, REF at {options.duty:.0%} duty, "
+                  f"Icp {ICP * 1e6:.0f} uA, R1 {model.LOOP_R1 / 1e3:.0f} kOhm, C1 {model.LOOP_C1 * 1e12:.0f} pF, "
+                  f"C2 {model.LOOP_C2 * 1e12:.0f} pF")
+            for frequency in (1e6, 2e6, 4e6):
+                step = ICP * abs(options.duty - 0.5) / frequency / (2 * model.LOOP_C2)
+                print(f"records: {frequency / 1e6:.0f} MHz, one comparison's step {step * 1e3:.2f} mV")
+                print(f"ripple_{frequency / 1e6:.0f}mhz_mv = {model.duty_ripple(options.duty, frequency) * 1e3:.2f}")
             return 0
 
         parameters = model.Parameters.load(options.parameters)

@@ -27,12 +27,12 @@ def comparisons(edge):
     return rises if edge else [rises[0], rises[0] + offset.PERIOD / 2]
 
 
-def traces(edge, charges, step=5 * PS, fine_end=5 * NS, missing_dn=None, falling=0.0, dropped=offset.PERIOD):
+def traces(edge, charges, step=5 * PS, fine_end=5 * NS, missing_dn=None, falling=0.0, extra=offset.EXTRA_LEAD + 3 * NS):
     """Time, OUT current, UP and DN of comparisons that each put a known charge into OUT.
 
     UP and DN overlap 0.9 ns at each comparison; falling adds an UP-only pulse of that width at REF's
-    fall of a 45% duty, as a PFD that ignores EDGE would give. In the rising-edge mode the dropped FB
-    edge leaves UP high for the dropped width.
+    fall of a 45% duty, as a PFD that ignores EDGE would give. In the rising-edge mode the extra FB
+    edge sets DN for the extra width, up to the overlap of the REF rise that follows it.
     """
     centres = comparisons(edge)
     grids = [np.arange(0, offset.run_stop(edge) + NS, NS)]
@@ -50,16 +50,17 @@ def traces(edge, charges, step=5 * PS, fine_end=5 * NS, missing_dn=None, falling
             pulse = (times >= centre + 225 * NS) & (times < centre + 225 * NS + falling)
             up[pulse] = VDD
             current[pulse] = ICP
-    if edge and dropped:
-        start = offset.rise(offset.DROPPED) + 2 * NS
-        up[(times >= start) & (times < start + dropped)] = VDD
+    if edge and extra:
+        stop = offset.rise(offset.SLIPPED) + 2.9 * NS
+        dn[(times >= stop - extra) & (times < stop)] = VDD
+        up[(times >= stop - 0.9 * NS) & (times < stop)] = VDD
     return times, current, up, dn
 
 
 def output(times, low=0.9, high=1.1, before=1.0):
-    """OUT at high while the dropped FB edge leaves UP on, at low after it."""
-    dropped = offset.rise(offset.DROPPED)
-    return np.where(times < dropped, before, np.where(times < dropped + offset.PERIOD, high, low))
+    """OUT at high from the extra FB edge for a period, at low after it."""
+    start = offset.rise(offset.SLIPPED) - offset.EXTRA_LEAD
+    return np.where(times < start, before, np.where(times < start + offset.PERIOD, high, low))
 
 
 def measure(edge, charges, out_low=0.9, out_high=1.1, out_before=1.0, **options):
@@ -68,12 +69,12 @@ def measure(edge, charges, out_low=0.9, out_high=1.1, out_before=1.0, **options)
     return offset.measure(times, current, up, dn, VDD / 2, edge, out, LIMITS)
 
 
-def test_rising_bench_measures_each_phase_twice_around_the_dropped_edge():
+def test_rising_bench_measures_each_phase_twice_around_the_extra_edge():
     rises = offset.rising_edges(1)
-    dropped = offset.rise(offset.DROPPED)
-    print(f"rising comparisons at {[round(rise / NS) for rise in rises]} ns, FB edge dropped at {dropped / NS:.0f} ns")
+    extra = offset.rise(offset.SLIPPED) - offset.EXTRA_LEAD
+    print(f"rising comparisons at {[round(rise / NS) for rise in rises]} ns, extra FB edge at {extra / NS:.0f} ns")
     assert len(rises) == 2 * offset.RISING_MEASURED
-    assert max(rises[:2]) < dropped < min(rises[2:]) - 2 * offset.PERIOD
+    assert max(rises[:2]) + offset.PERIOD - 50 * NS < extra < min(rises[2:]) - offset.PERIOD
     assert offset.rising_edges(0) == [offset.FIRST_EDGE + offset.MEASURED * offset.PERIOD]
 
 
@@ -92,7 +93,7 @@ def test_rising_offset_is_the_worse_phase(charges, phases):
     assert result.pair is None
     assert result.overlap == pytest.approx(0.9 * NS, rel=0.02)
     assert [time for pair in result.delays for time in pair] == pytest.approx([2.0 * NS, 2.9 * NS] * 4, abs=10 * PS)
-    assert result.dropped == pytest.approx(offset.PERIOD, rel=0.01)
+    assert result.extra == pytest.approx(offset.EXTRA_LEAD + 3 * NS, rel=0.01)
     assert result.out_span == (0.9, 1.1)
 
 
@@ -109,18 +110,18 @@ def test_rising_window_holds_a_falling_comparison():
 
 
 @pytest.mark.parametrize("width", [0, 20 * NS, 300 * NS])
-def test_an_fb_edge_that_was_not_dropped_fails(width):
-    with pytest.raises(MeasureError, match="dropped FB edge"):
-        measure(1, (1 * FC,) * 4, dropped=width)
+def test_an_extra_fb_edge_that_did_not_set_dn_fails(width):
+    with pytest.raises(MeasureError, match="extra FB edge"):
+        measure(1, (1 * FC,) * 4, extra=width)
 
 
 @pytest.mark.parametrize("low, high", [(0.65, 1.1), (0.9, 1.4), (0.9, math.nan)])
-def test_out_outside_the_range_after_the_dropped_edge_fails(low, high):
+def test_out_outside_the_range_after_the_extra_edge_fails(low, high):
     with pytest.raises(MeasureError, match="OUT"):
         measure(1, (1 * FC,) * 4, out_low=low, out_high=high)
 
 
-def test_out_before_the_dropped_edge_is_not_judged():
+def test_out_before_the_extra_edge_is_not_judged():
     result = measure(1, (1 * FC,) * 4, out_before=0.2)
     assert result.out_span == (0.9, 1.1)
 
@@ -206,7 +207,7 @@ def test_rising_deck_sets_edge_and_ticks_the_rises_alone():
     assert lines[-1].endswith(" v(out)")
 
 
-def test_rising_deck_drops_one_fb_pulse():
+def test_rising_deck_adds_one_fb_pulse():
     corner = types.SimpleNamespace(root="/project")
     lines, stop = offset.deck(corner, 0.45, 1)
     source = next(line for line in lines if line.startswith("vfb_src"))
@@ -215,9 +216,9 @@ def test_rising_deck_drops_one_fb_pulse():
     levels = points[1::2]
     rises = [(early + late) / 2 for early, late, before, after in zip(times, times[1:], levels, levels[1:])
              if before == "0" and after == "{vdd}"]
-    expected = [offset.rise(index) for index in range(int((stop - offset.FIRST_EDGE) // offset.PERIOD) + 1)
-                if index != offset.DROPPED]
-    print(f"FB rises {len(rises)}, dropped at {offset.rise(offset.DROPPED) / NS:.0f} ns")
+    expected = sorted([offset.rise(index) for index in range(int((stop - offset.FIRST_EDGE) // offset.PERIOD) + 1)]
+                      + [offset.rise(offset.SLIPPED) - offset.EXTRA_LEAD])
+    print(f"FB rises {len(rises)}, the extra one at {expected[offset.SLIPPED] / NS:.0f} ns")
     assert rises == pytest.approx(expected, abs=1 * PS)
 
 

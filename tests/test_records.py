@@ -105,3 +105,15 @@ def test_duty_record_prints_the_pair_figures_and_the_lock_offset(tmp_path, capsy
     assert "lock_offset_ps = -15.000" in printed
     (tmp_path / "garbled.json").write_text('{"out_v": [0.7')
     assert records.main(["duty", str(tmp_path / "garbled.json")]) == 1
+
+
+def test_ripple_record_prints_each_frequency(capsys):
+    assert records.main(["ripple", "--duty", "0.45"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    print(f"ripple record: {printed}")
+    assert [float(printed[f"ripple_{mhz}mhz_mv"]) for mhz in (1, 2, 4)] == pytest.approx([40.99, 17.71, 7.67], abs=0.01)
+
+
+def test_ripple_record_refuses_a_duty_out_of_range(capsys):
+    assert records.main(["ripple", "--duty", "1.5"]) == 1
+    assert "failed" in capsys.readouterr().err
