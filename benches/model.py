@@ -334,6 +334,11 @@ def main():
     law = model.leakage(parameters, np.array(parameters.leak_v), 125.0)
     print("model: leakage law at 125 C " + ", ".join(f"{a * 1e12:.3f} pA" for a in law) + ", activation "
           + ", ".join(f"{e:.3f} eV" for e in model.activation_ev(parameters)))
+    own_temp = float(np.max(model.leakage(parameters, np.array(parameters.leak_v), corner.temp)))
+    coolest, hottest = model.leakage_range(parameters)
+    where = "inside" if coolest <= corner.temp <= hottest else "outside"
+    print(f"model: leakage law at the corner's {corner.temp:.0f} C, {own_temp * 1e12:.4g} pA, {where} "
+          f"the law's range of {coolest:.0f} to {hottest:.0f} C")
 
     print(f"gain_error_pct = {abs(errors[worst]):.4f}")
     print(f"lock_offset_ps = {lock * 1e12:.3f}")
@@ -342,8 +347,8 @@ def main():
     print(f"up_ua = {float(model.up_current(parameters, centre)) * 1e6:.4f}")
     print(f"dn_ua = {float(model.dn_current(parameters, centre)) * 1e6:.4f}")
     print(f"overlap_ns = {parameters.overlap_s / NS:.4f}")
-    print(f"leak_model_na = {float(np.max(law)) * 1e9:.5f}")
-    print(f"leak_corner_na = {float(np.max(model.leakage(parameters, np.array(parameters.leak_v), corner.temp))) * 1e9:.3e}")
+    print(f"leak_125c_na = {float(np.max(law)) * 1e9:.5f}")
+    print(f"leak_corner_pa = {own_temp * 1e12:.4g}")
     print(f"noise_model_pa = {float(np.sqrt(model.noise_density(parameters, 100e3))) * 1e12:.3f}")
     print(f"code = {found.code}")
     tester.report_cpu()

@@ -296,7 +296,15 @@ def leakage(model, out_v, temp_c):
         I_leak(V, T) = I_hot(V) exp(-(E_a(V) / k) (1/T - 1/T_hot)),
         E_a(V) = k ln(I_hot / I_warm) / (1/T_warm - 1/T_hot),
 
-    so it stays positive and rises with temperature.
+    so it stays positive and rises with temperature. E_a comes out near silicon's band gap (1.0 to
+    1.24 eV), as for junction diffusion current.
+
+    The law holds from T_warm to T_hot (85 to 125 C as the model bench takes its points), the
+    range that leakage_range gives. Below it the law is an extrapolation of the diffusion current
+    alone, under 0.3 pA at 85 C and about 1e-20 A at -40 C, that no bench can check: at ss and
+    -40 C the transistors' DC current into OUT is 0.7 fA with the clocks stopped, which is gmin's
+    floor at 1e-15 S, and with the clocks running a transient's average moves between -0.8 and
+    +0.1 pA with its tolerances and windows.
     """
     kelvin = np.asarray(temp_c, dtype=float) + ZERO_CELSIUS
     warm = model.leak_warm_c + ZERO_CELSIUS
@@ -305,6 +313,11 @@ def leakage(model, out_v, temp_c):
     current_hot = np.interp(out_v, model.leak_v, np.log(model.leak_hot_a))
     slope = np.interp(out_v, model.leak_v, activation)
     return np.exp(current_hot - slope * (1 / kelvin - 1 / hot))
+
+
+def leakage_range(model):
+    """Lowest and highest temperature, in C, at which leakage holds."""
+    return model.leak_warm_c, model.leak_hot_c
 
 
 def activation_ev(model):

@@ -199,6 +199,42 @@ def test_leakage_of_the_ff_hot_points_at_each_corner_temperature(temp):
         assert worst < 0.01 * 0.0185e-9
 
 
+CORNER_TEMPS = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
+
+
+def test_leakage_range_is_its_two_points():
+    assert model.leakage_range(pump()) == (85, 125)
+    assert model.leakage_range(pump(leak_warm_c=60, leak_hot_c=150)) == (60, 150)
+
+
+@pytest.mark.parametrize("temp", [85.0, 125.0])
+def test_leakage_at_the_range_ends_is_its_points(temp):
+    leaky = pump()
+    points = leaky.leak_warm_a if temp == 85 else leaky.leak_hot_a
+    got = model.leakage(leaky, np.array([0.7, 1.35]), temp)
+    print(f"law at the range end {temp:.0f} C: {got * 1e12} pA")
+    assert got == pytest.approx(points, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_TEMPS))
+def test_leakage_at_each_corner_temperature(corner):
+    temp = CORNER_TEMPS[corner]
+    leaky = pump()
+    low, high = model.leakage_range(leaky)
+
+    # Arrhenius from the 85 and 125 C points at 0.7 V, worked out here
+    energy = math.log(18e-12 / 0.5e-12) / (1 / (85 + 273.15) - 1 / (125 + 273.15))
+    expected = 18e-12 * math.exp(-energy * (1 / (temp + 273.15) - 1 / (125 + 273.15)))
+    got = float(model.leakage(leaky, 0.7, temp))
+    inside = low <= temp <= high
+    print(f"{corner} at {temp:.0f} C: {got:.3e} A, {'inside' if inside else 'outside'} the law's range")
+    assert got == pytest.approx(expected, rel=1e-9)
+    assert got > 0
+    assert inside == (corner == "ff_hot")
+    if not inside:
+        assert got < 0.5e-12
+
+
 def sharing(up, dn, edge="rise"):
     """A pump whose switch edges share charge on one comparison: up and dn in fC at 25 and 100 ps."""
     return pump(**{f"sharing_up_{edge}_c": [q * 1e-15 for q in up], f"sharing_dn_{edge}_c": [q * 1e-15 for q in dn]})
