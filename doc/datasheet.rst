@@ -573,7 +573,10 @@ Q_sh is the charge that the steering switches' edges leave in OUT once UP and DN
 together: zero at zero skew, it grows over about the width of the switch edges and then holds, and the
 model interpolates it linearly between the sharing points at 40, 80, 160 and 400 ps and 2 ns either
 way. The model also gives the standby leakage I_leak(V, T), which follows an Arrhenius law through two
-points at 85 and 125 C at each of three levels, and the output current noise with both sources on,
+points at 85 and 125 C at each of three levels. The law holds over that range. Below 85 C it gives the
+junction diffusion current alone, under 0.3 pA, where the transistors' current is below what a
+transient resolves, so the law's figure at 27 C and -40 C is not checked. The model also gives the
+output current noise with both sources on,
 S_i(f) = S_white + S_filtered / (1 + (f / f_c)^2) + K / f, where f_c is the gate filters' pole.
 
 The ``model`` bench builds the model at each corner from block runs of the macro with OUT forced:

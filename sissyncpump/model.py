@@ -300,11 +300,10 @@ def leakage(model, out_v, temp_c):
     1.24 eV), as for junction diffusion current.
 
     The law holds from T_warm to T_hot (85 to 125 C as the model bench takes its points), the
-    range that leakage_range gives. Below it the law is an extrapolation of the diffusion current
-    alone, under 0.3 pA at 85 C and about 1e-20 A at -40 C, that no bench can check: at ss and
-    -40 C the transistors' DC current into OUT is 0.7 fA with the clocks stopped, which is gmin's
-    floor at 1e-15 S, and with the clocks running a transient's average moves between -0.8 and
-    +0.1 pA with its tolerances and windows.
+    range that leakage_range gives. Below it the law extrapolates the diffusion current alone
+    (about 1e-20 A at -40 C), and no bench can check it there. The leak deck at ss_cold (extracted
+    cp) gave 0.7 fA with the clocks stopped, which is gmin's floor at 1e-15 S, and with the clocks
+    running averages of -0.8 to +0.1 pA that moved with reltol and the window.
     """
     kelvin = np.asarray(temp_c, dtype=float) + ZERO_CELSIUS
     warm = model.leak_warm_c + ZERO_CELSIUS
