@@ -3,8 +3,8 @@
 
 * Resolve femtoamps. At the default abstol of 1 pA the sign is solver noise, and the default gmin of
 * 1e-12 S across each junction passes about 1 pA at these levels. At 27 C and -40 C the averages are
-* still the solver's residue of the clock edges: at ss_cold this deck read -0.44 pA, and -0.84 to
-* +0.14 pA in 1 us windows at reltol 1e-4, against 0.7 fA with the clocks stopped.
+* still the solver's residue of the clock edges. At ss_cold this deck read -0.32 to -0.43 pA. Held at
+* the top level, 1 us windows read -0.84 to +0.14 pA at reltol 1e-4, and 0.7 fA with the clocks stopped.
 .options abstol=1e-15 gmin=1e-15
 
 * supplies: the macro's, and the bench buffers'
