@@ -20,7 +20,8 @@ FIRST_EDGE = 600 * NS
 MEASURED = 4
 """The rising edge whose comparison is measured, counted from the first, after settling ones."""
 RISING_MEASURED = 2
-"""Comparisons measured in each divider phase of the rising-edge mode, one on each phase of a divide-by-two PFD."""
+"""Comparisons measured in the rising-edge mode with the dividers in phase, and again in antiphase,
+one on each edge of the halved clocks."""
 SLIPPED = MEASURED + RISING_MEASURED
 """The REF rise that an extra FB pulse precedes in the rising-edge mode, which leaves the dividers in antiphase."""
 EXTRA_LEAD = 40 * NS
@@ -62,7 +63,7 @@ def fb_source(stop):
 
     The extra rise moves FB's divider a count ahead of REF's, as a missed REF edge would, but it
     pumps DN for EXTRA_LEAD alone. A dropped FB edge pumps UP for a whole period (25 pC), which took
-    OUT to within 9 mV of the top of the range at ss_cold.
+    OUT to within 9 mV of the top of the range in offset_rising at ss_cold (extracted cp).
     """
     steps = []
     for index in range(int((stop - FIRST_EDGE) // PERIOD) + 1):
