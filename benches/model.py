@@ -320,17 +320,19 @@ def main():
     worst = model.worst_point(errors)
     print(f"model: worst point {rows[worst][0]} at {rows[worst][1] / NS:+.3f} ns")
 
-    # Compare the gain near zero, the mean slope of both comparisons over -50 to +50 ps
-    near = CHECK_PAIRS[0]
-    transistor_local = np.mean([(measured[edge, near] - measured[edge, -near]) / (2 * near) for edge in model.EDGES]) / ICP
-    model_local = model.local_gain(parameters, centre, near)
-    print(f"model: gain near zero over +-{near * 1e12:.0f} ps, {transistor_local:.4f} Icp from the transistors, "
-          f"{model_local:.4f} Icp from the model")
     try:
         lock = model.lock_offset(parameters, centre)
     except model.ModelError as error:
         print(f"model: failed: {error!r}", file=sys.stderr)
         return 1
+
+    # Compare the gain near zero, the mean slope of both comparisons over -50 to +50 ps
+    near = CHECK_PAIRS[0]
+    transistor_near = np.mean([(measured[edge, near] - measured[edge, -near]) / (2 * near) for edge in model.EDGES]) / ICP
+    model_near = model.local_gain(parameters, centre, 0.0, near)
+    lock_gain = model.local_gain(parameters, centre, lock, 1e-12)
+    print(f"model: gain over +-{near * 1e12:.0f} ps, {transistor_near:.4f} Icp from the transistors, "
+          f"{model_near:.4f} Icp from the model; the model's slope at its lock offset {lock_gain:.4f} Icp")
     law = model.leakage(parameters, np.array(parameters.leak_v), 125.0)
     print("model: leakage law at 125 C " + ", ".join(f"{a * 1e12:.3f} pA" for a in law) + ", activation "
           + ", ".join(f"{e:.3f} eV" for e in model.activation_ev(parameters)))
@@ -342,8 +344,9 @@ def main():
 
     print(f"gain_error_pct = {abs(errors[worst]):.4f}")
     print(f"lock_offset_ps = {lock * 1e12:.3f}")
-    print(f"local_gain_icp = {model_local:.4f}")
-    print(f"local_gain_transistors_icp = {transistor_local:.4f}")
+    print(f"lock_gain_icp = {lock_gain:.4f}")
+    print(f"gain_50ps_icp = {model_near:.4f}")
+    print(f"gain_50ps_transistors_icp = {transistor_near:.4f}")
     print(f"up_ua = {float(model.up_current(parameters, centre)) * 1e6:.4f}")
     print(f"dn_ua = {float(model.dn_current(parameters, centre)) * 1e6:.4f}")
     print(f"overlap_ns = {parameters.overlap_s / NS:.4f}")

@@ -280,11 +280,15 @@ def lock_offset(model, out_v, reach_s=2e-9):
     return (low + high) / 2
 
 
-def local_gain(model, out_v, reach_s=50e-12):
-    """Phase-to-charge gain near zero skew, over Icp: the mean slope of the rising and falling charges
-    from -reach to +reach, as a locked loop sees it."""
-    slopes = [(float(charge(model, reach_s, out_v, edge)) - float(charge(model, -reach_s, out_v, edge))) / (2 * reach_s)
-              for edge in EDGES]
+def local_gain(model, out_v, centre_s=0.0, reach_s=50e-12):
+    """Phase-to-charge gain over Icp, the mean slope of the rising and falling charges from
+    centre - reach to centre + reach.
+
+    At the lock offset with a reach of 1 ps it is the slope that a locked loop sees, and the one
+    that lock_offset divides by. Q_sh is linear between its points, so that slope is exact.
+    """
+    slopes = [(float(charge(model, centre_s + reach_s, out_v, edge)) - float(charge(model, centre_s - reach_s, out_v, edge)))
+              / (2 * reach_s) for edge in EDGES]
     return sum(slopes) / len(slopes) / ICP
 
 

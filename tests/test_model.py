@@ -413,3 +413,17 @@ def test_periodic_response_refuses_a_net_charge():
         model.periodic_response([(0.0, 25 * NS, -ICP), (225 * NS, 260 * NS, ICP)], 500 * NS)
     with pytest.raises(model.ModelError, match="outside"):
         model.periodic_response([(0.0, 25 * NS, -ICP), (490 * NS, 515 * NS, ICP)], 500 * NS)
+
+
+def test_local_gain_adds_the_shared_charge_slope():
+    assert model.local_gain(pump(), 1.0) == pytest.approx(1.0, rel=1e-9)
+
+    # 0.2 fC over 25 ps on the UP side of the rising comparison, -0.15 fC on the DN side
+    shared = sharing([0.2, 1.0], [-0.15, -0.6])
+    up_side = 1 + 0.5 * 0.2e-15 / 25e-12 / ICP
+    dn_side = 1 + 0.5 * 0.15e-15 / 25e-12 / ICP
+    print(f"gain at +10 ps {model.local_gain(shared, 1.0, 10e-12, 1e-12):.4f} Icp, at -10 ps "
+          f"{model.local_gain(shared, 1.0, -10e-12, 1e-12):.4f} Icp")
+    assert model.local_gain(shared, 1.0, 10e-12, 1e-12) == pytest.approx(up_side, rel=1e-9)
+    assert model.local_gain(shared, 1.0, -10e-12, 1e-12) == pytest.approx(dn_side, rel=1e-9)
+    assert model.local_gain(shared, 1.0, 0.0, 20e-12) == pytest.approx((up_side + dn_side) / 2, rel=1e-9)
