@@ -451,9 +451,9 @@ and +(0.5 - D) T/2. The loop filter then gets -Icp abs(0.5 - D) T/2 and +Icp abs
 period, a ripple on OUT at the reference frequency. Between the two opposite steps C2 shares its charge
 with C1 through R1 (time constant R1 C1 C2/(C1 + C2), 227 ns), so the ripple exceeds one comparison's
 step, Icp abs(0.5 - D) T/(2 C2). The model's ``duty_ripple`` solves the filter's periodic steady state
-for these two pulses. With the filter above and REF at 45% duty it gives the following ripple (model,
-``make model-ripple``, which needs no simulation; the model's unit tests check it against a transient
-of the filter):
+for these two pulses. With the filter above and REF at 45% duty it gives the ripple below (model,
+``make model-ripple`` at commit 77a9d39, which needs no simulation). The model's unit tests check it
+against a transient of the filter.
 
 .. list-table::
    :header-rows: 1
