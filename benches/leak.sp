@@ -1,6 +1,12 @@
 * sissyncpump standby leakage bench
 .include macro_cells.sp
 
+* Resolve femtoamps. At the default abstol of 1 pA the sign is solver noise, and the default gmin of
+* 1e-12 S across each junction passes about 1 pA at these levels. At 27 C and -40 C the averages are
+* still the solver's residue of the clock edges. At ss_cold this deck read -0.32 to -0.43 pA. Held at
+* the top level, 1 us windows read -0.84 to +0.14 pA at reltol 1e-4, and 0.7 fA with the clocks stopped.
+.options abstol=1e-15 gmin=1e-15
+
 * supplies: the macro's, and the bench buffers'
 vdd vdd 0 {vdd}
 vio vio 0 {vdd}
@@ -29,6 +35,10 @@ meas tran i_low avg i(vforce) from=2u to=3u
 meas tran i_mid avg i(vforce) from=5u to=6u
 meas tran i_high avg i(vforce) from=8u to=9u
 let leak_na = 1e9 * max(abs(i_low), max(abs(i_mid), abs(i_high)))
+let leak_low_pa = 1e12 * i_low
+let leak_mid_pa = 1e12 * i_mid
+let leak_high_pa = 1e12 * i_high
+print leak_low_pa leak_mid_pa leak_high_pa
 print leak_na
 .endc
 .end

@@ -451,9 +451,30 @@ With both edges compared (EDGE low), a locked loop cancels the rising and fallin
 period. If REF has duty D and FB 50%, the two comparisons differ by (0.5 - D) T, so the loop settles
 where the pair figure, -(Q_rise + Q_fall)/(2 Icp), is zero and each comparison is left at -(0.5 - D) T/2
 and +(0.5 - D) T/2. The loop filter then gets -Icp abs(0.5 - D) T/2 and +Icp abs(0.5 - D) T/2 every
-period, a ripple at the reference frequency of up to Icp abs(0.5 - D) T/(2 C2) on OUT. With the filter
-above (C2 50 pF) that is 12.5 mV at 45% duty and 2 MHz, and 25 mV at 1 MHz. The double-edge mode
-therefore needs REF and FB at 50% duty, so that each comparison's shift, abs(0.5 - D) T/2, stays under
+period, a ripple on OUT at the reference frequency. Between the two opposite steps C2 shares its charge
+with C1 through R1 (time constant R1 C1 C2/(C1 + C2), 227 ns), so the ripple exceeds one comparison's
+step, Icp abs(0.5 - D) T/(2 C2). The model's ``duty_ripple`` solves the filter's periodic steady state
+for these two pulses. With the filter above and REF at 45% duty it gives the ripple below (model,
+``make model-ripple`` at commit 77a9d39, which needs no simulation). The model's unit tests check it
+against a transient of the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - REF
+     - One comparison's step
+     - Ripple, peak to peak
+   * - 1 MHz
+     - 25.0 mV
+     - 41.0 mV
+   * - 2 MHz
+     - 12.5 mV
+     - 17.7 mV
+   * - 4 MHz
+     - 6.25 mV
+     - 7.7 mV
+
+The double-edge mode therefore needs REF and FB at 50% duty, so that each comparison's shift, abs(0.5 - D) T/2, stays under
 the 150 ps offset limit: duty within 50 +- 0.03% at 1 MHz and 50 +- 0.12% at 4 MHz, as a
 divide-by-two flip-flop gives.
 
@@ -581,7 +602,10 @@ Q_sh is the charge that the steering switches' edges leave in OUT once UP and DN
 together: zero at zero skew, it grows over about the width of the switch edges and then holds, and the
 model interpolates it linearly between the sharing points at 40, 80, 160 and 400 ps and 2 ns either
 way. The model also gives the standby leakage I_leak(V, T), which follows an Arrhenius law through two
-points at 85 and 125 C at each of three levels, and the output current noise with both sources on,
+points at 85 and 125 C at each of three levels. The law holds over that range. Below 85 C it gives the
+junction diffusion current alone, under 0.3 pA, where the transistors' current is below what a
+transient resolves, so the law's figure at 27 C and -40 C is not checked. The model also gives the
+output current noise with both sources on,
 S_i(f) = S_white + S_filtered / (1 + (f / f_c)^2) + K / f, where f_c is the gate filters' pole.
 
 The ``model`` bench builds the model at each corner from block runs of the macro with OUT forced:
