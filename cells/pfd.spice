@@ -141,8 +141,9 @@ Xdnb_out dnb_1 DNB VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ drives 20 fF of switch 
 * toggle flip-flop, rising edge, cleared low
 * A static master-slave pair with pass-gate inputs and clocked keepers. The pass gates run on
 * local two-phase clocks from a cross-coupled NOR pair, so the master has shut before the slave
-* opens and Q can never race back into the master. The keepers are long, so a pass gate's driver
-* always overrides the keeper of the node that it writes while the phases change.
+* opens and Q can never race back into the master. The keepers' pass gates are long, so a pass
+* gate's driver always overrides the keeper of the node that it writes while the phases change,
+* and the keepers' inverters stay minimum to keep QB's edges sharp and alike.
 .subckt pfd_divider CK CLEAR_B Q QB VP VN
 Xclear_inv CLEAR_B clear VP VN VP pfd_inv $ minimum, static
 
@@ -159,17 +160,17 @@ Xslave_on slave_on_b slave_on VP VN VP pfd_inv $ minimum, turns off last and fre
 XMmaster_in_n Q master_on master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 XMmaster_in_p Q master_on_b master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmaster_gate master clear master_b VP VN VP pfd_nor2 $ default, the clear sets master_b low
-Xmaster_keep master_b master_keep VP VN VP pfd_inv nlen=1 plen=1 $ long, weaker than the pass gate's driver
-XMmaster_keep_n master_keep master_on_b master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XMmaster_keep_p master_keep master_on master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xmaster_keep master_b master_keep VP VN VP pfd_inv $ minimum, light load on master_b
+XMmaster_keep_n master_keep master_on_b master VN sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weaker than the pass gate's driver
+XMmaster_keep_p master_keep master_on master VP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weaker than the pass gate's driver
 
 * slave, open while CK is high
 XMslave_in_n master_b slave_on slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 XMslave_in_p master_b slave_on_b slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xslave_gate slave CLEAR_B QB VP VN VP pfd_nand2 $ default, the clear sets QB high
-Xslave_keep QB slave_keep VP VN VP pfd_inv nlen=1 plen=1 $ long, weaker than the pass gate's driver
-XMslave_keep_n slave_keep slave_on_b slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XMslave_keep_p slave_keep slave_on slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xslave_keep QB slave_keep VP VN VP pfd_inv $ minimum, light load on QB
+XMslave_keep_n slave_keep slave_on_b slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weaker than the pass gate's driver
+XMslave_keep_p slave_keep slave_on slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weaker than the pass gate's driver
 
 * output, fed back as the next state
 Xq QB Q VP VN VP pfd_inv $ minimum
