@@ -649,7 +649,27 @@ Divider toggles missed at 125 C
    buffered by two inverters and fed back from the last one, so the master has shut before the
    slave opens and the reverse. Its keepers are L 1 inverters, weaker than any pass gate's driver,
    so a keeper that is still on while its latch opens cannot win. ``pfd_hold_rising`` is met at the
-   three corners and all sixteen crossing corners (0.80 to 1.40 ns, schematic detector).
+   three corners and all sixteen crossing corners (0.71 to 1.32 ns, schematic detector, commit
+   610fc5b), and under 30 mismatch samples at ss, 1.98 V, 125 C (``make mismatch-hot``, 0.85 to 1.44
+   ns, with the first keepers below).
+
+Divider keepers loading QB
+   The first repair made each keeper an L 1 inverter. Its gate loaded QB and master_b with about seven
+   times a minimum gate, which slowed QB's edges unequally, and with the dividers in antiphase each
+   flip-flop's clock then arrived early on one edge and late on the other: ``offset_rising`` read
+   49.6 ps in antiphase at tt against 12.2 ps in phase. The keepers are now minimum inverters behind
+   L 1 pass gates, which are as weak and load only the phases. The antiphase figure at tt fell to 15.1
+   ps, and at ss_cold it reads 76.8 ps (``offset_rising`` at tt and ss_cold, commit 610fc5b's circuit,
+   extracted ``cp``).
+
+Divider node margins
+   Probe runs of the ``pfd_hold_rising`` deck with the dividers' nodes saved, at every corner, with the
+   bench's 2 ns maximum step (circuit of commit 610fc5b, schematic detector, outside signoff with the
+   BSIM4 parameter check on, which reported no fatal check):
+   the two phases of each divider never stand above 0.36 V together, below an nMOS threshold, the
+   latch that a phase holds stays within 0.27 V of its rail while the other latch switches, neither
+   divider misses a toggle, and ref_late trails the divided ref_clk by at least 0.53 ns (sf, 1.98 V,
+   -40 C), so the release latch still shuts before a divided edge can reach a flip-flop.
 
 Wide-skew wake, open
    Beyond a quarter period of skew the opposite relation prevails, so in the rising-edge mode the
