@@ -65,39 +65,86 @@ Xfb_select fb_7 edge_b fb_half_b EDGE fb_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.
 Xref_quiet REF ref_late_b ref_1 ref_late ref_quiet VDD VSS VDD pfd_aoi22 $ default, any speed will do
 Xfb_quiet FB fb_late_b fb_1 fb_late fb_quiet VDD VSS VDD pfd_aoi22 $ default, any speed will do
 
-* present relation, both senses
-Xsame ref_early fb_1 ref_1 fb_early same VDD VSS VDD pfd_aoi22 $ default, drives the filter
-Xsame_b ref_early fb_early ref_1 fb_1 same_b VDD VSS VDD pfd_aoi22 $ default
+* present relation, high while REF and FB stand equal
+Xsame ref_early fb_1 ref_1 fb_early same VDD VSS VDD pfd_aoi22 $ default
 
-* prevailing relation filter
-XRfilt_1 same filt_1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XRfilt_2 filt_1 filt_2 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XRfilt_3 filt_2 filt_3 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XRfilt_4 filt_3 filt_4 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XRfilt_5 filt_4 filt VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XCfilt filt VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tau about 1 us
+* rising order, for the rising-edge mode
+* Set by a rising REF and cleared by a rising FB, so it is high from REF's rise to FB's.
+Xref_rise ref_1 ref_late ref_rise VDD VSS VDD pfd_nor2 $ default, high while a REF rise is in the delay line
+Xfb_rise fb_1 fb_late fb_rise VDD VSS VDD pfd_nor2 $ default, high while an FB rise is in the delay line
+Xorder fb_rise order_b order VDD VSS VDD pfd_nor2 $ default
+Xorder_b ref_rise order order_b VDD VSS VDD pfd_nor2 $ default
 
-* prevailing relation threshold with hysteresis
-* Each feedback device is five W 0.42 L 4 units in series, because a single L 20 device falls
-* in a model bin whose ss parameters fail ngspice's own check (Pclm not positive).
-XMsch_1 sch_p filt VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ long, little current with filt mid-rail
-XMsch_2 pol_b filt sch_p VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the nMOS, centres the thresholds
-XMsch_3_0 sch_p pol_b sch_p_fb1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
-XMsch_3_1 sch_p_fb1 pol_b sch_p_fb2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsch_3_2 sch_p_fb2 pol_b sch_p_fb3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsch_3_3 sch_p_fb3 pol_b sch_p_fb4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsch_3_4 sch_p_fb4 pol_b VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsch_4 sch_n filt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little current with filt mid-rail
-XMsch_5 pol_b filt sch_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little current with filt mid-rail
-XMsch_6_0 sch_n pol_b sch_n_fb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
-XMsch_6_1 sch_n_fb1 pol_b sch_n_fb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsch_6_2 sch_n_fb2 pol_b sch_n_fb3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsch_6_3 sch_n_fb3 pol_b sch_n_fb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsch_6_4 sch_n_fb4 pol_b VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpol_inv pol_b pol VDD VSS VDD pfd_inv $ minimum
+* relation whose intervals are timed
+Xlead_b EDGE order edge_b same lead_b VDD VSS VDD pfd_aoi22 $ default, static select
+Xlead lead_b lead VDD VSS VDD pfd_inv $ minimum
+
+* interval start pulses
+* A glitch of the relation shorter than this line starts no new interval. Each ramp is set
+* to its threshold in the pulse that starts its interval, and the other ramp waits for the
+* same pulse before it falls, so the pulse's width cancels.
+Xlead_1 lead lead_1 VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
+Xlead_2 lead_1 lead_2 VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
+Xlead_3 lead_2 lead_late_b VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
+Xlead_4 lead_late_b lead_late VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
+Xhigh_start lead_b lead_late high_start VDD VSS VDD pfd_nor2 $ default
+Xhigh_start_b high_start high_start_b VDD VSS VDD pfd_inv $ minimum
+Xlow_start lead lead_late_b low_start VDD VSS VDD pfd_nor2 $ default
+Xlow_start_b low_start low_start_b VDD VSS VDD pfd_inv $ minimum
+Xhigh_fall lead low_start high_fall VDD VSS VDD pfd_nor2 $ default
+Xlow_fall lead_b high_start low_fall VDD VSS VDD pfd_nor2 $ default
+
+* ramp bias
+* The sources and sinks are copies of one reference, so each interval is timed up and
+* down at the same rate and the comparison holds at every corner.
+XRbias_1 VDD bias_1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm, about 2 uA
+XRbias_2 bias_1 bias_2 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XRbias_3 bias_2 bias_3 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XRbias_4 bias_3 bias_4 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XRbias_5 bias_4 vbn VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XMbias_n vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reference diode, twelve times a sink
+XMbias_copy_0 vbp vbn bias_copy_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink, about 150 nA
+XMbias_copy_1 bias_copy_1 vbn bias_copy_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink
+XMbias_copy_on bias_copy_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink's switch, always on
+XMbias_p_0 vbp vbp bias_p_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source
+XMbias_p_1 bias_p_1 vbp bias_p_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source
+XMbias_p_on bias_p_2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source's switch, always on
+
+* high intervals timed
+* The ramp rises from its sense threshold through a high interval and falls through the
+* next low one, so its sense output rises once the low interval has outlasted the high.
+XMhigh_up_on high_up_2 lead_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XMhigh_up_1 high_up_1 vbp high_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
+XMhigh_up_0 ramp_high vbp high_up_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
+XMhigh_down_0 ramp_high vbn high_down_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
+XMhigh_down_1 high_down_1 vbn high_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
+XMhigh_down_on high_down_2 high_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XCramp_high ramp_high VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 0.5 V/us
+XMhigh_zero_n ramp_high high_start high_sense VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
+XMhigh_zero_p ramp_high high_start_b high_sense VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
+Xhigh_sense ramp_high high_sense VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ twice minimum, pulls the ramp to its threshold in the start pulse
+Xhigh_sharp high_sense high_over_b VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ as the sense inverter, so its threshold is the ramp's
+Xhigh_over high_over_b high_over VDD VSS VDD pfd_inv $ minimum
+
+* low intervals timed
+XMlow_up_on low_up_2 lead VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XMlow_up_1 low_up_1 vbp low_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
+XMlow_up_0 ramp_low vbp low_up_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
+XMlow_down_0 ramp_low vbn low_down_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
+XMlow_down_1 low_down_1 vbn low_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
+XMlow_down_on low_down_2 low_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XCramp_low ramp_low VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 0.5 V/us
+XMlow_zero_n ramp_low low_start low_sense VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
+XMlow_zero_p ramp_low low_start_b low_sense VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
+Xlow_sense ramp_low low_sense VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ twice minimum, pulls the ramp to its threshold in the start pulse
+Xlow_sharp low_sense low_over_b VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ as the sense inverter, so its threshold is the ramp's
+Xlow_over low_over_b low_over VDD VSS VDD pfd_inv $ minimum
 
 * release window
-Xmatch same pol_b same_b pol match VDD VSS VDD pfd_aoi22 $ default
+* Open while the present interval has outlasted the one before it, which is never the
+* shorter interval inside an edge pair, and never the first interval after the clocks start.
+Xmatch_b lead_b high_over lead low_over match_b VDD VSS VDD pfd_aoi22 $ default
+Xmatch match_b match VDD VSS VDD pfd_inv $ minimum
 Xclosed ref_quiet fb_quiet match closed VDD VSS VDD pfd_nand3 $ default
 
 * release latch
