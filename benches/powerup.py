@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power-up bench: source gate settling, then the relation filter with running clocks."""
+"""Power-up bench: source gate settling, then the release window with starting clocks."""
 
 import argparse
 import dataclasses
@@ -9,7 +9,7 @@ import numpy as np
 
 import tester
 from session import SimulationError
-from sissyncpump.measure import MeasureError, edges, level_at
+from sissyncpump.measure import MeasureError, charge, edges, level_at, rising_edges
 from stimulus import NS
 
 US = 1e-6
@@ -28,33 +28,55 @@ GATE_SOLVER = "abstol=1e-13 chgtol=1e-17 method=gear"
 LATE_FRACTION = 0.25
 DRIFT_SHARE = 0.1
 
-# relation filter
-PERIOD = 1 * US
-CLOCK_START = 25 * US
-CLOCKS_RUN = 5 * US
-RELATION_NODES = {"ref": "ref", "fb": "fb", "filter": "xdut.xpfd.filt", "schmitt": "xdut.xpfd.pol_b",
-                  "closed": "xdut.xpfd.closed", "same": "xdut.xpfd.same"}
+# relation of the clocks
+CLOCK_START = 15 * US
+HOLD_DELAY = 20 * NS
+FB_DUTY = 0.5
+WHOLE = 2 * NS
+RELATION_NODES = {"ref": "ref", "fb": "fb", "hold": "hold", "closed": "xdut.xpfd.closed", "up": "xdut.up", "dn": "xdut.dn"}
 RELATION_RELTOL = 1e-3
 RELATION_SOLVER = "abstol=1e-12 chgtol=1e-14 method=gear"
 
 
 @dataclasses.dataclass(frozen=True)
 class Start:
-    """Levels of REF and FB while stopped, and the delay of each one's first edge after the clocks start."""
+    """Levels of REF and FB while stopped, then clocks with FB's rise skew after REF's (plus half a period in antiphase)."""
 
-    name: str
-    prevailing_same: bool
+    edge_mode: int
+    frequency: float
+    ref_duty: float
+    skew: float
     ref_stopped: int
     fb_stopped: int
-    ref_delay: float
-    fb_delay: float
+    antiphase: bool = False
+
+    @property
+    def period(self):
+        return 1 / self.frequency
+
+    @property
+    def name(self):
+        relation = "antiphase" if self.antiphase else "in phase"
+        stop = "equal" if self.ref_stopped == self.fb_stopped else "apart"
+        return (f"EDGE {self.edge_mode}, {self.frequency / 1e6:g} MHz, REF duty {100 * self.ref_duty:g} %, {relation}, "
+                f"FB {self.skew / NS:+g} ns, stopped {stop}")
 
 
-# Each start leaves the filter on the rail that opposes the relation of the running clocks.
-STARTS = [
-    Start("in_phase", True, 1, 0, PERIOD / 2, 0.0),
-    Start("antiphase", False, 0, 0, 0.0, PERIOD / 2),
-]
+def skewed_starts(edge_mode, frequencies, duties, skews, antiphase=False):
+    """Each relation from both stops: levels equal and levels apart."""
+    return [Start(edge_mode, frequency, duty, skew, 1, stopped, antiphase)
+            for frequency in frequencies for duty in duties for skew in skews for stopped in (1, 0)]
+
+
+# Each set holds, for every relation, one stop that agrees with it and one that opposes it.
+START_SETS = {
+    "ci": (skewed_starts(0, (1e6, 4e6), (0.5,), (50 * NS, -50 * NS))
+           + skewed_starts(0, (1e6,), (0.5,), (50 * NS, -50 * NS), antiphase=True)
+           + skewed_starts(1, (1e6, 4e6), (0.45,), (50 * NS, -50 * NS))),
+    "duty": skewed_starts(1, (1e6, 4e6), (0.2, 0.8), (50 * NS, -50 * NS)),
+    "wide": skewed_starts(1, (2e6,), (0.5,), tuple(sign * skew * NS for skew in (100, 150, 200, 225, 240)
+                                                   for sign in (1, -1))),
+}
 
 
 def ramp(level):
@@ -62,18 +84,24 @@ def ramp(level):
     return f"0 0 {RAMP / NS:.1f}n {level}"
 
 
-def clock_points(stopped, first_edge, vdd):
-    """PWL points of a clock that stands at a level, then toggles every half period from its first edge."""
-    half = PERIOD / 2
+def clock_points(stopped, first_rise, duty, period, stop, vdd):
+    """PWL points of a clock that stands at a level from VDD's ramp, then runs from CLOCK_START.
+
+    Its rising edges fall on first_rise plus whole periods, and its first edge is the first one after
+    CLOCK_START that leaves the stopped level.
+    """
+    events = []
+    rise = first_rise - 2 * period
+    while rise < stop:
+        events += [(rise, 1), (rise + duty * period, 0)]
+        rise += period
     points = [(0.0, 0.0), (RAMP, stopped * vdd)]
     level = stopped
-    edge = first_edge
-    stop = CLOCK_START + CLOCKS_RUN + PERIOD
-    while edge < stop:
-        points.append((edge - 0.05 * NS, level * vdd))
-        level = 1 - level
-        points.append((edge + 0.05 * NS, level * vdd))
-        edge += half
+    for time, new in events:
+        if time < CLOCK_START or new == level:
+            continue
+        points += [(time - 0.05 * NS, level * vdd), (time + 0.05 * NS, new * vdd)]
+        level = new
     return " ".join(f"{time / NS:.3f}n {value:g}" for time, value in points)
 
 
@@ -168,80 +196,109 @@ def gate_run(session, corner, mode, tighten):
     return settle, drift
 
 
-def relation_times(times, traces, level, prevailing_same, since):
-    """(window opens, Schmitt output crosses) after the first clock edge that follows since.
-
-    The release window is open while closed is low, and the Schmitt output (schmitt) is low while the
-    levels have agreed. It must start on the relation that opposes the clocks, cross to theirs and hold
-    it, and the window must first open while REF and FB stand in that relation (same high when equal).
-    """
-    ref, fb, schmitt, closed, same = (traces[name] for name in ("ref", "fb", "schmitt", "closed", "same"))
-    clock_edges = sorted(time for time in edges(times, ref, level) + edges(times, fb, level) if time > since)
-    if not clock_edges:
-        raise MeasureError("relation: the clocks never moved")
-    first = clock_edges[0]
-
-    def agrees(value):
-        return (value < level) == prevailing_same
-
-    if agrees(level_at(times, schmitt, first)):
-        raise MeasureError("relation: the Schmitt output already stood on the clocks' relation at their first edge")
-    if not agrees(schmitt[-1]):
-        raise MeasureError("relation: the Schmitt output ends the run on the opposing relation")
-    crossing = [time for time in edges(times, schmitt, level) if time > first][-1]
+def window_opens(times, closed, level, since):
+    """First fall of closed (the release window opening) after since."""
     openings = [time for time in edges(times, closed, level)
-                if time > first and level_at(times, closed, min(time + 1e-12, times[-1])) < level]
+                if time > since and level_at(times, closed, min(time + 1e-12, times[-1])) < level]
     if not openings:
-        raise MeasureError("relation: the release window never opened after the clocks started")
-    if (level_at(times, same, openings[0]) > level) != prevailing_same:
-        raise MeasureError("relation: the release window first opened on the opposing relation")
-    return openings[0] - first, crossing - first
+        raise MeasureError("window_opens: the release window never opened")
+    return openings[0]
 
 
-def relation_run(session, corner, edge_mode, start, tighten):
-    """Stopped clocks after VDD's ramp, then 1 MHz from a start that opposes the filter's rail."""
-    set_pins(session, corner, ["edge"] if edge_mode else [])
-    ref_points = clock_points(start.ref_stopped, CLOCK_START + start.ref_delay, corner.vdd)
-    fb_points = clock_points(start.fb_stopped, CLOCK_START + start.fb_delay, corner.vdd)
+def first_comparison(times, up, dn, level, release, span):
+    """(start, UP-less-DN width) of the first comparison after release, over span from its start."""
+    starts = [time for time in rising_edges(times, up, level) + rising_edges(times, dn, level) if time > release]
+    if not starts:
+        raise MeasureError("first_comparison: no UP or DN pulse after the release")
+    first = min(starts)
+    if first + span > times[-1]:
+        raise MeasureError("first_comparison: the run ends inside the first comparison's span")
+    width = charge(times, up, first - 1 * NS, first + span) - charge(times, dn, first - 1 * NS, first + span)
+    return first, width / (2 * level)
+
+
+def worst_error(results):
+    """The largest distance of a first comparison from its ideal, and its start's name."""
+    if not results:
+        raise MeasureError("worst_error: there is no start")
+    name, error = max(((name, abs(width - ideal)) for name, (width, ideal) in results.items()), key=lambda item: item[1])
+    if not np.isfinite(error):
+        raise MeasureError(f"worst_error: {name} has no finite width")
+    return error, name
+
+
+def relation_run(session, corner, start, tighten):
+    """Stopped clocks after VDD's ramp, then clocks and HOLD's fall 20 ns after their first edge."""
+    period = start.period
+    ref_rise = CLOCK_START + period
+    fb_rise = ref_rise + start.skew + (period / 2 if start.antiphase else 0)
+    spacing = period / 2 if start.edge_mode == 0 else period
+    stop = CLOCK_START + 4 * period + spacing
+    ref_points = clock_points(start.ref_stopped, ref_rise, start.ref_duty, period, stop + period, corner.vdd)
+    fb_points = clock_points(start.fb_stopped, fb_rise, FB_DUTY, period, stop + period, corner.vdd)
+    first_edge = min(float(points.split()[4].rstrip("n")) * NS + 0.05 * NS for points in (ref_points, fb_points))
+    hold_fall = first_edge + HOLD_DELAY
+
+    # standby levels, ACTIVE with VDD, HOLD falling while the relation is timed
+    set_pins(session, corner, ["active", "edge"] if start.edge_mode else ["active"])
+    hold_points = f"{ramp(corner.vdd)} {hold_fall / NS:.3f}n {corner.vdd} {hold_fall / NS + 0.1:.3f}n 0"
+    session.command(f"alter @vhold_src[pwl] = [ {hold_points} ]")
     session.command(f"alter @vref_src[pwl] = [ {ref_points} ]")
     session.command(f"alter @vfb_src[pwl] = [ {fb_points} ]")
     session.command(f"option reltol={RELATION_RELTOL / tighten:g} {RELATION_SOLVER}")
-    session.command(f"tran 1n {(CLOCK_START + CLOCKS_RUN) / NS}n 0 10n uic")
+    session.command(f"tran 1n {stop / NS:.1f}n 0 2n uic")
     times = session.vector("time")
     traces = {name: session.vector(node) for name, node in RELATION_NODES.items()}
-    opens, crossing = relation_times(times, traces, corner.vdd / 2, start.prevailing_same, RAMP)
-    # HOLD stays high, so the latch itself stays shut. The window is what would pass HOLD's fall.
-    print(f"powerup: EDGE {edge_mode}, {start.name}: filter at "
-          f"{level_at(times, traces['filter'], CLOCK_START - 1 * NS):.3f} V when the clocks start, Schmitt output "
-          f"crosses {crossing / US:.4f} us and the window opens {opens / US:.4f} us after their first edge")
-    return opens
+
+    # window and first comparison
+    level = corner.vdd / 2
+    clock_edges = sorted(time for time in edges(times, traces["ref"], level) + edges(times, traces["fb"], level)
+                         if time > CLOCK_START - 1 * NS)
+    if not clock_edges:
+        raise MeasureError(f"relation: the clocks never moved in {start.name}")
+    first = clock_edges[0]
+    opens = window_opens(times, traces["closed"], level, first) - first
+    released = [time for time in edges(times, traces["hold"], level) if time > CLOCK_START]
+    if not released:
+        raise MeasureError(f"relation: HOLD never fell in {start.name}")
+    begins, width = first_comparison(times, traces["up"], traces["dn"], level, released[0], 0.8 * spacing)
+    print(f"powerup: {start.name}: window opens {opens / US:.4f} us after the first edge, first comparison "
+          f"{(begins - first) / US:.4f} us after it, {width / NS:+.2f} ns against {start.skew / NS:+.0f} ns")
+    return opens, width
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tighten", type=float, default=1, help="divide every run's reltol by this, to check the figures")
-    tighten = parser.parse_args().tighten
+    parser.add_argument("--starts", choices=sorted(START_SETS), default="ci",
+                        help="ci: the bench's own starts with the gate runs; duty, wide: the rising-edge mode's "
+                             "duty ends and wide skews, without the gate runs")
+    arguments = parser.parse_args()
     corner = tester.Corner()
     session = tester.open_session(corner, "powerup.sp", deck(corner))
     try:
-        gates = {mode: gate_run(session, corner, mode, tighten) for mode in ("up", "dn")}
-        relations = {(edge_mode, start.name): relation_run(session, corner, edge_mode, start, tighten)
-                     for edge_mode in (0, 1) for start in STARTS}
+        gates = {}
+        if arguments.starts == "ci":
+            gates = {mode: gate_run(session, corner, mode, arguments.tighten) for mode in ("up", "dn")}
+        relations = {start.name: (start, *relation_run(session, corner, start, arguments.tighten))
+                     for start in START_SETS[arguments.starts]}
+        error, worst = worst_error({name: (width, start.skew) for name, (start, _, width) in relations.items()})
     except (SimulationError, MeasureError) as error:
         print(f"powerup: failed: {error}", file=sys.stderr)
         return 1
 
+    # figures
     figures = {}
     for mode, (settle, drift) in gates.items():
         figures[f"gate_settle_{mode}_us"] = f"{settle / US:.3f}"
         figures[f"gate_drift_{mode}_ppm"] = f"{1e6 * drift:.3g}"
-    figures["gate_settle_us"] = f"{max(settle for settle, _ in gates.values()) / US:.3f}"
-    for (edge_mode, name), settle in relations.items():
-        figures[f"relation_settle_edge{edge_mode}_{name}_us"] = f"{settle / US:.4f}"
-    # relation_settle_us is the time from the first clock edge until the release window first opens,
-    # the worst of the two starts in both modes. It can open only once the Schmitt output has taken
-    # the clocks' relation, and it must then open on that relation.
-    figures["relation_settle_us"] = f"{max(relations.values()) / US:.4f}"
+    if gates:
+        figures["gate_settle_us"] = f"{max(settle for settle, _ in gates.values()) / US:.3f}"
+    # relation_settle_us runs from the first clock edge until the release window first opens, the worst
+    # start. relation_first_error_ns is the first comparison after HOLD's fall against the skew, the worst start.
+    figures["relation_settle_us"] = f"{max(opens for _, opens, _ in relations.values()) / US:.4f}"
+    figures["relation_first_error_ns"] = f"{error / NS:.3f}"
+    print(f"powerup: worst first comparison in {worst}")
     print("\n".join(f"{name} = {value}" for name, value in figures.items()))
     tester.report_cpu()
     return 0

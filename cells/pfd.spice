@@ -68,15 +68,10 @@ Xfb_quiet FB fb_late_b fb_1 fb_late fb_quiet VDD VSS VDD pfd_aoi22 $ default, an
 * present relation, high while REF and FB stand equal
 Xsame ref_early fb_1 ref_1 fb_early same VDD VSS VDD pfd_aoi22 $ default
 
-* rising order, for the rising-edge mode
-* Set by a rising REF and cleared by a rising FB, so it is high from REF's rise to FB's.
-Xref_rise ref_1 ref_late ref_rise VDD VSS VDD pfd_nor2 $ default, high while a REF rise is in the delay line
-Xfb_rise fb_1 fb_late fb_rise VDD VSS VDD pfd_nor2 $ default, high while an FB rise is in the delay line
-Xorder fb_rise order_b order VDD VSS VDD pfd_nor2 $ default
-Xorder_b ref_rise order order_b VDD VSS VDD pfd_nor2 $ default
-
 * relation whose intervals are timed
-Xlead_b EDGE order edge_b same lead_b VDD VSS VDD pfd_aoi22 $ default, static select
+* Every edge of either input moves it, so the first edge after the clocks stand still
+* always starts a new interval. It is the same in both modes.
+Xlead_b same lead_b VDD VSS VDD pfd_inv $ minimum, light load on same
 Xlead lead_b lead VDD VSS VDD pfd_inv $ minimum
 
 * interval start pulses
