@@ -29,7 +29,7 @@ LATE_FRACTION = 0.25
 DRIFT_SHARE = 0.1
 
 # relation of the clocks
-CLOCK_START = 15 * US
+CLOCK_START = 0.2 * US
 HOLD_DELAY = 20 * NS
 FB_DUTY = 0.5
 WHOLE = 2 * NS
@@ -70,9 +70,8 @@ def skewed_starts(edge_mode, frequencies, duties, skews, antiphase=False):
 
 # Each set holds, for every relation, one stop that agrees with it and one that opposes it.
 START_SETS = {
-    "ci": (skewed_starts(0, (1e6, 4e6), (0.5,), (50 * NS, -50 * NS))
-           + skewed_starts(0, (1e6,), (0.5,), (50 * NS, -50 * NS), antiphase=True)
-           + skewed_starts(1, (1e6, 4e6), (0.45,), (50 * NS, -50 * NS))),
+    "ci": skewed_starts(0, (1e6, 4e6), (0.5,), (50 * NS, -50 * NS)) + skewed_starts(1, (1e6, 4e6), (0.45,), (50 * NS, -50 * NS)),
+    "antiphase": skewed_starts(0, (1e6, 4e6), (0.5,), (50 * NS, -50 * NS), antiphase=True),
     "duty": skewed_starts(1, (1e6, 4e6), (0.2, 0.8), (50 * NS, -50 * NS)),
     "wide": skewed_starts(1, (2e6,), (0.5,), tuple(sign * skew * NS for skew in (100, 150, 200, 225, 240)
                                                    for sign in (1, -1))),
@@ -84,8 +83,13 @@ def ramp(level):
     return f"0 0 {RAMP / NS:.1f}n {level}"
 
 
+def flat(level):
+    """PWL points of a pin that stands at level from the operating point on."""
+    return f"0 {level} 1 {level}"
+
+
 def clock_points(stopped, first_rise, duty, period, stop, vdd):
-    """PWL points of a clock that stands at a level from VDD's ramp, then runs from CLOCK_START.
+    """PWL points of a clock that stands at a level, then runs from CLOCK_START.
 
     Its rising edges fall on first_rise plus whole periods, and its first edge is the first one after
     CLOCK_START that leaves the stopped level.
@@ -95,7 +99,7 @@ def clock_points(stopped, first_rise, duty, period, stop, vdd):
     while rise < stop:
         events += [(rise, 1), (rise + duty * period, 0)]
         rise += period
-    points = [(0.0, 0.0), (RAMP, stopped * vdd)]
+    points = [(0.0, stopped * vdd)]
     level = stopped
     for time, new in events:
         if time < CLOCK_START or new == level:
@@ -132,14 +136,14 @@ def deck(corner):
     return lines
 
 
-def set_pins(session, corner, high):
+def set_pins(session, corner, high, points=ramp):
     """Standby at code 16, as the logic leaves reset, with the pins in high also raised with VDD."""
     levels = {pin: False for pin in STATIC_PINS}
     levels.update({f"trim{bit}": bool(TRIM_CODE >> bit & 1) for bit in range(5)})
     levels["hold"] = True
     levels.update({pin: True for pin in high})
     for pin, level in levels.items():
-        session.command(f"alter @v{pin}_src[pwl] = [ {ramp(corner.vdd if level else 0)} ]")
+        session.command(f"alter @v{pin}_src[pwl] = [ {points(corner.vdd if level else 0)} ]")
 
 
 def settle_time(times, values, band, after):
@@ -228,25 +232,30 @@ def worst_error(results):
 
 
 def relation_run(session, corner, start, tighten):
-    """Stopped clocks after VDD's ramp, then clocks and HOLD's fall 20 ns after their first edge."""
+    """Clocks stopped long enough to settle everything, then running, and HOLD's fall 20 ns after their first edge.
+
+    The run starts from the operating point at full VDD, which is the state after a long stop.
+    """
     period = start.period
-    ref_rise = CLOCK_START + period
+    ref_rise = CLOCK_START + period / 2
     fb_rise = ref_rise + start.skew + (period / 2 if start.antiphase else 0)
     spacing = period / 2 if start.edge_mode == 0 else period
-    stop = CLOCK_START + 4 * period + spacing
-    ref_points = clock_points(start.ref_stopped, ref_rise, start.ref_duty, period, stop + period, corner.vdd)
-    fb_points = clock_points(start.fb_stopped, fb_rise, FB_DUTY, period, stop + period, corner.vdd)
-    first_edge = min(float(points.split()[4].rstrip("n")) * NS + 0.05 * NS for points in (ref_points, fb_points))
+    ref_points = clock_points(start.ref_stopped, ref_rise, start.ref_duty, period, CLOCK_START + 5 * period, corner.vdd)
+    fb_points = clock_points(start.fb_stopped, fb_rise, FB_DUTY, period, CLOCK_START + 5 * period, corner.vdd)
+    first_edge = min(float(points.split()[2].rstrip("n")) * NS + 0.05 * NS for points in (ref_points, fb_points))
     hold_fall = first_edge + HOLD_DELAY
+    stop = first_edge + 2.5 * period + spacing
 
-    # standby levels, ACTIVE with VDD, HOLD falling while the relation is timed
-    set_pins(session, corner, ["active", "edge"] if start.edge_mode else ["active"])
-    hold_points = f"{ramp(corner.vdd)} {hold_fall / NS:.3f}n {corner.vdd} {hold_fall / NS + 0.1:.3f}n 0"
+    # supplies and standby levels at once, ACTIVE high, HOLD falling while the relation is timed
+    for source, level in (("vdd", corner.vdd), ("vio", corner.vdd), ("vforce", corner.centre)):
+        session.command(f"alter @{source}[pwl] = [ {flat(level)} ]")
+    set_pins(session, corner, ["active", "edge"] if start.edge_mode else ["active"], flat)
+    hold_points = f"0 {corner.vdd} {hold_fall / NS:.3f}n {corner.vdd} {hold_fall / NS + 0.1:.3f}n 0"
     session.command(f"alter @vhold_src[pwl] = [ {hold_points} ]")
     session.command(f"alter @vref_src[pwl] = [ {ref_points} ]")
     session.command(f"alter @vfb_src[pwl] = [ {fb_points} ]")
     session.command(f"option reltol={RELATION_RELTOL / tighten:g} {RELATION_SOLVER}")
-    session.command(f"tran 1n {stop / NS:.1f}n 0 2n uic")
+    session.command(f"tran 1n {stop / NS:.1f}n 0 10n")
     times = session.vector("time")
     traces = {name: session.vector(node) for name, node in RELATION_NODES.items()}
 
@@ -271,8 +280,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tighten", type=float, default=1, help="divide every run's reltol by this, to check the figures")
     parser.add_argument("--starts", choices=sorted(START_SETS), default="ci",
-                        help="ci: the bench's own starts with the gate runs; duty, wide: the rising-edge mode's "
-                             "duty ends and wide skews, without the gate runs")
+                        help="ci: the bench's own starts with the gate runs; antiphase, duty, wide: antiphase "
+                             "starts, the rising-edge mode's duty ends and its wide skews, without the gate runs")
     arguments = parser.parse_args()
     corner = tester.Corner()
     session = tester.open_session(corner, "powerup.sp", deck(corner))

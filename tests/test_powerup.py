@@ -142,7 +142,7 @@ def test_clock_stands_still_then_runs_on_its_rising_edges(stopped, duty):
         assert levels_after(points, rise + 1 * NS) == VDD
         assert levels_after(points, rise + duty * period + 1 * NS) == 0
     moments = [float(word.rstrip("n")) * NS for word in points.split()[0::2]]
-    first_edge = min(moment for moment in moments if moment > powerup.RAMP + 1 * NS)
+    first_edge = min(moment for moment in moments if moment > 0)
     assert powerup.CLOCK_START <= first_edge
     assert levels_after(points, first_edge + 1 * NS) != stopped * VDD
 
