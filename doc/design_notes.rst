@@ -56,6 +56,47 @@ Schmitt feedback in a model bin that fails its own check at ss
    (0.499 ns, schematic PFD, commit 5743ee0). ``release`` through signoff read 0.516 ns at ss_cold and
    0.188 ns at tt on the new netlist, and ``pfd_hold`` 1.58 ns at ss_cold.
 
+Release window opening inside an edge pair 0.456 us after the clocks start at ss_cold
+   The window was open while the present relation of REF and FB matched the prevailing one, which a
+   filter of REF XNOR FB (about 1 us) and a Schmitt trigger decided. With the clocks stopped at unequal
+   levels the filter rested on the apart rail, and when they started in phase with REF 50 ns ahead, the
+   stale relation matched the 50 ns skew intervals, so the window opened 5.6 ns after REF's fall with
+   FB's fall 44 ns away, and the Schmitt output crossed only at 1.10 us (design review, fourth round,
+   on the schematic detector). No filter of the levels can tell a long stop from a long run in the
+   other relation, so the filter and the trigger were removed. The window now times each interval of
+   REF XNOR FB against the one before it, with two ramps on 0.3 pF, one for intervals with the inputs
+   equal and one for intervals with them apart. Each ramp is set to its sense inverter's threshold as
+   its interval starts, rises through that interval and falls through the next one at the same current,
+   so its sense output turns once the later interval has outlasted the earlier. The window opens only
+   then. Inside an edge pair the skew interval is the shorter one, and the first interval after a stop
+   is timed against the stop, whose ramp has reached its top, so neither opens it. Both modes time REF
+   XNOR FB.
+
+Interval comparison 70 mV past the ramp's threshold, 270 ns late at ss_cold
+   The sense inverter (twice minimum) drove a minimum inverter, whose threshold lies away from the
+   point at which the sense inverter's input and output meet, so the ramp had to fall about 70 mV
+   below the level it was set to before the window opened (a scratch deck of the schematic ``pfd`` at
+   ss_cold, REF leading by 50 ns at 1 MHz). The second inverter is now a copy of the sense inverter.
+
+Ramp not set to its threshold within the start pulse at ss_cold
+   At 1.62 V the pass gate (W 0.84, L 0.5) that joins a ramp to its sense output conducts little near
+   mid-rail. In the same deck a ramp moved from 0.67 to 0.72 V in a 7 ns pulse against a threshold of
+   about 0.77 V. The gate is now W 1.68 and the pulse comes from four L 3 inverters. A pulse that long
+   would shorten every timed interval by its width, and at 4 MHz with a 50 ns skew (intervals of 50 and
+   75 ns) that would let the skew interval open the window, so the falling ramp now waits for the same
+   pulse and the width cancels. A ramp that is still off its threshold when the pulse ends only moves
+   the opening: one that started below opens the longer interval at once, and one that started above
+   opens the shorter one later still.
+
+Rising-order latch with no state at the operating point
+   For the rising-edge mode the intervals were first taken from a latch set by REF's rise and cleared by
+   FB's, which is independent of duty and tells a skew up to half a period. The latch has no defined
+   state with the clocks stopped. ``release_rising`` at tt then kept the window shut through the whole
+   first period (a release 3 ns before the REF rise at 520 ns gave its first comparison 505.9 ns
+   later), and a stop that leaves the latch set keeps the window open while the next REF rise starts a
+   pair, because a rise that does not move the latch starts no interval. The mode now times REF XNOR FB
+   like the double-edge mode, and the same deck catches that rise 5.9 ns after the release.
+
 Charge pump, trim DAC and bias
 ------------------------------
 
