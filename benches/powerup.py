@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import os
 import sys
 
 import numpy as np
@@ -33,7 +34,9 @@ CLOCK_START = 0.2 * US
 HOLD_DELAY = 20 * NS
 FB_DUTY = 0.5
 WHOLE = 2 * NS
-RELATION_NODES = {"ref": "ref", "fb": "fb", "hold": "hold", "closed": "xdut.xpfd.closed", "up": "xdut.up", "dn": "xdut.dn"}
+RELATION_PINS = ["ref", "fb", "active", "hold", "edge"]
+RELATION_NODES = {"ref": "ref", "fb": "fb", "hold": "hold", "closed": "xdut.closed", "up": "up", "dn": "dn"}
+SWITCH_LOAD = "20f"
 RELATION_RELTOL = 1e-3
 RELATION_SOLVER = "abstol=1e-12 chgtol=1e-14 method=gear"
 
@@ -131,19 +134,38 @@ def deck(corner):
         lines += [f"v{pin}_src {pin}_src 0 pwl({ramp(0)})", f"xb{pin} {pin}_src 0 0 vio vio {pin} sky130_fd_sc_hd__buf_2"]
     lines += [
         "xdut ref fb active hold edge trim0 trim1 trim2 trim3 trim4 test_up test_dn iref out vdd 0 sissyncpump",
-        ".save i(vforce) " + " ".join(f"v({node})" for node in RELATION_NODES.values()),
+        ".save i(vforce)",
     ]
     return lines
 
 
-def set_pins(session, corner, high, points=ramp):
+def set_pins(session, corner, high):
     """Standby at code 16, as the logic leaves reset, with the pins in high also raised with VDD."""
     levels = {pin: False for pin in STATIC_PINS}
     levels.update({f"trim{bit}": bool(TRIM_CODE >> bit & 1) for bit in range(5)})
     levels["hold"] = True
     levels.update({pin: True for pin in high})
     for pin, level in levels.items():
-        session.command(f"alter @v{pin}_src[pwl] = [ {points(corner.vdd if level else 0)} ]")
+        session.command(f"alter @v{pin}_src[pwl] = [ {ramp(corner.vdd if level else 0)} ]")
+
+
+def relation_deck(corner):
+    """The detector alone with the pump's switch gates as loads, for the relation runs."""
+    lines = [f"vdd vdd 0 {corner.vdd}"]
+    for pin in RELATION_PINS:
+        lines += [f"v{pin}_src {pin}_src 0 pwl({flat(0)})", f"xb{pin} {pin}_src 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"]
+    lines += ["xdut ref fb active hold edge up upb dn dnb vdd 0 pfd"]
+    lines += [f"c{node} {node} 0 {SWITCH_LOAD}" for node in ("up", "upb", "dn", "dnb")]
+    lines += [".save " + " ".join(f"v({node})" for node in RELATION_NODES.values())]
+    return lines
+
+
+def write_deck(corner, name, lines):
+    """A deck with signoff's header and netlist, written beside the bench's own."""
+    path = os.path.join(corner.folder, name)
+    with open(path, "w") as stream:
+        stream.write("\n".join([f"* {name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"', *lines, ".end"]) + "\n")
+    return path
 
 
 def settle_time(times, values, band, after):
@@ -234,7 +256,7 @@ def worst_error(results):
 def relation_run(session, corner, start, tighten):
     """Clocks stopped long enough to settle everything, then running, and HOLD's fall 20 ns after their first edge.
 
-    The run starts from the operating point at full VDD, which is the state after a long stop.
+    The run starts from the detector's operating point, which is its state after a long stop.
     """
     period = start.period
     ref_rise = CLOCK_START + period / 2
@@ -246,10 +268,9 @@ def relation_run(session, corner, start, tighten):
     hold_fall = first_edge + HOLD_DELAY
     stop = first_edge + 2.5 * period + spacing
 
-    # supplies and standby levels at once, ACTIVE high, HOLD falling while the relation is timed
-    for source, level in (("vdd", corner.vdd), ("vio", corner.vdd), ("vforce", corner.centre)):
-        session.command(f"alter @{source}[pwl] = [ {flat(level)} ]")
-    set_pins(session, corner, ["active", "edge"] if start.edge_mode else ["active"], flat)
+    # ACTIVE high, HOLD falling while the relation is timed
+    session.command(f"alter @vactive_src[pwl] = [ {flat(corner.vdd)} ]")
+    session.command(f"alter @vedge_src[pwl] = [ {flat(corner.vdd * start.edge_mode)} ]")
     hold_points = f"0 {corner.vdd} {hold_fall / NS:.3f}n {corner.vdd} {hold_fall / NS + 0.1:.3f}n 0"
     session.command(f"alter @vhold_src[pwl] = [ {hold_points} ]")
     session.command(f"alter @vref_src[pwl] = [ {ref_points} ]")
@@ -284,11 +305,15 @@ def main():
                              "starts, the rising-edge mode's duty ends and its wide skews, without the gate runs")
     arguments = parser.parse_args()
     corner = tester.Corner()
-    session = tester.open_session(corner, "powerup.sp", deck(corner))
     try:
+        # gate settling on the whole macro, then the detector alone
         gates = {}
         if arguments.starts == "ci":
+            session = tester.open_session(corner, "powerup.sp", deck(corner))
             gates = {mode: gate_run(session, corner, mode, arguments.tighten) for mode in ("up", "dn")}
+            session.load(write_deck(corner, "powerup_relation.sp", relation_deck(corner)))
+        else:
+            session = tester.open_session(corner, "powerup_relation.sp", relation_deck(corner))
         relations = {start.name: (start, *relation_run(session, corner, start, arguments.tighten))
                      for start in START_SETS[arguments.starts]}
         error, worst = worst_error({name: (width, start.skew) for name, (start, _, width) in relations.items()})
