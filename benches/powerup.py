@@ -276,7 +276,8 @@ def relation_run(session, corner, start, tighten):
     session.command(f"alter @vref_src[pwl] = [ {ref_points} ]")
     session.command(f"alter @vfb_src[pwl] = [ {fb_points} ]")
     session.command(f"option reltol={RELATION_RELTOL / tighten:g} {RELATION_SOLVER}")
-    session.command(f"tran 1n {stop / NS:.1f}n 0 10n")
+    # A 10 ns maximum step lets a step straddle the release, and the FB flip-flop then sets with its clock high.
+    session.command(f"tran 1n {stop / NS:.1f}n 0 2n")
     times = session.vector("time")
     traces = {name: session.vector(node) for name, node in RELATION_NODES.items()}
 
