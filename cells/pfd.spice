@@ -68,10 +68,17 @@ Xfb_quiet FB fb_late_b fb_1 fb_late fb_quiet VDD VSS VDD pfd_aoi22 $ default, an
 * present relation, high while REF and FB stand equal
 Xsame ref_early fb_1 ref_1 fb_early same VDD VSS VDD pfd_aoi22 $ default
 
+* rising edges counted, for the rising-edge mode
+* Each toggle moves about 1.5 ns after its input's rise, well inside the quiet terms'
+* 4.5 ns, so the window is shut before the relation below moves.
+Xref_toggle ref_early ref_1 ref_4 ref_3 ref_odd ref_odd_b VDD VSS pfd_toggle
+Xfb_toggle fb_early fb_1 fb_4 fb_3 fb_odd fb_odd_b VDD VSS pfd_toggle
+Xrising_same ref_odd fb_odd_b ref_odd_b fb_odd rising_same VDD VSS VDD pfd_aoi22 $ default, high while the counts agree
+
 * relation whose intervals are timed
-* Every edge of either input moves it, so the first edge after the clocks stand still
-* always starts a new interval. It is the same in both modes.
-Xlead_b same lead_b VDD VSS VDD pfd_inv $ minimum, light load on same
+* Every edge that the mode compares moves it, so the first such edge after the clocks stand
+* still always starts a new interval.
+Xlead_b EDGE rising_same edge_b same lead_b VDD VSS VDD pfd_aoi22 $ default, static select
 Xlead lead_b lead VDD VSS VDD pfd_inv $ minimum
 
 * interval start pulses
@@ -206,6 +213,29 @@ XMslave_keep_p slave_keep CK slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * output, fed back as the next state
 Xq QB Q VP VN VP pfd_inv $ minimum
 .ends pfd_divider
+
+* toggle flip-flop on a rising input
+* The master follows QB while the input and its late copy are both low, and the slave follows
+* the master while both are high, so the two are never open together. Both latches are kept.
+.subckt pfd_toggle IN IN_B LATE LATE_B Q QB VP VN
+Xmaster_open IN LATE master_open VP VN VP pfd_nor2 $ default
+Xmaster_open_b master_open master_open_b VP VN VP pfd_inv $ minimum
+Xslave_open IN_B LATE_B slave_open VP VN VP pfd_nor2 $ default
+Xslave_open_b slave_open slave_open_b VP VN VP pfd_inv $ minimum
+
+* master
+XMmaster_n QB master_open master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMmaster_p QB master_open_b master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xmaster_inv master master_b VP VN VP pfd_inv $ minimum
+Xmaster_keep master_b master VP VN VP pfd_inv wp=0.42 nlen=1 plen=1 $ L 1, the pass gate overdrives it
+
+* slave
+XMslave_n master slave_open slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMslave_p master slave_open_b slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+Xslave_inv slave QB VP VN VP pfd_inv $ minimum
+Xslave_keep QB slave VP VN VP pfd_inv wp=0.42 nlen=1 plen=1 $ L 1, the pass gate overdrives it
+Xq QB Q VP VN VP pfd_inv $ minimum
+.ends pfd_toggle
 
 * inverter, sized by its instance
 .subckt pfd_inv A Y VP VN NW wn=0.42 wp=0.84 nlen=0.15 plen=0.15
