@@ -222,6 +222,21 @@ def gate_run(session, corner, mode, tighten):
     return settle, drift
 
 
+def first_compared_edge(points, level, rising):
+    """Time at which a PWL clock first crosses level after CLOCK_START, or first rises through it."""
+    words = points.split()
+    moments = [float(word.rstrip("n")) * NS for word in words[0::2]]
+    values = [float(word) for word in words[1::2]]
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < level) == (after < level) or (rising and after < level):
+            continue
+        moment = moments[index - 1] + (level - before) * (moments[index] - moments[index - 1]) / (after - before)
+        if moment >= CLOCK_START:
+            return moment
+    raise MeasureError("first_compared_edge: the clock has no such edge")
+
+
 def window_opens(times, closed, level, since):
     """First fall of closed (the release window opening) after since."""
     openings = [time for time in edges(times, closed, level)
@@ -254,7 +269,8 @@ def worst_error(results):
 
 
 def relation_run(session, corner, start, tighten):
-    """Clocks stopped long enough to settle everything, then running, and HOLD's fall 20 ns after their first edge.
+    """Clocks stopped long enough to settle everything, then running, and HOLD's fall 20 ns after the first edge
+    that the mode compares (any edge with both edges compared, a rising one in the rising-edge mode).
 
     The run starts from the detector's operating point, which is its state after a long stop.
     """
@@ -264,7 +280,8 @@ def relation_run(session, corner, start, tighten):
     spacing = period / 2 if start.edge_mode == 0 else period
     ref_points = clock_points(start.ref_stopped, ref_rise, start.ref_duty, period, CLOCK_START + 5 * period, corner.vdd)
     fb_points = clock_points(start.fb_stopped, fb_rise, FB_DUTY, period, CLOCK_START + 5 * period, corner.vdd)
-    first_edge = min(float(points.split()[2].rstrip("n")) * NS + 0.05 * NS for points in (ref_points, fb_points))
+    rising = start.edge_mode == 1
+    first_edge = min(first_compared_edge(points, corner.vdd / 2, rising) for points in (ref_points, fb_points))
     hold_fall = first_edge + HOLD_DELAY
     stop = first_edge + 2.5 * period + spacing
 
@@ -276,14 +293,15 @@ def relation_run(session, corner, start, tighten):
     session.command(f"alter @vref_src[pwl] = [ {ref_points} ]")
     session.command(f"alter @vfb_src[pwl] = [ {fb_points} ]")
     session.command(f"option reltol={RELATION_RELTOL / tighten:g} {RELATION_SOLVER}")
-    # A 10 ns maximum step lets a step straddle the release, and the FB flip-flop then sets with its clock high.
+    # Keep the step at 2 ns. At 10 ns one step spans the release and the FB flip-flop sets with its clock high.
     session.command(f"tran 1n {stop / NS:.1f}n 0 2n")
     times = session.vector("time")
     traces = {name: session.vector(node) for name, node in RELATION_NODES.items()}
 
     # window and first comparison
     level = corner.vdd / 2
-    clock_edges = sorted(time for time in edges(times, traces["ref"], level) + edges(times, traces["fb"], level)
+    compared = rising_edges if rising else edges
+    clock_edges = sorted(time for time in compared(times, traces["ref"], level) + compared(times, traces["fb"], level)
                          if time > CLOCK_START - 1 * NS)
     if not clock_edges:
         raise MeasureError(f"relation: the clocks never moved in {start.name}")
@@ -293,8 +311,8 @@ def relation_run(session, corner, start, tighten):
     if not released:
         raise MeasureError(f"relation: HOLD never fell in {start.name}")
     begins, width = first_comparison(times, traces["up"], traces["dn"], level, released[0], 0.8 * spacing)
-    print(f"powerup: {start.name}: window opens {opens / US:.4f} us after the first edge, first comparison "
-          f"{(begins - first) / US:.4f} us after it, {width / NS:+.2f} ns against {start.skew / NS:+.0f} ns")
+    print(f"powerup: {start.name}: window opens {opens / US:.4f} us after the first compared edge, "
+          f"first comparison {(begins - first) / US:.4f} us after it, {width / NS:+.2f} ns against {start.skew / NS:+.0f} ns")
     return opens, width
 
 

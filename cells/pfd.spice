@@ -215,8 +215,9 @@ Xq QB Q VP VN VP pfd_inv $ minimum
 .ends pfd_divider
 
 * toggle flip-flop on a rising input
-* The master follows QB while the input and its late copy are both low, and the slave follows
-* the master while both are high, so the two are never open together. Both latches are kept.
+* The master follows Q while the input and its late copy are both low, and the slave follows
+* the inverted master while both are high, so the two are never open together. Each pass gate
+* is driven by an inverter, never by a kept node, so it always wins over the keeper behind it.
 .subckt pfd_toggle IN IN_B LATE LATE_B Q QB VP VN
 Xmaster_open IN LATE master_open VP VN VP pfd_nor2 $ default
 Xmaster_open_b master_open master_open_b VP VN VP pfd_inv $ minimum
@@ -224,14 +225,14 @@ Xslave_open IN_B LATE_B slave_open VP VN VP pfd_nor2 $ default
 Xslave_open_b slave_open slave_open_b VP VN VP pfd_inv $ minimum
 
 * master
-XMmaster_n QB master_open master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XMmaster_p QB master_open_b master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMmaster_n Q master_open master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMmaster_p Q master_open_b master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmaster_inv master master_b VP VN VP pfd_inv $ minimum
 Xmaster_keep master_b master VP VN VP pfd_inv wp=0.42 nlen=1 plen=1 $ L 1, the pass gate overdrives it
 
 * slave
-XMslave_n master slave_open slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XMslave_p master slave_open_b slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMslave_n master_b slave_open slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMslave_p master_b slave_open_b slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xslave_inv slave QB VP VN VP pfd_inv $ minimum
 Xslave_keep QB slave VP VN VP pfd_inv wp=0.42 nlen=1 plen=1 $ L 1, the pass gate overdrives it
 Xq QB Q VP VN VP pfd_inv $ minimum

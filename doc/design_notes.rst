@@ -89,13 +89,32 @@ Ramp not set to its threshold within the start pulse at ss_cold
    opens the shorter one later still.
 
 Rising-order latch with no state at the operating point
-   For the rising-edge mode the intervals were first taken from a latch set by REF's rise and cleared by
-   FB's, which is independent of duty and tells a skew up to half a period. The latch has no defined
+   For the rising-edge mode the intervals were first taken from a latch set by REF's rise and cleared
+   by FB's, which is independent of duty and tells a skew up to half a period. The latch has no defined
    state with the clocks stopped. ``release_rising`` at tt then kept the window shut through the whole
    first period (a release 3 ns before the REF rise at 520 ns gave its first comparison 505.9 ns
    later), and a stop that leaves the latch set keeps the window open while the next REF rise starts a
-   pair, because a rise that does not move the latch starts no interval. The mode now times REF XNOR FB
-   like the double-edge mode, and the same deck catches that rise 5.9 ns after the release.
+   pair, because a rise that does not move the latch starts no interval.
+
+Rising-edge mode on REF XNOR FB: a window that never opens, and -200 ns at 80% duty
+   With the latch removed, the mode timed REF XNOR FB as the double-edge mode does. Its falling edges
+   then cut each period into four intervals, and with REF at 45% duty, 4 MHz and FB 50 ns late the two
+   that follow a complete pair outlast their predecessors by only 12.5 ns, so in ``powerup`` at tt the
+   window never opened within 0.9 us of the clocks' start. With REF at 80% duty, FB 50 ns late, the
+   interval before the rising pair is as long as the pair's own (50 ns), and the first comparison was
+   -200.0 ns (``powerup`` with the duty-end starts at tt). The mode now times the intervals between
+   rising edges only: a toggle flip-flop on each input counts its rises, and the relation is whether
+   the two counts agree. Each toggle moves about 1.5 ns after its input's rise, inside the quiet terms'
+   4.5 ns. Its latches may rest midway at the operating point (the REF toggle's master at 0.87 V at
+   tt); the next edge of its input resolves them, and the relation's first interval is timed against
+   the stop anyway.
+
+First comparison of -386 ns in ``powerup`` from a 10 ns maximum step
+   The relation runs first used a 10 ns maximum step. A step then spanned the latch's release with FB
+   high and the FB flip-flop set with no edge, 66 ns after FB's rise, giving a first comparison of
+   -386.5 ns (tt, FB's rise first after a stop with the clocks apart). With a 1 or 2 ns maximum step
+   the flip-flop holds, in a scratch deck of the schematic ``pfd`` with the same solver settings, and
+   the runs now use 2 ns, as the release decks do.
 
 Charge pump, trim DAC and bias
 ------------------------------

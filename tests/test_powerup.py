@@ -153,3 +153,14 @@ def test_each_relation_starts_from_both_stops(start):
             if other != start and dataclasses.replace(other, fb_stopped=start.fb_stopped) == start]
     assert len(twin) == 1
     assert (twin[0].ref_stopped == twin[0].fb_stopped) != (start.ref_stopped == start.fb_stopped)
+
+
+@pytest.mark.parametrize("stopped, rising, answer", [(1, False, 1.0), (1, True, 1.5), (0, False, 0.5), (0, True, 0.5)])
+def test_first_compared_edge_skips_a_fall_in_the_rising_edge_mode(stopped, rising, answer):
+    points = powerup.clock_points(stopped, powerup.CLOCK_START + 0.3 * US, 0.5, 1 * US, 3 * US, VDD)
+    assert powerup.first_compared_edge(points, VDD / 2, rising) == pytest.approx(answer * US, abs=0.01 * NS)
+
+
+def test_first_compared_edge_refuses_a_clock_that_never_rises():
+    with pytest.raises(MeasureError, match="no such edge"):
+        powerup.first_compared_edge("0n 1.8 1000n 1.8 1000.1n 0", VDD / 2, True)
