@@ -69,8 +69,8 @@ Xfb_quiet FB fb_late_b fb_1 fb_late fb_quiet VDD VSS VDD pfd_aoi22 $ default, an
 Xsame ref_early fb_1 ref_1 fb_early same VDD VSS VDD pfd_aoi22 $ default
 
 * rising edges counted, for the rising-edge mode
-* Each toggle moves about 1.5 ns after its input's rise, well inside the quiet terms'
-* 4.5 ns, so the window is shut before the relation below moves.
+* Each toggle moves within about 1 ns of its input's rise (tt), before the quiet terms end,
+* so the window is shut before the relation below moves.
 Xref_toggle ref_early ref_1 ref_4 ref_3 ref_odd ref_odd_b VDD VSS pfd_toggle
 Xfb_toggle fb_early fb_1 fb_4 fb_3 fb_odd fb_odd_b VDD VSS pfd_toggle
 Xrising_same ref_odd fb_odd_b ref_odd_b fb_odd rising_same VDD VSS VDD pfd_aoi22 $ default, high while the counts agree

@@ -74,8 +74,8 @@ Release window opening inside an edge pair 0.456 us after the clocks start at ss
 
 Interval comparison 70 mV past the ramp's threshold, 270 ns late at ss_cold
    The sense inverter (twice minimum) drove a minimum inverter, whose threshold lies away from the
-   point at which the sense inverter's input and output meet, so the ramp had to fall about 70 mV
-   below the level it was set to before the window opened (a scratch deck of the schematic ``pfd`` at
+   point at which the sense inverter's input and output meet, so the ramp had to fall about 70 mV below
+   the level it was set to before the window opened (a scratch deck of the schematic ``pfd`` at
    ss_cold, REF leading by 50 ns at 1 MHz). The second inverter is now a copy of the sense inverter.
 
 Ramp not set to its threshold within the start pulse at ss_cold
@@ -104,10 +104,16 @@ Rising-edge mode on REF XNOR FB: a window that never opens, and -200 ns at 80% d
    interval before the rising pair is as long as the pair's own (50 ns), and the first comparison was
    -200.0 ns (``powerup`` with the duty-end starts at tt). The mode now times the intervals between
    rising edges only: a toggle flip-flop on each input counts its rises, and the relation is whether
-   the two counts agree. Each toggle moves about 1.5 ns after its input's rise, inside the quiet terms'
-   4.5 ns. Its latches may rest midway at the operating point (the REF toggle's master at 0.87 V at
+   the two counts agree. Each toggle moves within about 1 ns of its input's rise, before the quiet
+   terms end. Its latches may rest midway at the operating point (the REF toggle's master at 0.87 V at
    tt); the next edge of its input resolves them, and the relation's first interval is timed against
    the stop anyway.
+
+Toggles that moved once
+   The first toggle passed its master's kept node to the slave, whose own keeper then fought it through
+   the open pass gate, and each toggle moved once and then stood still (scratch deck of the schematic
+   ``pfd`` at tt, 4 MHz). Each pass gate is now driven by an inverter (the master from Q, the slave
+   from the master's inverter), and the toggles follow every rise, 0.6 to 1.1 ns after it at tt.
 
 First comparison of -386 ns in ``powerup`` from a 10 ns maximum step
    The relation runs first used a 10 ns maximum step. A step then spanned the latch's release with FB
