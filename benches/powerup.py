@@ -283,7 +283,7 @@ def relation_run(session, corner, start, tighten):
     rising = start.edge_mode == 1
     first_edge = min(first_compared_edge(points, corner.vdd / 2, rising) for points in (ref_points, fb_points))
     hold_fall = first_edge + HOLD_DELAY
-    stop = first_edge + 2.2 * period + 0.9 * spacing
+    stop = first_edge + max(2.2 * period, 1 * US) + 0.9 * spacing
 
     # ACTIVE high, HOLD falling while the relation is timed
     session.command(f"alter @vactive_src[pwl] = [ {flat(corner.vdd)} ]")
