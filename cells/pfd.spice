@@ -85,10 +85,10 @@ Xlead lead_b lead VDD VSS VDD pfd_inv $ minimum
 * A glitch of the relation shorter than this line starts no new interval. Each ramp is set
 * to its threshold in the pulse that starts its interval, and the other ramp waits for the
 * same pulse before it falls, so the pulse's width cancels.
-Xlead_1 lead lead_1 VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
-Xlead_2 lead_1 lead_2 VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
-Xlead_3 lead_2 lead_late_b VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
-Xlead_4 lead_late_b lead_late VDD VSS VDD pfd_inv nlen=3 plen=3 $ L 3, about 4 ns a stage
+Xlead_1 lead lead_1 VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
+Xlead_2 lead_1 lead_2 VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
+Xlead_3 lead_2 lead_late_b VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
+Xlead_4 lead_late_b lead_late VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
 Xhigh_start lead_b lead_late high_start VDD VSS VDD pfd_nor2 $ default
 Xhigh_start_b high_start high_start_b VDD VSS VDD pfd_inv $ minimum
 Xlow_start lead lead_late_b low_start VDD VSS VDD pfd_nor2 $ default
@@ -104,24 +104,20 @@ XRbias_2 bias_1 bias_2 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 
 XRbias_3 bias_2 bias_3 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
 XRbias_4 bias_3 bias_4 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
 XRbias_5 bias_4 vbn VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XMbias_n vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reference diode, twelve times a sink
-XMbias_copy_0 vbp vbn bias_copy_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink, about 150 nA
-XMbias_copy_1 bias_copy_1 vbn bias_copy_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink
+XMbias_n vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reference diode, six times a sink
+XMbias_copy vbp vbn bias_copy_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink, about 300 nA at tt
 XMbias_copy_on bias_copy_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink's switch, always on
-XMbias_p_0 vbp vbp bias_p_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source
-XMbias_p_1 bias_p_1 vbp bias_p_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source
+XMbias_p vbp vbp bias_p_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source
 XMbias_p_on bias_p_2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source's switch, always on
 
 * high intervals timed
 * The ramp rises from its sense threshold through a high interval and falls through the
 * next low one, so its sense output rises once the low interval has outlasted the high.
 XMhigh_up_on high_up_2 lead_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XMhigh_up_1 high_up_1 vbp high_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
-XMhigh_up_0 ramp_high vbp high_up_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMhigh_down_0 ramp_high vbn high_down_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMhigh_down_1 high_down_1 vbn high_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
+XMhigh_up ramp_high vbp high_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
+XMhigh_down ramp_high vbn high_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
 XMhigh_down_on high_down_2 high_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XCramp_high ramp_high VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 0.5 V/us
+XCramp_high ramp_high VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 1 V/us at tt
 XMhigh_zero_n ramp_high high_start high_sense VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
 XMhigh_zero_p ramp_high high_start_b high_sense VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
 Xhigh_sense ramp_high high_sense VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ twice minimum, pulls the ramp to its threshold in the start pulse
@@ -130,12 +126,10 @@ Xhigh_over high_over_b high_over VDD VSS VDD pfd_inv $ minimum
 
 * low intervals timed
 XMlow_up_on low_up_2 lead VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XMlow_up_1 low_up_1 vbp low_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
-XMlow_up_0 ramp_low vbp low_up_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMlow_down_0 ramp_low vbn low_down_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMlow_down_1 low_down_1 vbn low_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the bias
+XMlow_up ramp_low vbp low_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
+XMlow_down ramp_low vbn low_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
 XMlow_down_on low_down_2 low_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XCramp_low ramp_low VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 0.5 V/us
+XCramp_low ramp_low VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 1 V/us at tt
 XMlow_zero_n ramp_low low_start low_sense VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
 XMlow_zero_p ramp_low low_start_b low_sense VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
 Xlow_sense ramp_low low_sense VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ twice minimum, pulls the ramp to its threshold in the start pulse
