@@ -84,9 +84,19 @@ Ramp not set to its threshold within the start pulse at ss_cold
    about 0.77 V. The gate is now W 1.68 and the pulse comes from four L 3 inverters. A pulse that long
    would shorten every timed interval by its width, and at 4 MHz with a 50 ns skew (intervals of 50 and
    75 ns) that would let the skew interval open the window, so the falling ramp now waits for the same
-   pulse and the width cancels. A ramp that is still off its threshold when the pulse ends only moves
-   the opening: one that started below opens the longer interval at once, and one that started above
-   opens the shorter one later still.
+   pulse and the width cancels. The ramp must still reach its threshold within the pulse (next note).
+
+First comparison of -74.6 ns at ss_cold after a stop
+   In ``powerup`` at ss_cold (4 MHz, FB 50 ns late, first edge FB's rise after a stop with the clocks
+   apart) the window opened 6 ns into a skew interval and the first comparison was -74.6 ns. The ramp
+   of the first interval after the stop had fallen to 0 V during the stop, and the start pulse (four L
+   3 inverters, about 19 ns) left it at 0.711 V against a threshold of about 0.74 V, while the 75 ns
+   interval then moved it only 10 mV (0.18 V/us at ss_cold). It measured too short an interval, and the
+   skew interval outlasted it. The pulse now comes from four L 4 inverters (31 ns at ss_cold, where the
+   ramp settles within 5 mV of its threshold), and each source and sink is a single L 4 device, twice
+   the current, so the 2 mV that the pass gate leaves on the ramp at turn-off is worth a few ns.
+   Stopping the falling ramp at its threshold was tried first and left the sense output midway, so the
+   window never opened (scratch deck, ss_cold).
 
 Rising-order latch with no state at the operating point
    For the rising-edge mode the intervals were first taken from a latch set by REF's rise and cleared
