@@ -222,13 +222,13 @@ Xslave_open_b slave_open slave_open_b VP VN VP pfd_inv $ minimum
 XMmaster_n Q master_open master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 XMmaster_p Q master_open_b master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xmaster_inv master master_b VP VN VP pfd_inv $ minimum
-Xmaster_keep master_b master VP VN VP pfd_inv wp=0.42 nlen=1 plen=1 $ L 1, the pass gate overdrives it
+Xmaster_keep master_b master VP VN VP pfd_inv wp=0.42 nlen=4 plen=4 $ L 4, far weaker than the pass gate
 
 * slave
 XMslave_n master_b slave_open slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 XMslave_p master_b slave_open_b slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xslave_inv slave QB VP VN VP pfd_inv $ minimum
-Xslave_keep QB slave VP VN VP pfd_inv wp=0.42 nlen=1 plen=1 $ L 1, the pass gate overdrives it
+Xslave_keep QB slave VP VN VP pfd_inv wp=0.42 nlen=4 plen=4 $ L 4, far weaker than the pass gate
 Xq QB Q VP VN VP pfd_inv $ minimum
 .ends pfd_toggle
 
