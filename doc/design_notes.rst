@@ -125,6 +125,13 @@ Toggles that moved once
    ``pfd`` at tt, 4 MHz). Each pass gate is now driven by an inverter (the master from Q, the slave
    from the master's inverter), and the toggles follow every rise, 0.6 to 1.1 ns after it at tt.
 
+Toggle slave held midway by its keeper at ss_cold
+   At ss_cold a toggle's slave stopped at 0.47 V on its input's first rise, because the minimum pass
+   gate could not overdrive the L 1 keeper (scratch deck of the schematic ``pfd``, EDGE 1, 1 MHz, FB
+   leading by 50 ns). The window, open while the clocks stood still, then stayed open through the pair,
+   and ``powerup`` at ss_cold read a first comparison of +800 ns. The keepers are now L 4, and the
+   toggles follow every rise, 1.3 ns after it at ss_cold.
+
 First comparison of -386 ns in ``powerup`` from a 10 ns maximum step
    The relation runs first used a 10 ns maximum step. A step then spanned the latch's release with FB
    high and the FB flip-flop set with no edge, 66 ns after FB's rise, giving a first comparison of
