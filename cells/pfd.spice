@@ -65,82 +65,39 @@ Xfb_select fb_7 edge_b fb_half_b EDGE fb_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.
 Xref_quiet REF ref_late_b ref_1 ref_late ref_quiet VDD VSS VDD pfd_aoi22 $ default, any speed will do
 Xfb_quiet FB fb_late_b fb_1 fb_late fb_quiet VDD VSS VDD pfd_aoi22 $ default, any speed will do
 
-* present relation, high while REF and FB stand equal
-Xsame ref_early fb_1 ref_1 fb_early same VDD VSS VDD pfd_aoi22 $ default
+* present relation, both senses
+Xsame ref_early fb_1 ref_1 fb_early same VDD VSS VDD pfd_aoi22 $ default, drives the filter
+Xsame_b ref_early fb_early ref_1 fb_1 same_b VDD VSS VDD pfd_aoi22 $ default
 
-* rising edges counted, for the rising-edge mode
-* Each toggle moves within about 1 ns of its input's rise (tt), before the quiet terms end,
-* so the window is shut before the relation below moves.
-Xref_toggle ref_early ref_1 ref_4 ref_3 ref_odd ref_odd_b VDD VSS pfd_toggle
-Xfb_toggle fb_early fb_1 fb_4 fb_3 fb_odd fb_odd_b VDD VSS pfd_toggle
-Xrising_same ref_odd fb_odd_b ref_odd_b fb_odd rising_same VDD VSS VDD pfd_aoi22 $ default, high while the counts agree
+* prevailing relation filter
+XRfilt_1 same filt_1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XRfilt_2 filt_1 filt_2 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XRfilt_3 filt_2 filt_3 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XRfilt_4 filt_3 filt_4 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XRfilt_5 filt_4 filt VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
+XCfilt filt VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, tau about 1 us
 
-* relation whose intervals are timed
-* Every edge that the mode compares moves it, so the first such edge after the clocks stand
-* still always starts a new interval.
-Xlead_b EDGE rising_same edge_b same lead_b VDD VSS VDD pfd_aoi22 $ default, static select
-Xlead lead_b lead VDD VSS VDD pfd_inv $ minimum
-
-* interval start pulses
-* A glitch of the relation shorter than this line starts no new interval. Each ramp is set
-* to its threshold in the pulse that starts its interval, and the other ramp waits for the
-* same pulse before it falls, so the pulse's width cancels.
-Xlead_1 lead lead_1 VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
-Xlead_2 lead_1 lead_2 VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
-Xlead_3 lead_2 lead_late_b VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
-Xlead_4 lead_late_b lead_late VDD VSS VDD pfd_inv nlen=4 plen=4 $ L 4, about 8 ns a stage at ss_cold
-Xhigh_start lead_b lead_late high_start VDD VSS VDD pfd_nor2 $ default
-Xhigh_start_b high_start high_start_b VDD VSS VDD pfd_inv $ minimum
-Xlow_start lead lead_late_b low_start VDD VSS VDD pfd_nor2 $ default
-Xlow_start_b low_start low_start_b VDD VSS VDD pfd_inv $ minimum
-Xhigh_fall lead low_start high_fall VDD VSS VDD pfd_nor2 $ default
-Xlow_fall lead_b high_start low_fall VDD VSS VDD pfd_nor2 $ default
-
-* ramp bias
-* The sources and sinks are copies of one reference, so each interval is timed up and
-* down at the same rate and the comparison holds at every corner.
-XRbias_1 VDD bias_1 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm, about 2 uA
-XRbias_2 bias_1 bias_2 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XRbias_3 bias_2 bias_3 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XRbias_4 bias_3 bias_4 VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XRbias_5 bias_4 vbn VSS sky130_fd_pr__res_high_po_0p35 l=100 $ five of about 100 kOhm
-XMbias_n vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ reference diode, six times a sink
-XMbias_copy vbp vbn bias_copy_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink, about 300 nA at tt
-XMbias_copy_on bias_copy_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a sink's switch, always on
-XMbias_p vbp vbp bias_p_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source
-XMbias_p_on bias_p_2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a source's switch, always on
-
-* high intervals timed
-* The ramp rises from its sense threshold through a high interval and falls through the
-* next low one, so its sense output rises once the low interval has outlasted the high.
-XMhigh_up_on high_up_2 lead_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XMhigh_up ramp_high vbp high_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMhigh_down ramp_high vbn high_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMhigh_down_on high_down_2 high_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XCramp_high ramp_high VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 1 V/us at tt
-XMhigh_zero_n ramp_high high_start high_sense VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
-XMhigh_zero_p ramp_high high_start_b high_sense VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
-Xhigh_sense ramp_high high_sense VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ twice minimum, pulls the ramp to its threshold in the start pulse
-Xhigh_sharp high_sense high_over_b VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ as the sense inverter, so its threshold is the ramp's
-Xhigh_over high_over_b high_over VDD VSS VDD pfd_inv $ minimum
-
-* low intervals timed
-XMlow_up_on low_up_2 lead VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XMlow_up ramp_low vbp low_up_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMlow_down ramp_low vbn low_down_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, faces the ramp
-XMlow_down_on low_down_2 low_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XCramp_low ramp_low VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, about 1 V/us at tt
-XMlow_zero_n ramp_low low_start low_sense VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
-XMlow_zero_p ramp_low low_start_b low_sense VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long, faces the ramp
-Xlow_sense ramp_low low_sense VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ twice minimum, pulls the ramp to its threshold in the start pulse
-Xlow_sharp low_sense low_over_b VDD VSS VDD pfd_inv wn=0.84 wp=1.68 $ as the sense inverter, so its threshold is the ramp's
-Xlow_over low_over_b low_over VDD VSS VDD pfd_inv $ minimum
+* prevailing relation threshold with hysteresis
+* Each feedback device is five W 0.42 L 4 units in series, because a single L 20 device falls
+* in a model bin whose ss parameters fail ngspice's own check (Pclm not positive).
+XMsch_1 sch_p filt VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ long, little current with filt mid-rail
+XMsch_2 pol_b filt sch_p VDD sky130_fd_pr__pfet_01v8 w=1.26 l=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the nMOS, centres the thresholds
+XMsch_3_0 sch_p pol_b sch_p_fb1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
+XMsch_3_1 sch_p_fb1 pol_b sch_p_fb2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_3_2 sch_p_fb2 pol_b sch_p_fb3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_3_3 sch_p_fb3 pol_b sch_p_fb4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_3_4 sch_p_fb4 pol_b VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_4 sch_n filt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little current with filt mid-rail
+XMsch_5 pol_b filt sch_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little current with filt mid-rail
+XMsch_6_0 sch_n pol_b sch_n_fb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
+XMsch_6_1 sch_n_fb1 pol_b sch_n_fb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_6_2 sch_n_fb2 pol_b sch_n_fb3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_6_3 sch_n_fb3 pol_b sch_n_fb4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsch_6_4 sch_n_fb4 pol_b VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpol_inv pol_b pol VDD VSS VDD pfd_inv $ minimum
 
 * release window
-* Open while the present interval has outlasted the one before it, which is never the
-* shorter interval inside an edge pair, and never the first interval after the clocks start.
-Xmatch_b lead_b high_over lead low_over match_b VDD VSS VDD pfd_aoi22 $ default
-Xmatch match_b match VDD VSS VDD pfd_inv $ minimum
+Xmatch same pol_b same_b pol match VDD VSS VDD pfd_aoi22 $ default
 Xclosed ref_quiet fb_quiet match closed VDD VSS VDD pfd_nand3 $ default
 
 * release latch
@@ -218,30 +175,6 @@ XMslave_keep_p slave_keep slave_on slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=1 a
 * output, fed back as the next state
 Xq QB Q VP VN VP pfd_inv $ minimum
 .ends pfd_divider
-
-* toggle flip-flop on a rising input
-* The master follows Q while the input and its late copy are both low, and the slave follows
-* the inverted master while both are high, so the two are never open together. Each pass gate
-* is driven by an inverter, never by a kept node, so it always wins over the keeper behind it.
-.subckt pfd_toggle IN IN_B LATE LATE_B Q QB VP VN
-Xmaster_open IN LATE master_open VP VN VP pfd_nor2 $ default
-Xmaster_open_b master_open master_open_b VP VN VP pfd_inv $ minimum
-Xslave_open IN_B LATE_B slave_open VP VN VP pfd_nor2 $ default
-Xslave_open_b slave_open slave_open_b VP VN VP pfd_inv $ minimum
-
-* master
-XMmaster_n Q master_open master VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XMmaster_p Q master_open_b master VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xmaster_inv master master_b VP VN VP pfd_inv $ minimum
-Xmaster_keep master_b master VP VN VP pfd_inv wp=0.42 nlen=4 plen=4 $ L 4, far weaker than the pass gate
-
-* slave
-XMslave_n master_b slave_open slave VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-XMslave_p master_b slave_open_b slave VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-Xslave_inv slave QB VP VN VP pfd_inv $ minimum
-Xslave_keep QB slave VP VN VP pfd_inv wp=0.42 nlen=4 plen=4 $ L 4, far weaker than the pass gate
-Xq QB Q VP VN VP pfd_inv $ minimum
-.ends pfd_toggle
 
 * inverter, sized by its instance
 .subckt pfd_inv A Y VP VN NW wn=0.42 wp=0.84 nlen=0.15 plen=0.15

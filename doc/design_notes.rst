@@ -56,89 +56,6 @@ Schmitt feedback in a model bin that fails its own check at ss
    (0.499 ns, schematic PFD, commit 5743ee0). ``release`` through signoff read 0.516 ns at ss_cold and
    0.188 ns at tt on the new netlist, and ``pfd_hold`` 1.58 ns at ss_cold.
 
-Release window opening inside an edge pair 0.456 us after the clocks start at ss_cold
-   The window was open while the present relation of REF and FB matched the prevailing one, which a
-   filter of REF XNOR FB (about 1 us) and a Schmitt trigger decided. With the clocks stopped at unequal
-   levels the filter rested on the apart rail, and when they started in phase with REF 50 ns ahead, the
-   stale relation matched the 50 ns skew intervals, so the window opened 5.6 ns after REF's fall with
-   FB's fall 44 ns away, and the Schmitt output crossed only at 1.10 us (design review, fourth round,
-   on the schematic detector). No filter of the levels can tell a long stop from a long run in the
-   other relation, so the filter and the trigger were removed. The window now times each interval of
-   REF XNOR FB against the one before it, with two ramps on 0.3 pF, one for intervals with the inputs
-   equal and one for intervals with them apart. Each ramp is set to its sense inverter's threshold as
-   its interval starts, rises through that interval and falls through the next one at the same current,
-   so its sense output turns once the later interval has outlasted the earlier. The window opens only
-   then. Inside an edge pair the skew interval is the shorter one, and the first interval after a stop
-   is timed against the stop, whose ramp has reached its top, so neither opens it. Both modes time REF
-   XNOR FB.
-
-Interval comparison 70 mV past the ramp's threshold, 270 ns late at ss_cold
-   The sense inverter (twice minimum) drove a minimum inverter, whose threshold lies away from the
-   point at which the sense inverter's input and output meet, so the ramp had to fall about 70 mV below
-   the level it was set to before the window opened (a scratch deck of the schematic ``pfd`` at
-   ss_cold, REF leading by 50 ns at 1 MHz). The second inverter is now a copy of the sense inverter.
-
-Ramp not set to its threshold within the start pulse at ss_cold
-   At 1.62 V the pass gate (W 0.84, L 0.5) that joins a ramp to its sense output conducts little near
-   mid-rail. In the same deck a ramp moved from 0.67 to 0.72 V in a 7 ns pulse against a threshold of
-   about 0.77 V. The gate is now W 1.68 and the pulse comes from four L 3 inverters. A pulse that long
-   would shorten every timed interval by its width, and at 4 MHz with a 50 ns skew (intervals of 50 and
-   75 ns) that would let the skew interval open the window, so the falling ramp now waits for the same
-   pulse and the width cancels. The ramp must still reach its threshold within the pulse (next note).
-
-First comparison of -74.6 ns at ss_cold after a stop
-   In ``powerup`` at ss_cold (4 MHz, FB 50 ns late, first edge FB's rise after a stop with the clocks
-   apart) the window opened 6 ns into a skew interval and the first comparison was -74.6 ns. The ramp
-   of the first interval after the stop had fallen to 0 V during the stop, and the start pulse (four L
-   3 inverters, about 19 ns) left it at 0.711 V against a threshold of about 0.74 V, while the 75 ns
-   interval then moved it only 10 mV (0.18 V/us at ss_cold). It measured too short an interval, and the
-   skew interval outlasted it. The pulse now comes from four L 4 inverters (31 ns at ss_cold, where the
-   ramp settles within 5 mV of its threshold), and each source and sink is a single L 4 device, twice
-   the current, so the 2 mV that the pass gate leaves on the ramp at turn-off is worth a few ns.
-   Stopping the falling ramp at its threshold was tried first and left the sense output midway, so the
-   window never opened (scratch deck, ss_cold).
-
-Rising-order latch with no state at the operating point
-   For the rising-edge mode the intervals were first taken from a latch set by REF's rise and cleared
-   by FB's, which is independent of duty and tells a skew up to half a period. The latch has no defined
-   state with the clocks stopped. ``release_rising`` at tt then kept the window shut through the whole
-   first period (a release 3 ns before the REF rise at 520 ns gave its first comparison 505.9 ns
-   later), and a stop that leaves the latch set keeps the window open while the next REF rise starts a
-   pair, because a rise that does not move the latch starts no interval.
-
-Rising-edge mode on REF XNOR FB: a window that never opens, and -200 ns at 80% duty
-   With the latch removed, the mode timed REF XNOR FB as the double-edge mode does. Its falling edges
-   then cut each period into four intervals, and with REF at 45% duty, 4 MHz and FB 50 ns late the two
-   that follow a complete pair outlast their predecessors by only 12.5 ns, so in ``powerup`` at tt the
-   window never opened within 0.9 us of the clocks' start. With REF at 80% duty, FB 50 ns late, the
-   interval before the rising pair is as long as the pair's own (50 ns), and the first comparison was
-   -200.0 ns (``powerup`` with the duty-end starts at tt). The mode now times the intervals between
-   rising edges only: a toggle flip-flop on each input counts its rises, and the relation is whether
-   the two counts agree. Each toggle moves within about 1 ns of its input's rise, before the quiet
-   terms end. Its latches may rest midway at the operating point (the REF toggle's master at 0.87 V at
-   tt); the next edge of its input resolves them, and the relation's first interval is timed against
-   the stop anyway.
-
-Toggles that moved once
-   The first toggle passed its master's kept node to the slave, whose own keeper then fought it through
-   the open pass gate, and each toggle moved once and then stood still (scratch deck of the schematic
-   ``pfd`` at tt, 4 MHz). Each pass gate is now driven by an inverter (the master from Q, the slave
-   from the master's inverter), and the toggles follow every rise, 0.6 to 1.1 ns after it at tt.
-
-Toggle slave held midway by its keeper at ss_cold
-   At ss_cold a toggle's slave stopped at 0.47 V on its input's first rise, because the minimum pass
-   gate could not overdrive the L 1 keeper (scratch deck of the schematic ``pfd``, EDGE 1, 1 MHz, FB
-   leading by 50 ns). The window, open while the clocks stood still, then stayed open through the pair,
-   and ``powerup`` at ss_cold read a first comparison of +800 ns. The keepers are now L 4, and the
-   toggles follow every rise, 1.3 ns after it at ss_cold.
-
-First comparison of -386 ns in ``powerup`` from a 10 ns maximum step
-   The relation runs first used a 10 ns maximum step. A step then spanned the latch's release with FB
-   high and the FB flip-flop set with no edge, 66 ns after FB's rise, giving a first comparison of
-   -386.5 ns (tt, FB's rise first after a stop with the clocks apart). With a 1 or 2 ns maximum step
-   the flip-flop holds, in a scratch deck of the schematic ``pfd`` with the same solver settings, and
-   the runs now use 2 ns, as the release decks do.
-
 Charge pump, trim DAC and bias
 ------------------------------
 
