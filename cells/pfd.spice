@@ -54,8 +54,8 @@ Xfb_gate fb_7 edge_b fb_count VDD VSS VDD pfd_nor2 $ default
 Xfb_half fb_count divide_run fb_half fb_half_b VDD VSS pfd_divider
 
 * clock select
-* In the rising-edge mode the divider adds 0.12 to 0.34 ns to the clock over the corners,
-* and ref_late still trails ref_clk by more than 0.9 ns.
+* In the rising-edge mode the divider's phases delay the clock, and ref_late still trails
+* ref_clk by 0.53 ns or more over the crossing corners.
 Xref_select ref_7 edge_b ref_half_b EDGE ref_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.68 $ stacks as a minimum inverter
 Xfb_select fb_7 edge_b fb_half_b EDGE fb_clk VDD VSS VDD pfd_aoi22 wn=0.84 wp=1.68 $ stacks as a minimum inverter
 

@@ -542,12 +542,18 @@ opposite relation then prevails, and the first comparison can pair the wrong edg
 of +200 ns at 2 MHz in one run of the ``release`` deck at tt on the schematic detector). Wake the
 macro near lock in this mode.
 
-The mode is not yet sound at 125 C. Outside the three corners above, ``make crossings`` (commit
-64c9c8e) found a divider missing a toggle at four of sixteen crossing corners, all at 125 C, so the
-detector paired the wrong edges (ss, 1.98 V: DN stuck high; sf, 1.62 V: a first comparison of 240 ns
-in place of 50 ns; sf, 1.98 V and ff, 1.98 V: no comparison after the wake). Until it is repaired, the
-mode holds its figures only at the three corners above and at the crossing corners below 125 C. The
-offset in the mode was met at all sixteen corners.
+The dividers are static toggle flip-flops on two local clock phases that are never on together, so
+neither latch can be written back while the other switches (the first dividers missed toggles at
+125 C, design notes). On the present dividers ``pfd_hold_rising`` is met at the three corners and at
+all sixteen crossing corners (0.71 to 1.32 ns, schematic detector, commit 610fc5b), and under 30
+mismatch samples at ss, 1.98 V, 125 C (``make mismatch-hot``, 0.86 to 1.50 ns). The offset row now
+covers both divider phases: after one extra FB pulse the dividers run in antiphase, and the row gives
+the worse phase. On the present dividers, outside CI, ``offset_rising`` gives 15.1 ps at tt and 76.8
+ps at ss_cold (in phase 12.2 and 36.0 ps, extracted ``cp``), and with REF at 20% and at 80% duty it
+gives 15.0 to 76.5 ps and 15.4 to 77.7 ps over tt, ss_cold and ff_hot. The mode's other benches have
+not all been run at the crossing corners on the present dividers; ``signoff/pending`` lists what is
+open. The duty range of 30 to 70% above still rests on the relation filter's DC sweep, because the
+release benches have not been run at the duty ends.
 
 Loop filter
 -----------
@@ -616,7 +622,7 @@ to. It then compares the model with the whole macro's charge into the loop filte
 +-20 ns and +-200 ns, rising and falling, each +-200 ns point a single comparison from the range
 centre; none of these is a sharing point. Each point's gain is (Q(s) - Q(0)) / s, and the gain error
 is the worst point. The lock offset is the skew at which the model's rising and falling charges
-cancel; it divides by the local gain near zero (1.1 to 1.2 Icp), where the ``offset`` bench's pair
+cancel; it divides by the local gain near zero (1.04 Icp at tt and 1.08 Icp at ss_cold, the model's slope at its lock offset in runs of the ``model`` bench outside CI), where the ``offset`` bench's pair
 figure divides by Icp. These are the model's parameters in the CI run of commit cfff8dc on 2026-12-24, beside the
 ``offset`` bench's figure at the same corner:
 

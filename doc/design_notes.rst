@@ -669,7 +669,28 @@ Divider node margins
    the two phases of each divider never stand above 0.36 V together, below an nMOS threshold, the
    latch that a phase holds stays within 0.27 V of its rail while the other latch switches, neither
    divider misses a toggle, and ref_late trails the divided ref_clk by at least 0.53 ns (sf, 1.98 V,
-   -40 C), so the release latch still shuts before a divided edge can reach a flip-flop.
+   -40 C), so the release latch still shuts before a divided edge can reach a flip-flop. The same
+   probe with a 50 ps maximum step at ss_cold, fs, 1.98 V, -40 C and the four corners at 125 C where
+   the first divider failed gives the same picture: the phases never above 0.09 V together, the held
+   latch within 0.27 V of its rail, no missed toggle, ref_late at least 0.45 ns behind ref_clk, and
+   the widest UP or DN pulse 0.84 to 1.15 ns, so ``pfd_quiet_rising`` is met at that step too. The
+   other thirteen corners were not run at 50 ps, nor were the mode's other benches.
+
+Release latch metastable at a HOLD fall on a REF rise, open
+   ``release_rising`` on the first repaired dividers at sf, 1.62 V, 125 C read 290 ns in one case:
+   HOLD falling exactly at the REF rise (both through identical buffers). The release latch went
+   half-way, resolved about 4 ns later, after the REF edge had reached the divider while its clear
+   was still on, so the REF rise was swallowed and the FB rise 50 ns later was counted. The same
+   case 1.6 ps later waits for the next pair correctly. A second latch that passes the release only
+   while the window is open would make such a coincidence far rarer; it is not built.
+
+Timed release window failing ``release_rising`` at ss_cold, open
+   A release window that times each interval of the relation against the one before (two matched
+   ramps), with the rising-edge mode's relation taken from toggles on the rising edges, replaced the
+   relation filter on a branch. It passed ``powerup``'s skewed starts from both stops at tt and
+   ss_cold and ``release_rising`` at tt, but in a clean-clone CI run with the repaired dividers
+   ``release_rising`` read 289 ns at ss_cold, and 50 ns at sf, 1.98 V, 125 C. The window
+   was taken out again, and the relation filter stays until the cause is found.
 
 Wide-skew wake, open
    Beyond a quarter period of skew the opposite relation prevails, so in the rising-edge mode the

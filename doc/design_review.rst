@@ -6,7 +6,8 @@ Rows 12 to 17 come from a second review, of the plan's sections on drawing, the 
 datasheet, held against the first transistor-level circuit. Rows 18 and 19 were added by a reading of the
 plan and the specification while the first circuit was built. Rows 20 to 35 come from a third review,
 of the built macro: its layout and extraction, the model, the logic and the datasheet, probes of its
-transistor netlists, and the plan's new parts (the rising-edge mode and the CI budget). Each row gives
+transistor netlists, and the plan's new parts (the rising-edge mode and the CI budget). Rows 36 to 42
+come from a fourth review, of the rising-edge mode and the near-lock repairs as built. Each row gives
 the failing case, its severity, the fix, and the test or run that covers it. The last column says
 whether that test runs now, and a part still open stands in ``signoff/pending``.
 
@@ -219,8 +220,8 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
      - now
    * - 23
      - With SYNC at 45% duty the double-edge detector locks with its rising and falling comparisons 25
-       ns apart at 2 MHz (pair -12.49 ns), a ripple of about 12 mV at the reference frequency on the
-       50 pF C2; the same holds for an FB from an odd divider, and the datasheet gave no duty limit.
+       ns apart at 2 MHz (pair -12.49 ns), a ripple at the reference frequency of 17.7 mV peak to peak
+       with the bench filter (row 40); the same holds for an FB from an odd divider, and the datasheet gave no duty limit.
      - serious (use)
      - A rising-edge mode, selected by the static pin EDGE, which ``pfd`` builds by halving REF and FB
        behind the release latch's taps; the datasheet gives the double-edge offset against duty, its
@@ -362,4 +363,71 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
      - The CI run of commit cfff8dc took 30 min 9 s of wall time and 133 min of CPU on 8 cores
        (the README). The new faults aim at short rows (``pfd_quiet_rising``, 20 s for three corners;
        ``logic_bench``); the earlier model fault still reruns the ``model`` bench, 842 s of the run. The other leaves and the top level are not drawn yet.
+     - partly
+   * - 36
+     - The rising-edge mode's dividers raced. Their pass gates switched on CK and on one inverter's copy
+       of it, and CK rose slowly from a NOR. At ss, 1.98 V, 125 C a divider missed toggles with the
+       bench's 2 ns step and passed with a 50 ps step, glitching to 0.24 V.
+     - serious
+     - Each divider runs on two local phases from a cross-coupled NOR pair that are never on together,
+       with keepers behind long pass gates that every data driver overrides (cause and node margins in
+       the design notes).
+     - ``pfd_hold_rising`` at the three corners and all sixteen crossing corners, 0.71 to 1.32 ns
+       (commit 610fc5b); probe runs of its deck at a 50 ps step at six corners, the four at 125 C where the first divider failed among them, 0.84 to 1.15 ns; under 30 mismatch samples at ss, 1.98 V, 125 C
+       (``make mismatch-hot``), 0.86 to 1.50 ns. ``release_rising`` on the first repair at the four 125 C corners: met at three, and at sf, 1.62 V, 125 C a HOLD fall exactly at the REF rise left the release latch metastable for about 4 ns and gave 290 ns; the other crossing corners are not run yet.
+     - partly
+   * - 37
+     - ``edge_mode`` raised with ``en`` was lost for the whole active period, because it loaded only
+       while ``hold`` was high and ``active`` low and the mode bits arrive a clock after ``en``.
+     - serious
+     - The edge mode loads while ``hold`` is high, also in the four-clock wake wait, and never on the
+       clock at which ``hold`` falls.
+     - The ``logic`` bench's 26 directed cases (``en`` and ``edge_mode`` in the same clock, either a
+       clock ahead, both strapped at reset, both ways) against a reference model that takes the mode
+       requested at the wake, and the invariants that EDGE never moves while ``hold`` is low or on
+       its fall: 0 failures; the old RTL fails 4,962 checks on seed 1. ``fault_logic`` is still
+       caught (27,297 failed checks on the new RTL).
+     - now
+   * - 38
+     - ``offset_rising`` measured only dividers toggling in phase; in antiphase each flip-flop sees the
+       other polarity of its clock (+51.5 / -17.9 ps at ss_cold against +14 to +19 ps).
+     - moderate
+     - One extra FB pulse puts FB's divider a count ahead, and two more windows are measured in
+       antiphase. The row gives the worse phase. A dropped FB edge was tried first and took OUT within
+       9 mV of the range's top at ss_cold.
+     - ``offset_rising`` at every corner, 15.1 ps at tt and 76.8 ps at ss_cold on the present dividers (in phase 12.2 and 36.0 ps), 32.5 ps at ff_hot.
+     - now
+   * - 39
+     - The release window opened on a stale relation: with the filter resting on the other rail and
+       REF leading by 50 ns at 1 MHz it opened 0.456 us after the clocks started, inside a pair.
+     - serious
+     - Open. A window that times each interval of the relation against the one before, with two
+       matched ramps, was built and passed ``powerup``'s skewed starts at tt and ss_cold, but failed
+       ``release_rising`` at ss_cold (289 ns) in a clean-clone run, so it is not in the product.
+     - ``powerup`` with skewed starts, once the window is repaired.
+     - open
+   * - 40
+     - The double-edge duty ripple was stated as one comparison's step, 12.5 mV at 2 MHz and 25 mV at
+       1 MHz, where the filter's steady state gives 41.0, 17.7 and 7.7 mV at 1, 2 and 4 MHz (45% duty).
+     - moderate
+     - The model's ``duty_ripple`` solves the filter's periodic steady state.
+     - A unit test against a numpy transient of the filter (within 0.5%); ``make model-ripple`` gives
+       40.99, 17.71 and 7.67 mV, in the datasheet.
+     - now
+   * - 41
+     - The leakage figures did not match their runs: the model table printed the 125 C figure at every
+       corner, and ``leak`` at 27 and -40 C read the solver's floor.
+     - moderate
+     - ``leak`` solves with abstol and gmin 1e-15; the model prints each corner's leakage at its own
+       temperature and states the law's range, 85 to 125 C.
+     - ``leak`` at the three corners (0.00008 nA at tt, 0.0004 nA at ss_cold (both the solver's floor, stated as such) and 0.0186 nA at ff_hot); unit tests of the law at each corner's temperature and
+       at the range's ends.
+     - now
+   * - 42
+     - The mode's duty range, 30 to 70%, rested on a DC sweep at tt outside the benches, and a wake with
+       a skew beyond a quarter period paired the wrong edges.
+     - moderate
+     - The range stated from runs at its ends; the wake within half a period waits for the release
+       window's repair (row 39).
+     - ``offset_rising`` with REF at 20% and 80% duty at tt, ss_cold and ff_hot: 15.0 to 77.7 ps. The release runs at the duty ends and the wide-skew wake are not run on the present circuit.
      - partly
