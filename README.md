@@ -145,6 +145,10 @@ on 2026-12-24:
 | `make model-duty` | model pair figure against SYNC duty, 40 to 60% at 2 MHz | -24.95 to +25.01 ns |
 | `make model-yield` | 300-sample trim yield at tt from the 30 samples of the CI run of 24dbeb4 | 300 of 300 within 3%, worst 0.41% |
 | `make crossings` (commit dac6bfc, the earlier layout) | eight crossing corners | every binding and project row met |
+| `make mismatch-hot` (commit 610fc5b, 2026-12-24) | `pfd_hold_rising` under 30 mismatch samples at ss, 1.98 V, 125 C | 0.86 to 1.50 ns, met |
+| `signoff sim benches/crossings.toml pfd_hold_rising` (commit 610fc5b, 2026-12-24) | the mode's charge hold at the sixteen crossing corners | 0.71 to 1.32 ns, met |
+| `RISING_DUTY=0.2` and `0.8` with `offset_rising` (circuit of commit 610fc5b, 2026-12-24) | the mode's offset with REF at 20% and 80% duty at tt, ss_cold and ff_hot | 15.0 to 76.5 ps and 15.4 to 77.7 ps, met |
+| `make model-ripple` (commit 77a9d39) | the double-edge duty ripple at 45% duty, model | 40.99, 17.71 and 7.67 mV at 1, 2 and 4 MHz |
 
 The INL figure of the `inl` bench is less settled than its 0.16% suggests: on the schematic,
 reordering the same netlist moved it from 0.23% to 0.26%, because the order changes ngspice's time
@@ -193,10 +197,14 @@ Every part of the specification is built: the macro at transistor level with `cp
 the Python model with its gain row and records, the trim procedure, the control logic with its bench,
 reset test and routed flow, and the planted faults. Beyond it, the rising-edge mode, the logic's
 agreement stage and the power-up bench are built, with their rows met at the three sign-off corners.
-Both configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, holds the unmet stretch
+The rising-edge mode's dividers now run on two local phases that are never on together, so they no
+longer miss toggles at 125 C; the edge mode is taken with the enable; `offset_rising` covers both
+divider phases; the model gives the double-edge duty ripple from the loop filter's steady state; and
+`leak` solves at abstol and gmin 1e-15. `signoff/pending`, which CI prints, holds the unmet stretch
 row follower_error, which gates nothing (the idle branch sits up to 112 mV from OUT while it carries a
 whole source); the design's 30 ps offset aim and 0.85 to 1.15 skew-gain aim, each missed at four
-crossing corners after three recorded attempts; the loop-filter range, which rests on the benches' one
-filter; the rising-edge mode's divider, which misses a toggle at four crossing corners, all at 125 C
-(`make crossings`); the mode's wake with a skew beyond a quarter period; and the drawing of the other
-leaves and the top level.
+crossing corners after three recorded attempts; the loop-filter range; the rising-edge mode's
+benches not yet run at every crossing corner on the present dividers; the release window that can
+open on a stale relation at start-up (design review row 39; a timed window was built and taken out
+again after it failed `release_rising` at ss_cold); the mode's duty range and its wake with a skew
+beyond a quarter period; and the drawing of the other leaves and the top level.
