@@ -134,12 +134,12 @@ crossings-fine: build layout
 	rsync -a --exclude build --exclude .git ./ build/fine/
 	cp -r build/layout build/ctrl_cosim.vvp build/fine/build/
 	sed -i 's/^\(\.tran 20p [^ ]* 0\) 2n$$/\1 50p/; s/^\(  tran 20p $$stop 0\) 2n$$/\1 50p/' build/fine/benches/pfd_hold_common.sp build/fine/benches/release_common.sp
-	sed -i 's/^\(\.tran 0\.1n {tstop} 0\) 0\.5n$$/\1 50p/' build/fine/benches/skew_charge.sp
-	sed -i 's/ 0 1n")$$/ 0 0.05n")/' build/fine/benches/offset.py
+	sed -i 's/^\.param max_step=.*$$/.param max_step=50p/' build/fine/benches/skew.sp build/fine/benches/skew_rising.sp
+	sed -i 's/^MAX_STEP = .*$$/MAX_STEP = {0: "0.05n", 1: "0.05n"}/' build/fine/benches/offset.py
 	test $$(grep -c ' 0 50p$$' build/fine/benches/pfd_hold_common.sp) = 1
 	test $$(grep -c ' 0 50p$$' build/fine/benches/release_common.sp) = 2
-	test $$(grep -c ' 0 50p$$' build/fine/benches/skew_charge.sp) = 1
-	test $$(grep -c ' 0 0.05n")$$' build/fine/benches/offset.py) = 1
+	test $$(cat build/fine/benches/skew.sp build/fine/benches/skew_rising.sp | grep -c '^.param max_step=50p$$') = 2
+	test $$(grep -c '^MAX_STEP = {0: "0.05n", 1: "0.05n"}$$' build/fine/benches/offset.py) = 1
 	cd build/fine && status=0; for bench in $(FINE_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(FINE_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out ../crossings_fine/$$bench || status=1; \
 	done; exit $$status

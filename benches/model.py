@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the model's parameters from block runs, and its gain against the macro's charge."""
 
+import argparse
 import os
 import sys
 import types
@@ -200,9 +201,41 @@ def model_point(parameters, skew, centre, edge):
     return float(model.charge(parameters, skew, centre, edge))
 
 
+def timing_only(session, corner):
+    """The model's PFD timing alone, from one zero-skew comparison at the forced centre."""
+    found = tester.find_code(session)
+    tester.set_supply(session, corner.vdd, corner.temp)
+    tester.set_code(session, found.code, corner.vdd)
+    tester.steer(session, None, corner.vdd)
+    hook(session, False)
+    session.command(f"alter vforce dc={corner.centre}")
+    comparisons(session, corner, 0.0, 0.0)
+    figures = pulse_timing(session, corner)
+    print(f"model: overlap {figures['overlap_s'] / NS:.3f} ns, widths beyond it UP {figures['up_delay_s'] * 1e12:.1f} ps "
+          f"DN {figures['dn_delay_s'] * 1e12:.1f} ps, REF to UP {figures['ref_to_up_s'] / NS:.3f} ns, "
+          f"FB to DN {figures['fb_to_dn_s'] / NS:.3f} ns")
+    print(f"overlap_ns = {figures['overlap_s'] / NS:.4f}")
+    print(f"up_delay_ps = {figures['up_delay_s'] * 1e12:.2f}")
+    print(f"dn_delay_ps = {figures['dn_delay_s'] * 1e12:.2f}")
+    print(f"code = {found.code}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--timing", action="store_true",
+                        help="take the PFD timing that the model uses (t_ov and the path delays) and stop")
+    arguments = parser.parse_args()
     corner = tester.Corner()
     session = tester.open_session(corner, "model.sp", deck(corner))
+    if arguments.timing:
+        try:
+            timing_only(session, corner)
+        except (SimulationError, TrimError, MeasureError, StopIteration) as error:
+            print(f"model: failed: {error!r}", file=sys.stderr)
+            return 1
+        tester.report_cpu()
+        return 0
+
     figures = {"temp_c": corner.temp}
     low, high = corner.range
     centre = corner.centre

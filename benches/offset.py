@@ -29,6 +29,7 @@ EXTRA_WIDTH = 20 * NS
 ANTIPHASE_MEASURED = SLIPPED + 2
 """The first rise measured in antiphase, after one that settles."""
 STEP = 5 * PS
+MAX_STEP = {0: "1n", 1: "2n"}
 
 
 @dataclasses.dataclass
@@ -242,7 +243,9 @@ def main():
         tester.steer(session, None, corner.vdd)
 
         session.command("alter rforce 1e12")
-        session.command(f"tran 0.1n {stop / NS}n 0 1n")
+        # A 2 ns maximum step moved the rising charge of the double-edge mode by 0.02 fC at tt, so
+        # that mode keeps 1 ns; the rising-edge mode's charges moved by 0.0001 fC.
+        session.command(f"tran 0.1n {stop / NS}n 0 {MAX_STEP[arguments.edge]}")
         out = session.vector("out") if arguments.edge else None
         result = measure(session.vector("time"), session.vector("vsense#branch"), session.vector("xdut.up"),
                          session.vector("xdut.dn"), corner.vdd / 2, arguments.edge, out, corner.range)

@@ -16,5 +16,7 @@ vsense out filt 0
 xfilter filt 0 loop_filter
 .ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}
 
+* The first zero-skew window moves by 0.16 fC at a 2 ns maximum step, so this deck keeps 0.5 ns.
+.param max_step=0.5n
 .include skew_charge.sp
 .end

@@ -1,9 +1,9 @@
 * Charge windows of the skew benches
 .options reltol=1e-4 chgtol=1e-16
 
-* The including deck loads OUT through vsense into its filter, xfilter.
+* The including deck loads OUT through vsense into its filter, xfilter, and sets max_step.
 
-.tran 0.1n {tstop} 0 0.5n
+.tran 0.1n {tstop} 0 {max_step}
 .control
 set num_threads=1
 save i(vsense)

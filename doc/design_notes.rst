@@ -832,6 +832,21 @@ Logic outputs at 0 in the operating point of ``function``
    moved from 1.039% apart to 0.359% apart. An ``op`` before the transient can't stand in, because the
    Icarus run can't be restarted after it and its outputs then stay at 0.
 
+CI over an hour and a half, with the ``model`` bench timed out
+   The clean-clone CI run of commit 5602ce7 took 113 minutes, and ``model`` ran past its 30 minutes at
+   all three corners under the full load of eight benches at once (21 minutes alone at tt). The model
+   fault reran the whole ``model`` bench at three corners, 43 minutes of the run. That fault now aims at
+   ``model_timing``, which takes the model's PFD timing from the same zero-skew transient and stops
+   (57 s at tt, 0.8623 ns as in ``model``; 4.86 ns at ss_cold with the fault). ``function`` and
+   ``skew_rising`` run with a 2 ns maximum step in place of 0.5 ns, and ``offset_rising`` with 2 ns in
+   place of 1 ns. At tt each charge ratio of ``function`` moved by 1e-4 or less, each charge of
+   ``skew_rising`` by 0.001 fC or less, and ``offset_rising`` by 0.004 ps. With three or four runs on the machine they took 777, 528
+   and 804 s of CPU at tt, against 2264, 964 and 1064 s in that CI run, with eight at once.
+   ``skew`` and ``offset`` keep their steps, because at 2 ns the rising comparison of the
+   double-edge mode moved: the first zero-skew window of ``skew`` from 0.334 to 0.173 fC (its first
+   gain from 1.114 to 1.178), and the rising charge of ``offset`` from 0.607 to 0.629 fC. The rows of the design review
+   and the rising-edge mode are listed longest first, so that their benches start early.
+
 Point-to-point ringing in ``trim_step``
    Trapezoidal integration made the forcing source's current ring by 0.14% from point to point at
    ff_hot, wider than the 0.1% settling band, so the settling time was wrong. The deck integrates with
