@@ -14,7 +14,7 @@ CROSSING_JOBS ?= 3
 RISING_FILTER := benches/rising_filter.toml
 RISING_FILTER_JOBS ?= 2
 
-.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield model-ripple test pytest signoff stimulus skew-chgtol offset-duty crossings rising-filter crossings-fine mismatch-hot modcheck clean
+.PHONY: all setup build layout layout-png layout-report function bench logic flow records model-run model-inl model-duty model-yield model-ripple test pytest signoff stimulus skew-chgtol offset-duty crossings rising-filter crossings-fine rising-duty mismatch-hot modcheck clean
 
 all: setup layout function
 
@@ -142,6 +142,15 @@ crossings-fine: build layout
 	test $$(grep -c '^MAX_STEP = {0: "0.05n", 1: "0.05n"}$$' build/fine/benches/offset.py) = 1
 	cd build/fine && status=0; for bench in $(FINE_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(FINE_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out ../crossings_fine/$$bench || status=1; \
+	done; exit $$status
+
+# The rising-edge mode's release and relation filter with REF at 20% and 80% duty, outside CI
+DUTY_ENDS := 0.2 0.8
+DUTY_CORNERS ?= tt,ss_cold,ff_hot
+rising-duty: build layout
+	status=0; for duty in $(DUTY_ENDS); do \
+	  signoff sim $(CONFIG) release_rising --corner $(DUTY_CORNERS) --at ref_duty=$$duty -j $(CROSSING_JOBS) --out build/rising_duty/release_rising_$$duty || status=1; \
+	  POWERUP_DUTY=$$duty signoff sim $(CONFIG) powerup --corner $(DUTY_CORNERS) -j $(CROSSING_JOBS) --out build/rising_duty/powerup_$$duty || status=1; \
 	done; exit $$status
 
 # The rising-edge mode's charge hold under 30 mismatch samples at ss, 1.98 V, 125 C, outside CI

@@ -62,9 +62,8 @@ def ramp(level):
     return f"0 0 {RAMP / NS:.1f}n {level}"
 
 
-def clock_points(stopped, first_edge, vdd):
-    """PWL points of a clock that stands at a level, then toggles every half period from its first edge."""
-    half = PERIOD / 2
+def clock_points(stopped, first_edge, vdd, duty=0.5):
+    """PWL points of a clock that stands at a level, then runs at a duty from its first edge."""
     points = [(0.0, 0.0), (RAMP, stopped * vdd)]
     level = stopped
     edge = first_edge
@@ -73,8 +72,14 @@ def clock_points(stopped, first_edge, vdd):
         points.append((edge - 0.05 * NS, level * vdd))
         level = 1 - level
         points.append((edge + 0.05 * NS, level * vdd))
-        edge += half
+        edge += duty * PERIOD if level else (1 - duty) * PERIOD
     return " ".join(f"{time / NS:.3f}n {value:g}" for time, value in points)
+
+
+def ref_first_edge(start, duty):
+    """REF's first edge at a duty, its rises where they fall at 50%; a REF stopped high first falls."""
+    first = CLOCK_START + start.ref_delay
+    return first + (duty - 0.5) * PERIOD if start.ref_stopped else first
 
 
 def deck(corner):
@@ -198,10 +203,10 @@ def relation_times(times, traces, level, prevailing_same, since):
     return openings[0] - first, crossing - first
 
 
-def relation_run(session, corner, edge_mode, start, tighten):
+def relation_run(session, corner, edge_mode, start, tighten, duty):
     """Stopped clocks after VDD's ramp, then 1 MHz from a start that opposes the filter's rail."""
     set_pins(session, corner, ["edge"] if edge_mode else [])
-    ref_points = clock_points(start.ref_stopped, CLOCK_START + start.ref_delay, corner.vdd)
+    ref_points = clock_points(start.ref_stopped, ref_first_edge(start, duty), corner.vdd, duty)
     fb_points = clock_points(start.fb_stopped, CLOCK_START + start.fb_delay, corner.vdd)
     session.command(f"alter @vref_src[pwl] = [ {ref_points} ]")
     session.command(f"alter @vfb_src[pwl] = [ {fb_points} ]")
@@ -220,12 +225,14 @@ def relation_run(session, corner, edge_mode, start, tighten):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tighten", type=float, default=1, help="divide every run's reltol by this, to check the figures")
-    tighten = parser.parse_args().tighten
+    parser.add_argument("--duty", type=float, default=0.5, help="REF duty cycle in the relation runs (FB keeps 50 %%)")
+    arguments = parser.parse_args()
+    tighten, duty = arguments.tighten, arguments.duty
     corner = tester.Corner()
     session = tester.open_session(corner, "powerup.sp", deck(corner))
     try:
         gates = {mode: gate_run(session, corner, mode, tighten) for mode in ("up", "dn")}
-        relations = {(edge_mode, start.name): relation_run(session, corner, edge_mode, start, tighten)
+        relations = {(edge_mode, start.name): relation_run(session, corner, edge_mode, start, tighten, duty)
                      for edge_mode in (0, 1) for start in STARTS}
     except (SimulationError, MeasureError) as error:
         print(f"powerup: failed: {error}", file=sys.stderr)
@@ -242,6 +249,7 @@ def main():
     # the worst of the two starts in both modes. It can open only once the Schmitt output has taken
     # the clocks' relation, and it must then open on that relation.
     figures["relation_settle_us"] = f"{max(relations.values()) / US:.4f}"
+    figures["relation_duty"] = f"{duty:g}"
     print("\n".join(f"{name} = {value}" for name, value in figures.items()))
     tester.report_cpu()
     return 0

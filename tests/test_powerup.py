@@ -108,3 +108,16 @@ def test_each_start_opposes_its_clocks(start):
     for quarter in range(1, 16, 2):
         moment = powerup.CLOCK_START + quarter * powerup.PERIOD / 4
         assert (levels_after(ref, moment) == levels_after(fb, moment)) == start.prevailing_same
+
+
+@pytest.mark.parametrize("duty", [0.2, 0.8])
+@pytest.mark.parametrize("start", powerup.STARTS, ids=lambda start: start.name)
+def test_ref_keeps_its_rises_at_any_duty(start, duty):
+    steady = powerup.clock_points(start.ref_stopped, powerup.CLOCK_START + start.ref_delay, VDD)
+    skewed = powerup.clock_points(start.ref_stopped, powerup.ref_first_edge(start, duty), VDD, duty)
+    for period in range(1, 4):
+        rise = powerup.CLOCK_START + period * powerup.PERIOD + (start.ref_delay if not start.ref_stopped else 0.0)
+        for moment, level in ((rise - 1 * NS, 0), (rise + 1 * NS, VDD), (rise + duty * powerup.PERIOD - 1 * NS, VDD),
+                              (rise + duty * powerup.PERIOD + 1 * NS, 0)):
+            assert levels_after(skewed, moment) == pytest.approx(level)
+        assert levels_after(steady, rise + 1 * NS) == pytest.approx(VDD)
