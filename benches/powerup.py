@@ -225,14 +225,17 @@ def relation_run(session, corner, edge_mode, start, tighten, duty):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tighten", type=float, default=1, help="divide every run's reltol by this, to check the figures")
-    parser.add_argument("--duty", type=float, default=0.5, help="REF duty cycle in the relation runs (FB keeps 50 %%)")
+    parser.add_argument("--duty", type=float, default=0.5,
+                        help="REF duty cycle in the rising-edge mode's relation runs (FB keeps 50 %%)")
     arguments = parser.parse_args()
     tighten, duty = arguments.tighten, arguments.duty
     corner = tester.Corner()
     session = tester.open_session(corner, "powerup.sp", deck(corner))
     try:
         gates = {mode: gate_run(session, corner, mode, tighten) for mode in ("up", "dn")}
-        relations = {(edge_mode, start.name): relation_run(session, corner, edge_mode, start, tighten, duty)
+        # A duty off 50% belongs to the rising-edge mode, so the double-edge runs keep 50%.
+        relations = {(edge_mode, start.name): relation_run(session, corner, edge_mode, start, tighten,
+                                                           duty if edge_mode else 0.5)
                      for edge_mode in (0, 1) for start in STARTS}
     except (SimulationError, MeasureError) as error:
         print(f"powerup: failed: {error}", file=sys.stderr)
