@@ -10,7 +10,7 @@ detector is built from two double-edge-triggered TSPC flip-flops with LECTOR tra
 stages, on a rail that drops by a diode in standby. The pump is a cascoded current-steering pair with
 a follower that holds the idle branch at the output voltage. A 5-bit DAC trims the DN source to the UP
 source; after one trim at test the two match over the output range to 0.51% at worst (ff_hot, in the
-results below, from the CI run of commit cfff8dc).
+results below, from the CI run of commit 72209ff).
 
 .. image:: cp_layout.png
    :width: 60%
@@ -190,6 +190,14 @@ REF and FB delayed by about 2 ns, so a fall just before an edge still frees them
 power-up the filter needs up to 2.5 us of running clocks before the latch can open (row
 ``relation_settle``, ``powerup`` bench: 0.91 to 1.80 us at 1 MHz in both modes, the worst start being
 antiphase clocks after the filter rested on the other rail). Until then there is no lock to keep.
+Raise ``en`` only after REF and FB have run for 2.5 us. Before that the window can open on the
+relation that the filter kept from standby: with the clocks stopped at unequal levels and REF leading
+by 50 ns at 1 MHz it first opens 0.456 us after the clocks start at ss_cold, inside an edge pair
+(design review row 39), and in the rising-edge mode with REF at 20% or 80% duty it opens while REF and FB
+stand at unequal levels (``make rising-duty``, ``powerup`` at tt, ss_cold and ff_hot, commit ed4e7fb),
+which with the rising edges together lies between two rising pairs, though no run has measured the
+first comparison after such an opening.
+Neither the logic nor the detector enforces this wait yet.
 
 .. image:: plot_wake.png
    :width: 80%
@@ -230,8 +238,8 @@ Results
 -------
 
 Every figure below comes from one ``signoff run`` of each configuration in ``signoff/`` inside the CI
-run of commit cfff8dc on 2026-12-24 (``.ci/run`` in a clean clone, 30 min 9 s of wall time and 133 min
-of CPU on 8 cores), at the tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
+run of commit 72209ff on 2026-12-24 (``.ci/run`` in a clean clone, 65 min 3 s of wall time on 8
+cores), at the tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
 1.98 V, 125 C, passives low) corners. Both configurations ended in SIGNOFF PASS. Extracted means that
 ``cp`` is the netlist that Magic extracted from its layout, with capacitance only, while the phase
 detector, ``bias`` and ``ota`` are schematics. Each value is the worst over the corners and samples
@@ -278,7 +286,7 @@ that the row covers.
      - extracted
    * - INL over +-200 ns at 2 MHz, of Icp x 200 ns
      - at most 1%
-     - 0.16%
+     - 0.14%
      - tt
      - extracted
    * - Static phase offset after trim, 2 MHz
@@ -308,8 +316,8 @@ that the row covers.
      - extracted
    * - Model phase-to-charge gain against the transistors
      - at most 3%
-     - 0.95 to 1.07%
-     - ff_hot
+     - 0.91 to 1.12%
+     - ss_cold
      - model and extracted
    * - Control logic bench, failed checks
      - 0
@@ -323,12 +331,12 @@ that the row covers.
      - RTL, Icarus
    * - Worst setup slack of the routed logic
      - at least 0 ns
-     - 4.33 ns
+     - 4.32 ns
      - slow Liberty
      - routed netlist
    * - Worst hold slack of the routed logic
      - at least 0 ns
-     - 0.157 ns
+     - 0.155 ns
      - fast Liberty
      - routed netlist
    * - Routing and antenna violations of the routed logic
@@ -353,13 +361,13 @@ The project's own rows, all on the extracted ``cp``:
      - ss_cold
    * - The same in the rising-edge mode
      - at most 5 ns
-     - 1.41 ns
+     - 1.21 ns
      - ss_cold
    * - UP and DN overlap at a zero-skew comparison
      - 0.7 to 1.5 ns
      - 0.80 to 1.06 ns
      - all
-   * - The model's overlap t_ov, from its own transient
+   * - The model's overlap t_ov, from its own transient (``model_timing``)
      - 0.7 to 1.5 ns
      - 0.80 to 1.06 ns
      - all
@@ -369,15 +377,15 @@ The project's own rows, all on the extracted ``cp``:
      - ss_cold
    * - The same in the rising-edge mode, HOLD's fall swept across rising pairs
      - at most 2 ns
-     - 0.39 ns
+     - 0.66 ns
      - ss_cold
-   * - Static phase offset after trim in the rising-edge mode, SYNC at 45% duty
+   * - Static phase offset after trim in the rising-edge mode, SYNC at 45% duty, worse divider phase
      - at most 150 ps
-     - 36.0 ps
+     - 76.8 ps
      - ss_cold
    * - Skew gain of a rising comparison at +-50 ps in the rising-edge mode
      - 0.5 to 1.5
-     - 1.03 to 1.18
+     - 1.03 to 1.17
      - ss_cold
    * - Idle branch against OUT, both sources on it
      - at most 20 mV
@@ -421,7 +429,7 @@ figure above includes.
 The planted faults are caught in the same run: a standard-Vt mirror in the follower moves the idle
 error to 207 mV, a reset-delay gate drawn ten times too long widens the model's overlap to 4.3 to 4.9
 ns, the FB divider of the rising-edge mode clocked from a tap of the other sense widens the mode's
-zero-skew pulse to 501 ns, ``hold`` released three clocks after ``active`` gives 26,970 failed checks in
+zero-skew pulse to 501 ns, ``hold`` released three clocks after ``active`` gives 27,297 failed checks in
 the logic bench, and one DN base unit wired as a dummy fails LVS of ``cp``.
 
 .. image:: plot_currents.png
@@ -502,38 +510,45 @@ mode's duties must differ by less than about 50 percentage points. The mode is c
 duty (below); keep both duties within 30 to 70%, which leaves the filter's thresholds a margin that the
 benches have not been run at the ends of.
 
-These are the mode's figures in the CI run of commit cfff8dc on 2026-12-24, with ``cp`` extracted. The
-offset is abs(Q_rise)/Icp of the worse of two successive rising comparisons, one on each phase of the
-dividers, with REF at 45% duty; the skew gain is the lowest and highest of four points, each pairing
-windows on the same divider phase.
+These are the mode's figures in the CI run of commit 72209ff on 2026-12-24, with ``cp`` extracted. The
+offset is abs(Q_rise)/Icp of the worst of four rising comparisons, two with the dividers in phase and
+two after an extra FB pulse has put them in antiphase, with REF at 45% duty; the skew gain is the
+lowest and highest of four points, each pairing windows on the same divider phase.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Offset (Q_rise of the two comparisons)
+     - Offset, worse phase (in phase)
+     - Q_rise in phase, in antiphase
      - Overlap
      - Skew gain at +-50 ps
      - First comparison after wake
      - Widest pulse at zero skew, 1 MHz
    * - tt
-     - 12.2 ps (+0.611, +0.606 fC)
-     - 0.86 ns
-     - 1.033 to 1.137
-     - 0.38 ns
-     - 1.04 ns
+     - 15.1 ps (12.2 ps)
+     - +0.610, +0.606; +0.755, +0.354 fC
+     - 0.87 ns
+     - 1.033 to 1.132
+     - 0.49 ns
+     - 1.05 ns
    * - ss_cold
-     - 36.0 ps (+1.801, +1.774 fC)
-     - 1.06 ns
-     - 1.080 to 1.176
-     - 0.39 ns
-     - 1.41 ns
+     - 76.8 ps (36.0 ps)
+     - +1.802, +1.775; -0.392, +3.840 fC
+     - 1.07 ns
+     - 1.081 to 1.173
+     - 0.66 ns
+     - 1.21 ns
    * - ff_hot
-     - 20.7 ps (+1.037, +1.037 fC)
-     - 0.80 ns
-     - 1.036 to 1.097
+     - 32.5 ps (20.7 ps)
+     - +1.036, +1.037; +1.627, +0.415 fC
+     - 0.81 ns
+     - 1.036 to 1.096
      - 0.17 ns
-     - 0.76 ns
+     - 0.71 ns
+
+In antiphase each flip-flop is clocked by the other edge of its halved clock, and the two comparisons
+of a divider cycle split by up to 4.2 fC at ss_cold, so the worse phase sets the row.
 
 The mode's comparison carries the same charge as a rising comparison with both edges compared (+0.611
 fC at tt in ``offset``), so its offset is that comparison's alone where the double-edge pair figure
@@ -546,14 +561,18 @@ The dividers are static toggle flip-flops on two local clock phases that are nev
 neither latch can be written back while the other switches (the first dividers missed toggles at
 125 C, design notes). On the present dividers ``pfd_hold_rising`` is met at the three corners and at
 all sixteen crossing corners (0.71 to 1.32 ns, schematic detector, commit 610fc5b), and under 30
-mismatch samples at ss, 1.98 V, 125 C (``make mismatch-hot``, 0.86 to 1.50 ns). The offset row now
-covers both divider phases: after one extra FB pulse the dividers run in antiphase, and the row gives
-the worse phase. On the present dividers, outside CI, ``offset_rising`` gives 15.1 ps at tt and 76.8
-ps at ss_cold (in phase 12.2 and 36.0 ps, extracted ``cp``), and with REF at 20% and at 80% duty it
-gives 15.0 to 76.5 ps and 15.4 to 77.7 ps over tt, ss_cold and ff_hot. The mode's other benches have
-not all been run at the crossing corners on the present dividers; ``signoff/pending`` lists what is
-open. The duty range of 30 to 70% above still rests on the relation filter's DC sweep, because the
-release benches have not been run at the duty ends.
+mismatch samples at ss, 1.98 V, 125 C (``make mismatch-hot``, 0.86 to 1.50 ns). With REF at 20% and at 80% duty, outside
+CI, ``offset_rising`` gives 15.0 to 76.5 ps and 15.4 to 77.7 ps over tt, ss_cold and ff_hot (extracted
+``cp``, commit 610fc5b). With REF at 20% and at 80% duty
+``release_rising`` is met at tt, ss_cold and ff_hot (0.17 to 0.73 ns and 0.17 to 0.62 ns, ``make
+rising-duty`` at commit ed4e7fb), so near lock the mode wakes whole over that range. The ``powerup``
+relation runs at those duties fail their own check, as told under Modes and sequencing, so the duty range of
+30 to 70% above still rests on the relation filter's DC sweep and has no run at its ends. At the
+sixteen crossing corners ``release_rising`` is met at fifteen (0.13 to 0.51 ns) and reads 290.0 ns at
+sf, 1.62 V, 125 C, where a HOLD fall exactly at a REF rise leaves the release latch half-way for
+about 4 ns (design notes). There ``offset_rising`` reads 15.7 to 110.9 ps (worst at fs, 1.62 V,
+-40 C) and ``skew_rising`` 0.911 to 1.212, all within their limits (``signoff sim
+benches/crossings.toml``, commit 0cb3296, extracted ``cp``); ``signoff/pending`` lists what is open.
 
 Loop filter
 -----------
@@ -621,7 +640,8 @@ the sharing points for Q_sh, and a .noise sweep from 1 kHz to 10 MHz that the no
 to. It then compares the model with the whole macro's charge into the loop filter at +-50 ps, +-1 ns,
 +-20 ns and +-200 ns, rising and falling, each +-200 ns point a single comparison from the range
 centre; none of these is a sharing point. Each point's gain is (Q(s) - Q(0)) / s, and the gain error
-is the worst point. The lock offset is the skew at which the model's rising and falling charges
+is the worst point. The ``model_timing`` bench runs the zero-skew transient for t_ov alone, and the
+row on the model's t_ov reads it, so a fault in the PFD's timing is judged in about a minute a corner. The lock offset is the skew at which the model's rising and falling charges
 cancel; it divides by the local gain near zero (1.04 Icp at tt and 1.08 Icp at ss_cold, the model's slope at its lock offset in runs of the ``model`` bench outside CI), where the ``offset`` bench's pair
 figure divides by Icp. These are the model's parameters in the CI run of commit cfff8dc on 2026-12-24, beside the
 ``offset`` bench's figure at the same corner:

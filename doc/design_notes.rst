@@ -681,7 +681,10 @@ Release latch metastable at a HOLD fall on a REF rise, open
    HOLD falling exactly at the REF rise (both through identical buffers). The release latch went
    half-way, resolved about 4 ns later, after the REF edge had reached the divider while its clear
    was still on, so the REF rise was swallowed and the FB rise 50 ns later was counted. The same
-   case 1.6 ps later waits for the next pair correctly. A second latch that passes the release only
+   case 1.6 ps later waits for the next pair correctly. On the present dividers the same case reads
+   290.0 ns again (``signoff sim benches/crossings.toml release_rising`` at commit 0cb3296, circuit of
+   commit 610fc5b), the first comparison starting 53.4 ns after the release on the FB rise; the other
+   fifteen crossing corners are met, 0.13 to 0.51 ns. A second latch that passes the release only
    while the window is open would make such a coincidence far rarer; it is not built.
 
 Timed release window failing ``release_rising`` at ss_cold, open
@@ -815,6 +818,110 @@ offset bench's OUT is 0.43% at most. The stretch row follower_error misses at ev
 112 mV, for the reason given under Follower. The trim code found at 27 C and 1.8 V is held at each
 corner, so at ss, 1.62 V, -40 C with low passives code 17 gives 0.46% where code 16 would give 0.06%.
 
+The rising-edge mode's filter-loaded benches were run at the sixteen crossing corners on the present
+dividers on 2026-12-24, by ``signoff sim benches/crossings.toml release_rising``, ``offset_rising``
+and ``skew_rising`` with ``--samples 0`` in a clean checkout of commit 0cb3296 (circuit of commit
+610fc5b), with the benches' own steps; ``cp`` extracted, the other blocks schematics. Four
+``release_rising`` corners timed out while the CI run held the machine and were run again alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First comparison after wake (ns)
+     - Offset, worse phase (in phase) (ps)
+     - Overlap (ns)
+     - Skew gain at +-50 ps
+   * - ss, 1.98 V, -40 C, passives high
+     - 0.16
+     - 25.8 (2.2)
+     - 0.85
+     - 1.015 to 1.104
+   * - ff, 1.62 V, 125 C, passives low
+     - 0.27
+     - 22.0 (18.8)
+     - 0.89
+     - 1.044 to 1.117
+   * - ss, 1.98 V, 125 C
+     - 0.27
+     - 16.8 (3.4)
+     - 0.91
+     - 1.037 to 1.084
+   * - ff, 1.62 V, -40 C
+     - 0.44
+     - 46.0 (37.0)
+     - 0.90
+     - 1.074 to 1.199
+   * - sf, 1.8 V, 27 C
+     - 0.24
+     - 30.7 (3.3)
+     - 0.98
+     - 0.965 to 1.035
+   * - fs, 1.8 V, 27 C
+     - 0.25
+     - 34.4 (16.6)
+     - 0.89
+     - 1.066 to 1.163
+   * - sf, 1.62 V, -40 C
+     - 0.33
+     - 37.0 (8.9)
+     - 1.29
+     - 0.911 to 0.977
+   * - sf, 1.98 V, -40 C
+     - 0.38
+     - 41.0 (9.2)
+     - 0.87
+     - 0.967 to 1.055
+   * - sf, 1.62 V, 125 C
+     - 290.01
+     - 15.7 (1.4)
+     - 1.08
+     - 0.985 to 1.035
+   * - sf, 1.98 V, 125 C
+     - 0.25
+     - 28.1 (2.4)
+     - 0.97
+     - 1.004 to 1.057
+   * - fs, 1.62 V, -40 C
+     - 0.35
+     - 110.9 (70.5)
+     - 1.39
+     - 1.048 to 1.149
+   * - fs, 1.98 V, -40 C
+     - 0.13
+     - 25.8 (20.0)
+     - 0.79
+     - 1.075 to 1.212
+   * - fs, 1.62 V, 125 C
+     - 0.39
+     - 33.0 (4.3)
+     - 1.01
+     - 1.051 to 1.118
+   * - fs, 1.98 V, 125 C
+     - 0.24
+     - 18.0 (13.1)
+     - 0.86
+     - 1.059 to 1.141
+   * - ss, 1.62 V, -40 C, passives low
+     - 0.51
+     - 78.9 (38.7)
+     - 0.96
+     - 1.065 to 1.150
+   * - ff, 1.98 V, 125 C, passives high
+     - 0.16
+     - 30.4 (21.4)
+     - 0.98
+     - 1.040 to 1.105
+
+``release_rising`` is met at fifteen corners and misses at sf, 1.62 V, 125 C (290.0 ns, under Phase
+detector and flip-flops). ``offset_rising`` is met everywhere, worst 110.9 ps at fs, 1.62 V, -40 C,
+where the antiphase comparisons split most; it is over the 30 ps aim at nine corners.
+``skew_gain_rising`` is met everywhere (0.911 to 1.212), outside the 0.85 to 1.15 aim at fs, 1.98 V,
+-40 C, ff, 1.62 V, -40 C, and fs, 1.8 V, 27 C. OUT stayed inside the range after the extra FB pulse
+at every corner. None of these benches was run at a 50 ps maximum step (``make crossings-fine``), and
+the double-edge benches with ``pfd`` in them (``release``, ``offset``, ``function``, ``pfd_hold``,
+``leak``) were not run again at the crossing corners after the dividers changed.
+
 Benches
 -------
 
@@ -844,8 +951,12 @@ CI over an hour and a half, with the ``model`` bench timed out
    and 804 s of CPU at tt, against 2264, 964 and 1064 s in that CI run, with eight at once.
    ``skew`` and ``offset`` keep their steps, because at 2 ns the rising comparison of the
    double-edge mode moved: the first zero-skew window of ``skew`` from 0.334 to 0.173 fC (its first
-   gain from 1.114 to 1.178), and the rising charge of ``offset`` from 0.607 to 0.629 fC. The rows of the design review
-   and the rising-edge mode are listed longest first, so that their benches start early.
+   gain from 1.114 to 1.178; 0.325 fC and 1.118 at 0.1 ns), and the rising charge of ``offset`` from
+   0.607 to 0.629 fC. The rows of the design review
+   and the rising-edge mode are listed longest first, so that their benches start early, and
+   ``model`` has 50 minutes. The clean-clone CI run of commit 72209ff passed in 65 min 3 s, with four
+   low-priority runs beside it and ``model`` at 19 to 20 minutes a corner; it is still over the 60
+   minutes aimed at.
 
 Point-to-point ringing in ``trim_step``
    Trapezoidal integration made the forcing source's current ring by 0.14% from point to point at

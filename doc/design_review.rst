@@ -360,9 +360,11 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
      - serious (budget)
      - The budget restated from the CI log; faults aimed at short benches; CI within 60 minutes on 8
        cores.
-     - The CI run of commit cfff8dc took 30 min 9 s of wall time and 133 min of CPU on 8 cores
-       (the README). The new faults aim at short rows (``pfd_quiet_rising``, 20 s for three corners;
-       ``logic_bench``); the earlier model fault still reruns the ``model`` bench, 842 s of the run. The other leaves and the top level are not drawn yet.
+     - Every fault now aims at a short row: the model fault at ``model_timing`` (the model's t_ov from
+       its zero-skew transient alone), and the faults took 139 s of the CI run of commit 72209ff. That
+       run took 65 min 3 s on 8 cores with four low-priority runs beside it (113 min at commit 5602ce7,
+       where ``model`` timed out); its bench runs add up to 474 minutes, eight at a time (the README).
+       It is still over 60 minutes, and the other leaves and the top level are not drawn yet.
      - partly
    * - 36
      - The rising-edge mode's dividers raced. Their pass gates switched on CK and on one inverter's copy
@@ -374,7 +376,10 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
        the design notes).
      - ``pfd_hold_rising`` at the three corners and all sixteen crossing corners, 0.71 to 1.32 ns
        (commit 610fc5b); probe runs of its deck at a 50 ps step at six corners, the four at 125 C where the first divider failed among them, 0.84 to 1.15 ns; under 30 mismatch samples at ss, 1.98 V, 125 C
-       (``make mismatch-hot``), 0.86 to 1.50 ns. ``release_rising`` on the first repair at the four 125 C corners: met at three, and at sf, 1.62 V, 125 C a HOLD fall exactly at the REF rise left the release latch metastable for about 4 ns and gave 290 ns; the other crossing corners are not run yet.
+       (``make mismatch-hot``), 0.86 to 1.50 ns. At the sixteen crossing corners on the present dividers (commit 0cb3296): ``offset_rising``
+       15.7 to 110.9 ps and ``skew_rising`` 0.911 to 1.212, met at all; ``release_rising`` met at
+       fifteen, and at sf, 1.62 V, 125 C a HOLD fall exactly at the REF rise leaves the release latch
+       half-way for about 4 ns and gives 290.0 ns. The mode's other benches were not run at a 50 ps step.
      - partly
    * - 37
      - ``edge_mode`` raised with ``en`` was lost for the whole active period, because it loaded only
@@ -403,8 +408,11 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
      - serious
      - Open. A window that times each interval of the relation against the one before, with two
        matched ramps, was built and passed ``powerup``'s skewed starts at tt and ss_cold, but failed
-       ``release_rising`` at ss_cold (289 ns) in a clean-clone run, so it is not in the product.
-     - ``powerup`` with skewed starts, once the window is repaired.
+       ``release_rising`` at ss_cold (289 ns) in a clean-clone run, so it is not in the product. The
+       datasheet now tells the user to raise ``en`` only after 2.5 us of running clocks; nothing
+       enforces it.
+     - ``powerup`` with skewed starts, once the window is repaired. ``make rising-duty`` (commit
+       ed4e7fb) shows the same stale opening in the rising-edge mode at 20% and 80% duty.
      - open
    * - 40
      - The double-edge duty ripple was stated as one comparison's step, 12.5 mV at 2 MHz and 25 mV at
@@ -429,5 +437,8 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
      - moderate
      - The range stated from runs at its ends; the wake within half a period waits for the release
        window's repair (row 39).
-     - ``offset_rising`` with REF at 20% and 80% duty at tt, ss_cold and ff_hot: 15.0 to 77.7 ps. The release runs at the duty ends and the wide-skew wake are not run on the present circuit.
+     - ``offset_rising`` with REF at 20% and 80% duty at tt, ss_cold and ff_hot: 15.0 to 77.7 ps.
+       ``make rising-duty`` (commit ed4e7fb): ``release_rising`` met at both duties, 0.17 to 0.73 ns;
+       the ``powerup`` relation runs of the mode fail their check at both (row 39), so the range stays
+       30 to 70%. The wide-skew wake is not run on the present circuit.
      - partly

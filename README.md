@@ -38,10 +38,12 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: pins, 
 the trim procedure, the model and its records, the crossing corners and the plots.
 
 Every figure below comes from one `signoff run` on each configuration in `signoff/`, inside the CI run
-of commit cfff8dc on 2026-12-24 (`.ci/run` in a clean clone, 30 min 9 s of wall time and 133 min of CPU
-on 8 cores), at the tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C)
-corners. Both configurations ended in SIGNOFF PASS. The run's spec rows took 933 s and its faults 844 s
-of wall time, most of the latter in the model fault's rerun of the `model` bench. In the rows marked
+of commit 72209ff on 2026-12-24 (`.ci/run` in a clean clone with an empty HOME, 65 min 3 s of wall time
+on 8 cores, with four low-priority bench runs of the crossing corners beside it), at the tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C) corners. Both configurations ended in
+SIGNOFF PASS. The spec rows of `signoff/sissyncpump.toml` took 3666 s and its faults 139 s; its bench
+runs add up to 474 minutes, eight at a time, led by `model` (92), `function` (81), `offset_rising` (56)
+and `skew_rising` (51). In the rows marked
 extracted, `cp` is the netlist that Magic extracted from its drawn layout (capacitance only) and the
 PFD, `bias` and `ota` are schematics. The bench named in each row made the figure, and the worst value
 over the corners and samples that the row covers is given.
@@ -54,17 +56,17 @@ over the corners and samples that the row covers is given.
 | mismatch_pretrim, the same at code 16 (reported) | none | 0.73% | ff_hot | extracted `cp` | `trim` |
 | mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.40% | tt, sample 12 | extracted `cp` | `trim` |
 | skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.04 to 1.17 | ss_cold | extracted `cp` | `skew` |
-| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.16% | tt | extracted `cp` | `inl` |
+| inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.14% | tt | extracted `cp` | `inl` |
 | phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 33.5 ps | ss_cold | extracted `cp` | `offset` |
 | leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.019 nA | ff_hot | extracted `cp` | `leak` |
 | power, 4 MHz, IREF included | at most 0.55 mW | 0.311 mW | tt | extracted `cp` | `power` |
 | follower_stability, phase margin, idle and steering | at least 60 deg | 83.6 deg | ff_hot | extracted `cp` | `ota_loop` |
-| model_gain, model gain against the transistors | at most 3% | 1.07% (0.95 to 1.07%) | ff_hot | model and extracted `cp` | `model` |
+| model_gain, model gain against the transistors | at most 3% | 1.12% (0.91 to 1.12%) | ss_cold | model and extracted `cp` | `model` |
 | noise at 100 kHz while steering, .noise estimate (stretch) | at most 8 pA/rtHz | 7.68 pA/rtHz | tt | extracted `cp` | `noise` |
 | logic_bench, failed checks against the reference model and the mode table's invariants | 0 | 0 | one | RTL, Verilator | `logic` |
 | logic_reset, outputs unknown after reset | 0 | 0 | one | RTL, Icarus | `logic` |
-| flow_setup, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.33 ns | slow | routed netlist | `flow` |
-| flow_hold, worst hold slack, the same | at least 0 ns | 0.157 ns | fast | routed netlist | `flow` |
+| flow_setup, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.32 ns | slow | routed netlist | `flow` |
+| flow_hold, worst hold slack, the same | at least 0 ns | 0.155 ns | fast | routed netlist | `flow` |
 | flow_violations, routing DRC and antenna | 0 | 0 | one | routed layout | `flow` |
 
 `signoff/cp.toml` judges the drawn pump alone: zero DRC errors in the kit's KLayout deck and in
@@ -78,17 +80,17 @@ The project adds rows for the design review's cases, all with the extracted `cp`
 |---|---|---|---|---|
 | pfd_quiet, widest UP or DN pulse at zero skew, 1 MHz, 5 us | at most 5 ns | 1.49 ns | ss_cold | `pfd_hold` |
 | overlap, UP and DN both high at a zero-skew comparison | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `offset` |
-| model_overlap, the model's own t_ov | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `model` |
+| model_overlap, the model's own t_ov | 0.7 to 1.5 ns | 0.80 to 1.06 ns | all | `model_timing` |
 | release, first comparison after wake against the ideal | at most 2 ns | 0.37 ns | ss_cold | `release` |
 | follower_idle_error, DUM against OUT, both sources on DUM | at most 20 mV | 14.6 mV | ff_hot | `ota_loop` |
 | follower_error, the same while steering (stretch, unmet) | at most 20 mV | 112 mV | ff_hot | `ota_loop` |
 | offset_mismatch, mismatch at the offset bench's OUT (stretch) | at most 1% | 0.40% | ff_hot | `offset` |
 | lead_balance, DN-leading against UP-leading mean charge ratio | at most 1% | 0.016% | tt | `function` |
 | trim_settle, DN current within 0.1% after trim steps 15 to 16, 0 to 31 and 31 to 0 (the worst) | at most 1 us | 18.4 ns | ff_hot | `trim_step` |
-| pfd_quiet_rising, pfd_quiet in the rising-edge mode | at most 5 ns | 1.41 ns | ss_cold | `pfd_hold_rising` |
-| release_rising, release in the rising-edge mode, HOLD's fall swept across rising pairs | at most 2 ns | 0.39 ns | ss_cold | `release_rising` |
-| offset_rising, static phase offset after trim in the rising-edge mode, SYNC at 45% duty, abs(Q_rise)/Icp | at most 150 ps | 36.0 ps | ss_cold | `offset_rising` |
-| skew_gain_rising, skew gain of a rising comparison in the rising-edge mode at +-50 ps | 0.5 to 1.5 | 1.03 to 1.18 | ss_cold | `skew_rising` |
+| pfd_quiet_rising, pfd_quiet in the rising-edge mode | at most 5 ns | 1.21 ns | ss_cold | `pfd_hold_rising` |
+| release_rising, release in the rising-edge mode, HOLD's fall swept across rising pairs | at most 2 ns | 0.66 ns | ss_cold | `release_rising` |
+| offset_rising, static phase offset after trim in the rising-edge mode, SYNC at 45% duty, abs(Q_rise)/Icp, worse divider phase | at most 150 ps | 76.8 ps | ss_cold | `offset_rising` |
+| skew_gain_rising, skew gain of a rising comparison in the rising-edge mode at +-50 ps | 0.5 to 1.5 | 1.03 to 1.17 | ss_cold | `skew_rising` |
 | gate_settle, source current within 0.2% after a 10 us VDD ramp, clocks stopped | at most 600 us | 511 us | ss_cold | `powerup` |
 | relation_settle, 1 MHz clocks until the release window first opens, both modes | at most 2.5 us | 1.80 us | ss_cold | `powerup` |
 
@@ -129,7 +131,7 @@ The five planted faults are caught in the same run: `fault_circuit_one` (standar
 by follower_idle_error at 207 mV (ss_cold), `fault_circuit_model` (reset-delay gate ten times too long)
 by model_overlap at 4.33 to 4.86 ns, `fault_circuit_rising` (the FB divider of the rising-edge mode
 clocked from a tap of the other sense) by pfd_quiet_rising at 500.9 to 501.9 ns, `fault_logic` (`hold`
-released three clocks after `active`) by logic_bench with 26,970 failed checks, and `fault_layout` (one
+released three clocks after `active`) by logic_bench with 27,297 failed checks, and `fault_layout` (one
 DN base unit wired as a dummy) by LVS of `cp`.
 
 Runs outside CI, each recorded in the datasheet with its figures, were made on 2026-12-23 from commit
@@ -149,8 +151,11 @@ on 2026-12-24:
 | `signoff sim benches/crossings.toml pfd_hold_rising` (commit 610fc5b, 2026-12-24) | the mode's charge hold at the sixteen crossing corners | 0.71 to 1.32 ns, met |
 | `RISING_DUTY=0.2` and `0.8` with `offset_rising` (circuit of commit 610fc5b, 2026-12-24) | the mode's offset with REF at 20% and 80% duty at tt, ss_cold and ff_hot | 15.0 to 76.5 ps and 15.4 to 77.7 ps, met |
 | `make model-ripple` (commit 77a9d39) | the double-edge duty ripple at 45% duty, model | 40.99, 17.71 and 7.67 mV at 1, 2 and 4 MHz |
+| `make rising-duty` (commit ed4e7fb, 2026-12-24) | `release_rising` and the `powerup` relation runs of the rising-edge mode with REF at 20% and 80% duty, at tt, ss_cold and ff_hot | `release_rising` 0.17 to 0.73 ns, met; the relation runs fail their check at both duties (design review row 39) |
+| `signoff sim benches/crossings.toml release_rising` (commit 0cb3296, 2026-12-24) | the mode's first comparison after wake at the sixteen crossing corners | met at fifteen, 0.13 to 0.51 ns; 290.0 ns at sf, 1.62 V, 125 C |
+| `signoff sim benches/crossings.toml offset_rising` and `skew_rising` (commit 0cb3296, 2026-12-24) | the mode's offset and skew gain at the sixteen crossing corners | 15.7 to 110.9 ps and 0.911 to 1.212, met |
 
-The INL figure of the `inl` bench is less settled than its 0.16% suggests: on the schematic,
+The INL figure of the `inl` bench is less settled than its 0.14% suggests: on the schematic,
 reordering the same netlist moved it from 0.23% to 0.26%, because the order changes ngspice's time
 steps.
 
@@ -200,11 +205,14 @@ agreement stage and the power-up bench are built, with their rows met at the thr
 The rising-edge mode's dividers now run on two local phases that are never on together, so they no
 longer miss toggles at 125 C; the edge mode is taken with the enable; `offset_rising` covers both
 divider phases; the model gives the double-edge duty ripple from the loop filter's steady state; and
-`leak` solves at abstol and gmin 1e-15. `signoff/pending`, which CI prints, holds the unmet stretch
+`leak` solves at abstol and gmin 1e-15. The model fault now aims at the short `model_timing` bench and
+the mode's long benches take a coarser maximum step, so the clean-clone CI run fell from 113 to 65
+minutes, still above the 60 aimed at. `signoff/pending`, which CI prints, holds the unmet stretch
 row follower_error, which gates nothing (the idle branch sits up to 112 mV from OUT while it carries a
 whole source); the design's 30 ps offset aim and 0.85 to 1.15 skew-gain aim, each missed at four
 crossing corners after three recorded attempts; the loop-filter range; the rising-edge mode's
-benches not yet run at every crossing corner on the present dividers; the release window that can
+`release_rising` missed at one crossing corner (a HOLD fall exactly at a REF rise) and its benches not
+yet run at a 50 ps step; the release window that can
 open on a stale relation at start-up (design review row 39; a timed window was built and taken out
 again after it failed `release_rising` at ss_cold); the mode's duty range and its wake with a skew
 beyond a quarter period; and the drawing of the other leaves and the top level.
