@@ -52,7 +52,7 @@ vsense out filt 0
 xfilter filt 0 loop_filter
 .ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}
 
-* A 2 ns maximum step gives the charge ratios of a 0.5 ns one within 1e-4, at half the CPU.
+* A 2 ns maximum step gave the charge ratios of a 0.5 ns one within 1e-4 at tt.
 .tran 0.1n {tstop} 0 2n
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ vsense out filt 0
 xfilter filt 0 loop_filter
 .ic v(out)={(vdd+0.25)/2} v(filt)={(vdd+0.25)/2} v(xfilter.mid)={(vdd+0.25)/2}
 
-* A 2 ns maximum step moves each charge by 0.001 fC or less against 0.5 ns, at half the CPU.
+* A 2 ns maximum step moved each charge by 0.001 fC or less against 0.5 ns at tt.
 .param max_step=2n
 .include skew_charge.sp
 .end

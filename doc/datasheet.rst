@@ -193,8 +193,9 @@ antiphase clocks after the filter rested on the other rail). Until then there is
 Raise ``en`` only after REF and FB have run for 2.5 us. Before that the window can open on the
 relation that the filter kept from standby: with the clocks stopped at unequal levels and REF leading
 by 50 ns at 1 MHz it first opens 0.456 us after the clocks start at ss_cold, inside an edge pair
-(design review row 39), and in the rising-edge mode with REF at 20% or 80% duty it opens while REF and FB
-stand at unequal levels (``make rising-duty``, ``powerup`` at tt, ss_cold and ff_hot, commit ed4e7fb),
+(design review row 39, a run of the schematic detector outside the benches), and in the rising-edge mode with REF at 20% or 80% duty it opens while REF and FB
+stand at unequal levels (``make rising-duty``, ``powerup`` at tt, ss_cold and ff_hot, commit ed4e7fb,
+schematic detector),
 which with the rising edges together lies between two rising pairs, though no run has measured the
 first comparison after such an opening.
 Neither the logic nor the detector enforces this wait yet.
@@ -565,10 +566,10 @@ mismatch samples at ss, 1.98 V, 125 C (``make mismatch-hot``, 0.86 to 1.50 ns). 
 CI, ``offset_rising`` gives 15.0 to 76.5 ps and 15.4 to 77.7 ps over tt, ss_cold and ff_hot (extracted
 ``cp``, commit 610fc5b). With REF at 20% and at 80% duty
 ``release_rising`` is met at tt, ss_cold and ff_hot (0.17 to 0.73 ns and 0.17 to 0.62 ns, ``make
-rising-duty`` at commit ed4e7fb), so near lock the mode wakes whole over that range. The ``powerup``
+rising-duty`` at commit ed4e7fb, schematic detector), so near lock the mode wakes whole over that range. The ``powerup``
 relation runs at those duties fail their own check, as told under Modes and sequencing, so the duty range of
 30 to 70% above still rests on the relation filter's DC sweep and has no run at its ends. At the
-sixteen crossing corners ``release_rising`` is met at fifteen (0.13 to 0.51 ns) and reads 290.0 ns at
+sixteen crossing corners ``release_rising`` is met at fifteen (0.13 to 0.51 ns, schematic detector, commit 0cb3296) and reads 290.0 ns at
 sf, 1.62 V, 125 C, where a HOLD fall exactly at a REF rise leaves the release latch half-way for
 about 4 ns (design notes). There ``offset_rising`` reads 15.7 to 110.9 ps (worst at fs, 1.62 V,
 -40 C) and ``skew_rising`` 0.911 to 1.212, all within their limits (``signoff sim

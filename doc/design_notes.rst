@@ -695,6 +695,15 @@ Timed release window failing ``release_rising`` at ss_cold, open
    ``release_rising`` read 289 ns at ss_cold, and 50 ns at sf, 1.98 V, 125 C. The window
    was taken out again, and the relation filter stays until the cause is found.
 
+Release window opening on a stale relation off 50% duty, open
+   With REF at 20% or 80% duty, the rising-edge mode's ``powerup`` relation runs fail their check at
+   tt, ss_cold and ff_hot (``make rising-duty``, commit ed4e7fb, schematic detector). The filter
+   starts on the rail that opposes the clocks, and REF and FB now stand unequal for 30% of each
+   period with no edge in flight, so the window first opens in that span before the Schmitt output
+   has crossed. With the rising edges together that span lies between rising pairs, but the bench does
+   not measure the first comparison after it. It is the fault of design review row 39 at other duties,
+   and waits for the same repair; the double-edge runs at 50% in the same runs pass (0.68 to 1.80 us).
+
 Wide-skew wake, open
    Beyond a quarter period of skew the opposite relation prevails, so in the rising-edge mode the
    latch can open inside a rising pair. At 2 MHz with REF leading by 200 ns, HOLD falling at 3.07 or

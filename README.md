@@ -151,9 +151,9 @@ on 2026-12-24:
 | `signoff sim benches/crossings.toml pfd_hold_rising` (commit 610fc5b, 2026-12-24) | the mode's charge hold at the sixteen crossing corners | 0.71 to 1.32 ns, met |
 | `RISING_DUTY=0.2` and `0.8` with `offset_rising` (circuit of commit 610fc5b, 2026-12-24) | the mode's offset with REF at 20% and 80% duty at tt, ss_cold and ff_hot | 15.0 to 76.5 ps and 15.4 to 77.7 ps, met |
 | `make model-ripple` (commit 77a9d39) | the double-edge duty ripple at 45% duty, model | 40.99, 17.71 and 7.67 mV at 1, 2 and 4 MHz |
-| `make rising-duty` (commit ed4e7fb, 2026-12-24) | `release_rising` and the `powerup` relation runs of the rising-edge mode with REF at 20% and 80% duty, at tt, ss_cold and ff_hot | `release_rising` 0.17 to 0.73 ns, met; the relation runs fail their check at both duties (design review row 39) |
-| `signoff sim benches/crossings.toml release_rising` (commit 0cb3296, 2026-12-24) | the mode's first comparison after wake at the sixteen crossing corners | met at fifteen, 0.13 to 0.51 ns; 290.0 ns at sf, 1.62 V, 125 C |
-| `signoff sim benches/crossings.toml offset_rising` and `skew_rising` (commit 0cb3296, 2026-12-24) | the mode's offset and skew gain at the sixteen crossing corners | 15.7 to 110.9 ps and 0.911 to 1.212, met |
+| `make rising-duty` (commit ed4e7fb, 2026-12-24, schematic PFD; `powerup` with the extracted `cp`) | `release_rising` and the `powerup` relation runs of the rising-edge mode with REF at 20% and 80% duty, at tt, ss_cold and ff_hot | `release_rising` 0.17 to 0.73 ns, met; the relation runs fail their check at both duties (design review row 39) |
+| `signoff sim benches/crossings.toml release_rising` (commit 0cb3296, 2026-12-24, schematic PFD) | the mode's first comparison after wake at the sixteen crossing corners | met at fifteen, 0.13 to 0.51 ns; 290.0 ns at sf, 1.62 V, 125 C |
+| `signoff sim benches/crossings.toml offset_rising` and `skew_rising` (commit 0cb3296, 2026-12-24, extracted `cp`, schematic PFD, `bias` and `ota`) | the mode's offset and skew gain at the sixteen crossing corners | 15.7 to 110.9 ps and 0.911 to 1.212, met |
 
 The INL figure of the `inl` bench is less settled than its 0.14% suggests: on the schematic,
 reordering the same netlist moved it from 0.23% to 0.26%, because the order changes ngspice's time
