@@ -963,7 +963,8 @@ CI over an hour and a half, with the ``model`` bench timed out
    gain from 1.114 to 1.178; 0.325 fC and 1.118 at 0.1 ns), and the rising charge of ``offset`` from
    0.607 to 0.629 fC. The rows of the design review
    and the rising-edge mode are listed longest first, so that their benches start early, and
-   ``model`` has 50 minutes. The clean-clone CI run of commit 72209ff passed in 65 min 3 s, with four
+   ``model`` has 50 minutes. ``skew_rising_filter.sp`` (``make rising-filter``) took the same 2 ns
+   step and has not been run at it. The clean-clone CI run of commit 72209ff passed in 65 min 3 s, with four
    low-priority runs beside it and ``model`` at 19 to 20 minutes a corner; it is still over the 60
    minutes aimed at.
 
