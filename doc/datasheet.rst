@@ -178,9 +178,10 @@ mode is loaded while ``hold`` is high, in standby and in the four-clock wait, wh
 still held and its dividers cleared, but never on the clock at which ``hold`` falls. So
 ``edge_mode`` strapped with ``en``, written with it, or written before the second rising clock edge
 after ``en`` rises (before the third in a wake from plain standby) is the mode of that wake; a later
-request waits for the next standby, and EDGE never moves while the detector runs. A trim load while ``hold`` is low
-also waits, and the code is loaded on the first clock with ``hold`` high, so the DAC never switches
-during a comparison.
+request waits for the next standby, and EDGE never moves while the detector runs. A trim load while
+``hold`` is low waits, and the code is loaded on the next clock with ``hold`` high. A load on the last
+clock of the wake wait moves TRIM on the edge at which ``hold`` falls, so load the code in standby,
+before ``en`` rises.
 
 A double-edge detector pairs any REF edge with any FB edge, so the macro must leave standby between two
 complete edge pairs. The release latch in ``pfd`` passes HOLD's fall only while no edge is in flight
@@ -290,7 +291,7 @@ that the row covers.
      - 0.14%
      - tt
      - extracted
-   * - Static phase offset after trim, 2 MHz
+   * - Static phase offset after trim, 2 MHz, nominal devices
      - at most 150 ps
      - 33.5 ps
      - ss_cold
@@ -345,6 +346,10 @@ that the row covers.
      - 0
      - one
      - routed layout
+
+The offset figures are of nominal devices. The trim sets the current match and not the delays of the
+UP and DN paths, so device mismatch adds an offset that the trim leaves, and at 1.62 V and -40 C it
+exceeds 150 ps in some mismatch samples.
 
 The project's own rows, all on the extracted ``cp``:
 
@@ -872,8 +877,8 @@ offset`` and ``skew`` with ``--samples 0``, on 2026-12-23):
 
 The pair offset is -(Q_rise + Q_fall)/(2 Icp) after the tester's trim, and the skew gain is the
 charge change at +-50 ps over Icp x 50 ps at code 16, the lowest and the highest of its four points
-(rising and falling, either way). The offset stays
-within the 150 ps limit everywhere; it reaches 30 ps or more only at 1.62 V and -40 C, where the
+(rising and falling, either way). With nominal devices the offset stays
+within its 150 ps limit at every corner; it reaches 30 ps or more only at 1.62 V and -40 C, where the
 steering switches' edges are slowest (the design notes give the cause and three attempts to remove
 it).
 

@@ -106,7 +106,7 @@ module syncpump_ctrl (
     end
 
     // trim register
-    // A load while hold is low waits for the next standby, so the DAC never switches during a comparison.
+    // A load while hold is low waits for the next standby.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trim         <= TRIM_RESET;

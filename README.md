@@ -57,7 +57,7 @@ over the corners and samples that the row covers is given.
 | mismatch_samples, after trim, 30 mismatch samples | at most 3% | 0.40% | tt, sample 12 | extracted `cp` | `trim` |
 | skew_gain, (Q(s) - Q(0)) / (Icp s) at +-50 ps | 0.5 to 1.5 | 1.04 to 1.17 | ss_cold | extracted `cp` | `skew` |
 | inl, over +-200 ns at 2 MHz, of Icp x 200 ns | at most 1% | 0.14% | tt | extracted `cp` | `inl` |
-| phase_offset, at zero skew after trim, 2 MHz | at most 150 ps | 33.5 ps | ss_cold | extracted `cp` | `offset` |
+| phase_offset, at zero skew after trim, 2 MHz, nominal devices | at most 150 ps | 33.5 ps | ss_cold | extracted `cp` | `offset` |
 | leakage, OUT in standby, 0.7 V to VDD-0.45 V | at most 10 nA | 0.019 nA | ff_hot | extracted `cp` | `leak` |
 | power, 4 MHz, IREF included | at most 0.55 mW | 0.311 mW | tt | extracted `cp` | `power` |
 | follower_stability, phase margin, idle and steering | at least 60 deg | 83.6 deg | ff_hot | extracted `cp` | `ota_loop` |
@@ -68,6 +68,10 @@ over the corners and samples that the row covers is given.
 | flow_setup, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.32 ns | slow | routed netlist | `flow` |
 | flow_hold, worst hold slack, the same | at least 0 ns | 0.155 ns | fast | routed netlist | `flow` |
 | flow_violations, routing DRC and antenna | 0 | 0 | one | routed layout | `flow` |
+
+The offset figures are of nominal devices. The trim sets the current match and not the delays of
+the UP and DN paths, so device mismatch adds an offset that the trim leaves, and at 1.62 V and -40 C
+it exceeds 150 ps in some mismatch samples.
 
 `signoff/cp.toml` judges the drawn pump alone: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match of 173 devices and 19 ports, and its one row, mismatch_trimmed, at
@@ -122,10 +126,10 @@ is the lowest and highest of the bench's four points, at code 16:
 | ss_cold_lowrc | ss, 1.62 V, -40 C, passives low | -36.1 ps | 0.95 ns | 1.086 to 1.137 |
 | ff_hot_highrc | ff, 1.98 V, 125 C, passives high | -20.4 ps | 0.97 ns | 1.035 to 1.088 |
 
-The offset stays within its 150 ps limit everywhere. It misses the design's own 30 ps aim at four
-corners, all at 1.62 V and -40 C, and the skew gain misses its 0.85 to 1.15 aim at four; both stand in
-`signoff/pending`, and the design notes give the cause (the steering switches' edges) and three
-attempts to remove it.
+With nominal devices the offset stays within its 150 ps limit at every corner. It misses the
+design's own 30 ps aim at four corners, all at 1.62 V and -40 C, and the skew gain misses its 0.85 to
+1.15 aim at four; both stand in `signoff/pending`, and the design notes give the cause (the steering
+switches' edges) and three attempts to remove it.
 
 The five planted faults are caught in the same run: `fault_circuit_one` (standard-Vt follower mirror)
 by follower_idle_error at 207 mV (ss_cold), `fault_circuit_model` (reset-delay gate ten times too long)
