@@ -349,7 +349,8 @@ that the row covers.
 
 The offset figures are of nominal devices. The trim sets the current match and not the delays of the
 UP and DN paths, so device mismatch adds an offset that the trim leaves, and at 1.62 V and -40 C it
-exceeds 150 ps in some mismatch samples.
+exceeds 150 ps in some mismatch samples (a schematic-level run of the whole macro with the kit's
+mismatch models, made outside the project's benches; no bench here samples the offset).
 
 The project's own rows, all on the extracted ``cp``:
 

@@ -495,6 +495,14 @@ benches/crossings.toml offset --samples 0``; schematic PFD, ``bias`` and ``ota``
 The 30 ps aim is missed at fs_cold_lowvdd (69.7 ps), ss_cold_lowrc (36.1), ff_cold_lowvdd (34.3) and
 ss_cold (33.6), all at 1.62 V and -40 C; the limit is 150 ps.
 
+Offset under device mismatch, open
+   Every offset figure here is of nominal devices. The trim sets the UP/DN current match and not the
+   delays of the UP and DN paths (flip-flops, the buffers to the switch drivers, the delay lines), so
+   device mismatch there leaves an offset that the trim does not remove. A schematic-level run of the
+   whole macro with the kit's mismatch models, made outside the project's benches, exceeded 150 ps in
+   some samples at 1.62 V and -40 C. No bench samples the offset, and no attempt to match the paths
+   is recorded yet.
+
 Model
 -----
 
@@ -585,6 +593,10 @@ Both test steerings for one clock
 Trim loads while active
    ``trim`` took ``trim_in`` on any clock with ``trim_load`` high, so a load while active switched the
    DAC inside a comparison. A load now waits for ``hold`` high and is applied on its first clock.
+   The register tests ``hold`` alone, not ``hold_release`` as the edge mode does, so a load on the
+   last clock of the wake wait moves TRIM on the edge at which ``hold`` falls, and the first
+   comparison may start while DN settles. Open: the datasheet asks for loads in standby, and the
+   logic does not enforce it.
 
 Reset release
    ``rst_n`` resets the registers asynchronously and is not synchronised inside the block. The chip

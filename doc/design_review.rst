@@ -7,7 +7,9 @@ datasheet, held against the first transistor-level circuit. Rows 18 and 19 were 
 plan and the specification while the first circuit was built. Rows 20 to 35 come from a third review,
 of the built macro: its layout and extraction, the model, the logic and the datasheet, probes of its
 transistor netlists, and the plan's new parts (the rising-edge mode and the CI budget). Rows 36 to 42
-come from a fourth review, of the rising-edge mode and the near-lock repairs as built. Each row gives
+come from a fourth review, of the rising-edge mode and the near-lock repairs as built. Row 43 comes
+from a reading of the datasheet's claims against the logic and a mismatch run of the whole macro made
+outside the benches. Each row gives
 the failing case, its severity, the fix, and the test or run that covers it. The last column says
 whether that test runs now, and a part still open stands in ``signoff/pending``.
 
@@ -442,3 +444,10 @@ whether that test runs now, and a part still open stands in ``signoff/pending``.
        the ``powerup`` relation runs of the mode fail their check at both (row 39), so the range stays
        30 to 70%. The wide-skew wake is not run on the present circuit.
      - partly
+   * - 43
+     - The offset figures read as each trimmed part's, though of nominal devices; a trim load on the
+       wake wait's last clock moves TRIM as ``hold`` falls.
+     - moderate
+     - The datasheet and README state both; load in standby.
+     - None in the benches; both in ``signoff/pending``.
+     - open

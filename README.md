@@ -71,7 +71,8 @@ over the corners and samples that the row covers is given.
 
 The offset figures are of nominal devices. The trim sets the current match and not the delays of
 the UP and DN paths, so device mismatch adds an offset that the trim leaves, and at 1.62 V and -40 C
-it exceeds 150 ps in some mismatch samples.
+it exceeds 150 ps in some mismatch samples (a schematic-level run of the whole macro with the kit's
+mismatch models, made outside the project's benches; no bench here samples the offset).
 
 `signoff/cp.toml` judges the drawn pump alone: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match of 173 devices and 19 ports, and its one row, mismatch_trimmed, at
